@@ -1,0 +1,60 @@
+# Build and check the fuse read macro. Generated files go to build/.
+
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+export PDK ?= sky130A
+export PDK_ROOT ?= /opt/pdk
+export TMPDIR := /tmp
+
+CELLS := fuse_bias fuse_sense fuse_ladder fuse_switch fuse_schmitt fuse_latch fuse_buf
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: all netlists cosim read test pytest signoff pending clean
+
+all: netlists cosim
+
+# LEAF NETLISTS
+# xschem exits 1 with no netlist where HOME has no .xschem folder.
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) --netlist_filename $(@F) $<
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# SEQUENCER FOR D_COSIM
+cosim: build/fuse_seq.vvp
+
+build/fuse_seq.vvp: rtl/fuse_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $<
+
+# MAIN JOB
+# Reads the alternating pattern at the typical corner and prints the words and the verdict.
+read: all
+	@mkdir -p build
+	signoff sim signoff/fuse_macro.toml read_pattern --corner tt | tee build/read_pattern.log | $(PYTHON) tools/read_report.py
+
+# TESTS
+test: all pytest pending signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration runs whole; SIGNOFF OPEN passes here, FAIL and ERROR do not.
+signoff: all
+	@passed=0; failed=0; \
+	for config in $(CONFIGS); do \
+	  if signoff run $$config; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	done; \
+	echo "signoff: $$passed passed, $$failed failed"; \
+	[ $$failed -eq 0 ]
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+clean:
+	rm -rf build

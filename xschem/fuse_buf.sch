@@ -1,0 +1,82 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 0 0 1 {name=l1 lab=VDD}
+T {W 2: YB edge under 1 ns into 50 fF plus M3 and M4 at ss_cold} -40 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -30 0 1 {name=l2 lab=YB}
+C {lab_pin.sym} 280 0 0 0 {name=l3 lab=A}
+C {lab_pin.sym} 320 0 0 1 {name=l4 lab=VSS}
+T {W 1: as M1, 2.5 fF on A for the buf_2} 260 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3
+L=0.15
+W=6
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 580 0 0 0 {name=l5 lab=YB}
+C {lab_pin.sym} 620 -30 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} 620 0 0 1 {name=l7 lab=VDD}
+T {W 6 nf 2: Y edge under 1 ns into 150 fF at ss_cold} 560 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4
+L=0.15
+W=3
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -30 0 1 {name=l8 lab=Y}
+C {lab_pin.sym} 880 0 0 0 {name=l9 lab=YB}
+C {lab_pin.sym} 920 30 0 1 {name=l10 lab=VSS}
+C {lab_pin.sym} 920 0 0 1 {name=l11 lab=VSS}
+T {W 3 nf 2: as M3} 860 60 0 0 0.2 0.2 {}
+C {iopin.sym} 20 -30 0 1 {name=p_VDD lab=VDD}
+C {iopin.sym} 320 30 0 1 {name=p_VSS lab=VSS}
+C {ipin.sym} -20 0 0 0 {name=p_A lab=A}
+C {opin.sym} 620 30 0 0 {name=p_Y lab=Y}
+C {opin.sym} 20 30 0 0 {name=p_YB lab=YB}

@@ -1,0 +1,120 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 30 0 1 {name=l1 lab=mid_p}
+C {lab_pin.sym} 20 0 0 1 {name=l2 lab=VDD}
+T {W 0.42 L 0.35 lvt: with pfet_01v8 VT- falls to 0.55 V at ss_cold and the hysteresis spreads 210-470 mV. Small for input charge} -40 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M2
+L=0.35
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 280 0 0 0 {name=l3 lab=IN}
+C {lab_pin.sym} 320 -30 0 1 {name=l4 lab=mid_p}
+C {lab_pin.sym} 320 0 0 1 {name=l5 lab=VDD}
+T {W 0.42 L 0.35 lvt: as M1} 260 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M3
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 580 0 0 0 {name=l6 lab=OUTB}
+C {lab_pin.sym} 620 -30 0 1 {name=l7 lab=mid_p}
+C {lab_pin.sym} 620 0 0 1 {name=l8 lab=VDD}
+T {W 0.42 L 2 lvt: weak feedback, sets VT- and 150-250 mV of hysteresis} 560 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -30 0 1 {name=l9 lab=OUTB}
+C {lab_pin.sym} 880 0 0 0 {name=l10 lab=IN}
+C {lab_pin.sym} 920 30 0 1 {name=l11 lab=mid_n}
+C {lab_pin.sym} 920 0 0 1 {name=l12 lab=VSS}
+T {W 1 L 0.15: VT+ near 1 V, 5 fF of input charge} 860 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=M5
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 230 0 1 {name=l13 lab=mid_n}
+C {lab_pin.sym} -20 260 0 0 {name=l14 lab=IN}
+C {lab_pin.sym} 20 290 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 20 260 0 1 {name=l16 lab=VSS}
+T {W 1 L 0.15: as M4} -40 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=M6
+L=0.3
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 320 230 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 280 260 0 0 {name=l18 lab=OUTB}
+C {lab_pin.sym} 320 290 0 1 {name=l19 lab=mid_n}
+C {lab_pin.sym} 320 260 0 1 {name=l20 lab=VSS}
+T {W 0.42 L 0.3: weak feedback, sets VT+} 260 320 0 0 0.2 0.2 {}
+C {iopin.sym} 20 -30 0 1 {name=p_VDD lab=VDD}
+C {iopin.sym} 620 30 0 1 {name=p_VSS lab=VSS}
+C {ipin.sym} -20 0 0 0 {name=p_IN lab=IN}
+C {opin.sym} 320 30 0 0 {name=p_OUTB lab=OUTB}

@@ -1,0 +1,25 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {W 30 L 0.15: 31 Ohm at ss_cold, 0.2 nA off at ff_hot, same on both legs} 60 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
+L=0.15
+W=30
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {iopin.sym} 20 -30 0 0 {name=p1 lab=A}
+C {iopin.sym} 20 30 0 0 {name=p2 lab=B}
+C {ipin.sym} -20 0 0 0 {name=p3 lab=G}
+C {iopin.sym} 20 0 0 0 {name=p4 lab=VSS}

@@ -1,0 +1,4 @@
+# kit devices first, then this folder
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+set netlist_type spice
