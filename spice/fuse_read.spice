@@ -4,44 +4,44 @@
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 TAP_LO TAP_NOM TAP_HI PD SRST STROBE DOUT
 
 * INPUT BUFFERS
-xbuf_sel0 VDD VSS SEL0 sel0 sel0_n fuse_buf
-xbuf_sel1 VDD VSS SEL1 sel1 sel1_n fuse_buf
-xbuf_sel2 VDD VSS SEL2 sel2 sel2_n fuse_buf
-xbuf_sel3 VDD VSS SEL3 sel3 sel3_n fuse_buf
-xbuf_sel4 VDD VSS SEL4 sel4 sel4_n fuse_buf
-xbuf_sel5 VDD VSS SEL5 sel5 sel5_n fuse_buf
-xbuf_sel6 VDD VSS SEL6 sel6 sel6_n fuse_buf
-xbuf_sel7 VDD VSS SEL7 sel7 sel7_n fuse_buf
-xbuf_tap_lo VDD VSS TAP_LO tap_lo tap_lo_n fuse_buf
-xbuf_tap_nom VDD VSS TAP_NOM tap_nom tap_nom_n fuse_buf
-xbuf_tap_hi VDD VSS TAP_HI tap_hi tap_hi_n fuse_buf
-xbuf_pd VDD VSS PD pd pd_n fuse_buf
-xbuf_srst VDD VSS SRST srst srst_n fuse_buf
-xbuf_strobe VDD VSS STROBE strobe strobe_n fuse_buf
+xbuf_sel0 VDD VSS SEL0 sel0_buf sel0_bar fuse_buf
+xbuf_sel1 VDD VSS SEL1 sel1_buf sel1_bar fuse_buf
+xbuf_sel2 VDD VSS SEL2 sel2_buf sel2_bar fuse_buf
+xbuf_sel3 VDD VSS SEL3 sel3_buf sel3_bar fuse_buf
+xbuf_sel4 VDD VSS SEL4 sel4_buf sel4_bar fuse_buf
+xbuf_sel5 VDD VSS SEL5 sel5_buf sel5_bar fuse_buf
+xbuf_sel6 VDD VSS SEL6 sel6_buf sel6_bar fuse_buf
+xbuf_sel7 VDD VSS SEL7 sel7_buf sel7_bar fuse_buf
+xbuf_tap_lo VDD VSS TAP_LO tap_lo_buf tap_lo_bar fuse_buf
+xbuf_tap_nom VDD VSS TAP_NOM tap_nom_buf tap_nom_bar fuse_buf
+xbuf_tap_hi VDD VSS TAP_HI tap_hi_buf tap_hi_bar fuse_buf
+xbuf_pd VDD VSS PD pd_buf pd_bar fuse_buf
+xbuf_srst VDD VSS SRST srst_buf srst_bar fuse_buf
+xbuf_strobe VDD VSS STROBE strobe_buf strobe_bar fuse_buf
 
 * BIAS AND SENSE
-xbias VDD VSS pd pd_n vclamp fuse_bias
-xsense VDD VSS vclamp sl rl srst pd pd_n out fuse_sense
+xbias VDD VSS pd_buf pd_bar vclamp fuse_bias
+xsense VDD VSS vclamp sl rl srst_buf pd_buf pd_bar out fuse_sense
 
 * FUSE SELECT
-xsel0 FUSE0 sl sel0 VSS fuse_switch
-xsel1 FUSE1 sl sel1 VSS fuse_switch
-xsel2 FUSE2 sl sel2 VSS fuse_switch
-xsel3 FUSE3 sl sel3 VSS fuse_switch
-xsel4 FUSE4 sl sel4 VSS fuse_switch
-xsel5 FUSE5 sl sel5 VSS fuse_switch
-xsel6 FUSE6 sl sel6 VSS fuse_switch
-xsel7 FUSE7 sl sel7 VSS fuse_switch
+xsel0 FUSE0 sl sel0_buf VSS fuse_switch
+xsel1 FUSE1 sl sel1_buf VSS fuse_switch
+xsel2 FUSE2 sl sel2_buf VSS fuse_switch
+xsel3 FUSE3 sl sel3_buf VSS fuse_switch
+xsel4 FUSE4 sl sel4_buf VSS fuse_switch
+xsel5 FUSE5 sl sel5_buf VSS fuse_switch
+xsel6 FUSE6 sl sel6_buf VSS fuse_switch
+xsel7 FUSE7 sl sel7_buf VSS fuse_switch
 
 * REFERENCE LADDER AND TAP SELECT
 xladder VSS tlo tnom thi sl rl fuse_ladder
-xtap_lo tlo rl tap_lo VSS fuse_switch
-xtap_nom tnom rl tap_nom VSS fuse_switch
-xtap_hi thi rl tap_hi VSS fuse_switch
+xtap_lo tlo rl tap_lo_buf VSS fuse_switch
+xtap_nom tnom rl tap_nom_buf VSS fuse_switch
+xtap_hi thi rl tap_hi_buf VSS fuse_switch
 
 * RESOLVE
 xschmitt VDD VSS out out_n fuse_schmitt
-xlatch VDD VSS out_n strobe DOUT fuse_latch
+xlatch VDD VSS out_n strobe_buf DOUT fuse_latch
 
 * WIRE LOADS
 * Estimates until the core is drawn: about 0.2 fF/um of metal 1 or 2 over substrate.
@@ -54,19 +54,19 @@ cw_thi thi VSS 4f
 cw_vclamp vclamp VSS 16f
 cw_out out VSS 3f
 cw_out_n out_n VSS 3f
-cw_sel0 sel0 VSS 8f
-cw_sel1 sel1 VSS 8f
-cw_sel2 sel2 VSS 8f
-cw_sel3 sel3 VSS 8f
-cw_sel4 sel4 VSS 8f
-cw_sel5 sel5 VSS 8f
-cw_sel6 sel6 VSS 8f
-cw_sel7 sel7 VSS 8f
-cw_tap_lo tap_lo VSS 6f
-cw_tap_nom tap_nom VSS 6f
-cw_tap_hi tap_hi VSS 6f
-cw_pd pd VSS 12f
-cw_pd_n pd_n VSS 12f
-cw_srst srst VSS 6f
-cw_strobe strobe VSS 6f
+cw_sel0 sel0_buf VSS 8f
+cw_sel1 sel1_buf VSS 8f
+cw_sel2 sel2_buf VSS 8f
+cw_sel3 sel3_buf VSS 8f
+cw_sel4 sel4_buf VSS 8f
+cw_sel5 sel5_buf VSS 8f
+cw_sel6 sel6_buf VSS 8f
+cw_sel7 sel7_buf VSS 8f
+cw_tap_lo tap_lo_buf VSS 6f
+cw_tap_nom tap_nom_buf VSS 6f
+cw_tap_hi tap_hi_buf VSS 6f
+cw_pd pd_buf VSS 12f
+cw_pd_n pd_bar VSS 12f
+cw_srst srst_buf VSS 6f
+cw_strobe strobe_buf VSS 6f
 .ends

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by gen_resolve_cells.py} -400 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.15
 W=2
@@ -37,7 +38,7 @@ spiceprefix=X
 C {lab_pin.sym} 320 -30 0 1 {name=l2 lab=YB}
 C {lab_pin.sym} 280 0 0 0 {name=l3 lab=A}
 C {lab_pin.sym} 320 0 0 1 {name=l4 lab=VSS}
-T {W 1: as M1, 2.5 fF on A for the buf_2} 260 60 0 0 0.2 0.2 {}
+T {W 1: as M1} 260 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3
 L=0.15
 W=6

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by gen_sense_cells.py} -400 -480 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VSS}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=TLO}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=TNOM}

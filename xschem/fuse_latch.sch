@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by gen_resolve_cells.py} -400 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.15
 W=0.84
@@ -288,7 +289,7 @@ footprint=1206
 device="estimated wire"}
 C {lab_pin.sym} 0 1010 0 0 {name=l56 lab=store_b}
 C {lab_pin.sym} 0 1070 0 0 {name=l57 lab=VSS}
-T {estimate} 30 1080 0 0 0.2 0.2 {}
+T {route to the predriver, estimate} 30 1080 0 0 0.2 0.2 {}
 C {iopin.sym} 20 -30 0 1 {name=p_VDD lab=VDD}
 C {iopin.sym} 320 30 0 1 {name=p_VSS lab=VSS}
 C {ipin.sym} 620 -30 0 1 {name=p_DB lab=DB}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by gen_resolve_cells.py} -400 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 L=0.35
 W=0.42
@@ -56,7 +57,7 @@ spiceprefix=X
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=OUTB}
 C {lab_pin.sym} 620 -30 0 1 {name=l7 lab=mid_p}
 C {lab_pin.sym} 620 0 0 1 {name=l8 lab=VDD}
-T {W 0.42 L 2 lvt: weak feedback, sets VT- and 150-250 mV of hysteresis} 560 60 0 0 0.2 0.2 {}
+T {W 0.42 L 2 lvt: weak feedback, sets VT- and 190-280 mV of hysteresis over corners} 560 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4
 L=0.15
 W=1

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by gen_sense_cells.py} -400 -480 0 0 0.25 0.25 {}
 T {W 30 L 0.15: 31 Ohm at ss_cold, 0.2 nA off at ff_hot, same on both legs} 60 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.15

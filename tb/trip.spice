@@ -1,0 +1,72 @@
+* trip: fuse resistance at which DOUT trips on rising resistance, in each read mode
+.include ../spice/fuse_read.spice
+.include core_rig.spice
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddl vddl 0 {vdd}
+
+* FUSES
+* Fuse 0 is swept; the others stay intact.
+rfuse0 FUSE0 0 1k
+rfuse1 FUSE1 0 500
+rfuse2 FUSE2 0 500
+rfuse3 FUSE3 0 500
+rfuse4 FUSE4 0 500
+rfuse5 FUSE5 0 500
+rfuse6 FUSE6 0 500
+rfuse7 FUSE7 0 500
+
+* CONTROL PINS
+* Held as during the strobe window of bit 0: powered, fuse 0 selected, sense node free, latch open.
+vl_pd l_pd 0 0
+vl_sel0 l_sel0 0 {vdd}
+vl_sel1 l_sel1 0 0
+vl_sel2 l_sel2 0 0
+vl_sel3 l_sel3 0 0
+vl_sel4 l_sel4 0 0
+vl_sel5 l_sel5 0 0
+vl_sel6 l_sel6 0 0
+vl_sel7 l_sel7 0 0
+vl_tap_lo l_tap_lo 0 0
+vl_tap_nom l_tap_nom 0 {vdd}
+vl_tap_hi l_tap_hi 0 0
+vl_srst l_srst 0 0
+vl_strobe l_strobe 0 {vdd}
+
+.control
+save DOUT vdda xdut.xsense.mg xdut.rl @m.xdut.xsense.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+op
+let vh = 0.5 * v(vdda)
+let vs = v(vdda)
+set vhalf = "$&vh"
+set vsupply = "$&vs"
+
+* One rising sweep a mode: margin-low, normal, margin-high. Each sweep starts intact, as every
+* read starts from reset. Shell variables carry values across the plots that each sweep makes.
+foreach mode 0 1 2
+  let v_lo = $vsupply * ($mode eq 0)
+  let v_nom = $vsupply * ($mode eq 1)
+  let v_hi = $vsupply * ($mode eq 2)
+  alter vl_tap_lo dc = $&v_lo
+  alter vl_tap_nom dc = $&v_nom
+  alter vl_tap_hi dc = $&v_hi
+  dc rfuse0 400 5000 4
+  let margin = v(xdut.xsense.mg) - v(xdut.rl) - @m.xdut.xsense.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+  meas dc r_trip when v(DOUT)=$vhalf rise=1
+  meas dc ref_sat_margin find margin at=$&r_trip
+  if $mode eq 0
+    let r_margin_low = r_trip
+    print r_margin_low
+  end
+  if $mode eq 1
+    let r_normal = r_trip
+    print r_normal
+  end
+  if $mode eq 2
+    let r_margin_high = r_trip
+    print r_margin_high
+  end
+end
+.endc
+.end
