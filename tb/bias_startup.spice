@@ -1,0 +1,78 @@
+* bias_startup: bias and clamp gate settling from the supply ramp and from power-down release
+.include ../spice/fuse_read.spice
+.include core_rig.spice
+
+* SUPPLIES
+* Both supplies ramp in 10 ns from 100 ns, with the macro out of power-down.
+vdda vdda 0 pwl(0 0 100n 0 110n {vdd})
+vddl vddl 0 pwl(0 0 100n 0 110n {vdd})
+
+* FUSES
+rfuse0 FUSE0 0 500
+rfuse1 FUSE1 0 5k
+rfuse2 FUSE2 0 500
+rfuse3 FUSE3 0 5k
+rfuse4 FUSE4 0 500
+rfuse5 FUSE5 0 5k
+rfuse6 FUSE6 0 500
+rfuse7 FUSE7 0 5k
+
+* CONTROL PINS
+* Sense node held in reset, nothing selected. PD is raised at 3 us and released at 5 us.
+vl_pd l_pd 0 pwl(0 0 3u 0 3.0002u {vdd} 5u {vdd} 5.0002u 0)
+vl_sel0 l_sel0 0 0
+vl_sel1 l_sel1 0 0
+vl_sel2 l_sel2 0 0
+vl_sel3 l_sel3 0 0
+vl_sel4 l_sel4 0 0
+vl_sel5 l_sel5 0 0
+vl_sel6 l_sel6 0 0
+vl_sel7 l_sel7 0 0
+vl_tap_lo l_tap_lo 0 0
+vl_tap_nom l_tap_nom 0 0
+vl_tap_hi l_tap_hi 0 0
+vl_srst l_srst 0 pwl(0 0 100n 0 110n {vdd})
+vl_strobe l_strobe 0 0
+
+.tran 1n 8u
+.control
+save vdda PD xdut.vclamp xdut.xbias.nr
+run
+
+* SETTLING
+* The bias current is read as its voltage on the beta multiplier's resistor (node nr). Each
+* time runs from the supply reaching 99% of its final value, or from PD falling at the macro,
+* to the last crossing of a 2% error band.
+let v_final = v(vdda)[length(vdda) - 1]
+let v_ramp = 0.99 * v_final
+let vh = 0.5 * v_final
+meas tran t_ramp_end when v(vdda)=$&v_ramp rise=1
+meas tran t_release when v(PD)=$&vh fall=1
+meas tran clamp_on find v(xdut.vclamp) at=2.9u
+meas tran bias_on find v(xdut.xbias.nr) at=2.9u
+meas tran clamp_end find v(xdut.vclamp) at=7.9u
+meas tran bias_end find v(xdut.xbias.nr) at=7.9u
+
+let clamp_error = abs(v(xdut.vclamp) / clamp_on - 1)
+let bias_error = abs(v(xdut.xbias.nr) / bias_on - 1)
+meas tran t_clamp when clamp_error=0.02 cross=last to=2.9u
+meas tran t_bias when bias_error=0.02 cross=last to=2.9u
+let t_last = t_clamp
+if t_bias gt t_clamp
+  let t_last = t_bias
+end
+let t_settle = 1e6 * (t_last - t_ramp_end)
+print t_settle
+
+let clamp_error = abs(v(xdut.vclamp) / clamp_end - 1)
+let bias_error = abs(v(xdut.xbias.nr) / bias_end - 1)
+meas tran t_clamp when clamp_error=0.02 cross=last from=$&t_release to=7.9u
+meas tran t_bias when bias_error=0.02 cross=last from=$&t_release to=7.9u
+let t_last = t_clamp
+if t_bias gt t_clamp
+  let t_last = t_bias
+end
+let t_settle = 1e6 * (t_last - t_release)
+print t_settle
+.endc
+.end
