@@ -42,8 +42,10 @@ let vs = v(vdda)
 set vhalf = "$&vh"
 set vsupply = "$&vs"
 
-* One rising sweep a mode: margin-low, normal, margin-high. Each sweep starts intact, as every
-* read starts from reset. Shell variables carry values across the plots that each sweep makes.
+* A coarse then a fine rising sweep a mode: margin-low, normal, margin-high. The fine sweep starts
+* 120 Ohm below the coarse trip, where the sense node is below the Schmitt's lower threshold in every
+* mode, so it starts intact, as every read starts from reset. Shell variables carry values across the
+* plots that each sweep makes.
 foreach mode 0 1 2
   let v_lo = $vsupply * ($mode eq 0)
   let v_nom = $vsupply * ($mode eq 1)
@@ -51,7 +53,11 @@ foreach mode 0 1 2
   alter vl_tap_lo dc = $&v_lo
   alter vl_tap_nom dc = $&v_nom
   alter vl_tap_hi dc = $&v_hi
-  dc rfuse0 400 5000 4
+  dc rfuse0 400 5000 40
+  meas dc r_coarse when v(DOUT)=$vhalf rise=1
+  let r_start = r_coarse - 120
+  let r_stop = r_coarse + 40
+  dc rfuse0 $&r_start $&r_stop 2
   let margin = v(xdut.xsense.mg) - v(xdut.rl) - @m.xdut.xsense.xm3.msky130_fd_pr__nfet_01v8[vdsat]
   meas dc r_trip when v(DOUT)=$vhalf rise=1
   meas dc ref_sat_margin find margin at=$&r_trip
