@@ -75,3 +75,13 @@ Parameter named after an ngspice function
 A sizing subcircuit of the Schmitt trials had a length parameter ``ln``, which is ngspice's log
 function, and the deck died with a cascade of undefined-parameter errors. Parameters now have
 whole-word names.
+
+Power-down current of the input buffers
+---------------------------------------
+
+The first whole-core ``powerdown`` run drew 13.8 uA at ff_hot against the 5 uA limit. Splitting
+the core's supply by block showed 13.4 uA in the fourteen input buffers. A pfet_01v8 of L 0.15
+leaks about 0.2 uA per um of width at ff_hot, against 0.004 uA at L 0.35. The buffer PMOS devices,
+the mirror-gate pull-up of ``fuse_sense`` and the bias pull-up of ``fuse_bias`` are now L 0.35, and
+the core draws 0.37 uA in power-down at ff_hot (``signoff sim signoff/fuse_macro.toml powerdown
+--corner ff_hot``, schematic).

@@ -242,7 +242,7 @@ C {lab_pin.sym} 620 900 0 1 {name=l95 sig_type=std_logic lab=VSS}
 T {disables the injector in power-down} 640 840 0 0 0.2 0.2 {}
 T {Power-down} 900 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 650 0 0 {name=M11
-L=0.15
+L=0.35
 W=1
 nf=1
 mult=1
@@ -259,7 +259,7 @@ C {lab_pin.sym} 920 680 0 1 {name=l99 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 920 620 0 1 {name=l100 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 650 0 0 {name=l101 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 920 650 0 1 {name=l102 sig_type=std_logic lab=VDD}
-T {mirror gate to VDD} 940 590 0 0 0.2 0.2 {}
+T {mirror gate to VDD, L 0.35 since L 0.15 leaks 0.2 uA at ff_hot} 940 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=M12
 L=0.15
 W=1

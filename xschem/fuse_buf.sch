@@ -6,7 +6,7 @@ S {}
 E {}
 T {Typed out by gen_resolve_cells.py} -400 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
-L=0.15
+L=0.35
 W=2
 nf=1
 mult=1
@@ -20,7 +20,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 0 0 1 {name=l1 lab=VDD}
-T {W 2: YB edge under 1 ns into 50 fF plus M3 and M4 at ss_cold} -40 60 0 0 0.2 0.2 {}
+T {W 2 L 0.35: L 0.15 leaks 0.2 uA/um at ff_hot, 14 buffers sit in power-down} -40 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
 L=0.15
 W=1
@@ -40,7 +40,7 @@ C {lab_pin.sym} 280 0 0 0 {name=l3 lab=A}
 C {lab_pin.sym} 320 0 0 1 {name=l4 lab=VSS}
 T {W 1: as M1} 260 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M3
-L=0.15
+L=0.35
 W=6
 nf=2
 mult=1
@@ -56,7 +56,7 @@ spiceprefix=X
 C {lab_pin.sym} 580 0 0 0 {name=l5 lab=YB}
 C {lab_pin.sym} 620 -30 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 620 0 0 1 {name=l7 lab=VDD}
-T {W 6 nf 2: Y edge under 1 ns into 150 fF at ss_cold} 560 60 0 0 0.2 0.2 {}
+T {W 6 nf 2 L 0.35: Y edge about 1 ns into 150 fF at ss_cold, low leakage} 560 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4
 L=0.15
 W=3

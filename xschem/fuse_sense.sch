@@ -129,7 +129,7 @@ C {lab_pin.sym} 1120 30 2 0 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 0 2 0 {name=l33 sig_type=std_logic lab=VSS}
 T {minimum: mirror is off in power-down} 1160 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -250 0 0 {name=M7
-L=0.15
+L=0.35
 W=2
 nf=1
 mult=1
@@ -146,7 +146,7 @@ C {lab_pin.sym} 820 -220 2 0 {name=l34 sig_type=std_logic lab=MG}
 C {lab_pin.sym} 780 -250 0 0 {name=l35 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 820 -280 2 0 {name=l36 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -250 2 0 {name=l37 sig_type=std_logic lab=VDD}
-T {W 2: only the gate charge to move, high Vth for low leakage} 860 -330 0 0 0.25 0.25 {}
+T {W 2 L 0.35: only the gate charge to move; L 0.15 would leak 0.4 uA into MG at ff_hot} 860 -330 0 0 0.25 0.25 {}
 C {capa.sym} 1100 -250 0 0 {name=C1
 m=1
 value=16f

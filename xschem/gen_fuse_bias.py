@@ -83,7 +83,7 @@ mos('M9', 'nfet_01v8', 300, 900, 'PB', 'X', 'VSS', 'VSS', 1, 0.5, 1, 'injector')
 mos('M10', 'nfet_01v8', 600, 900, 'X', 'PD', 'VSS', 'VSS', 1, 0.15, 1, 'disables the injector in power-down')
 
 text(900, 500, 'Power-down')
-mos('M11', 'pfet_01v8', 900, 650, 'PB', 'PDB', 'VDD', 'VDD', 1, 0.15, 1, 'mirror gate to VDD')
+mos('M11', 'pfet_01v8', 900, 650, 'PB', 'PDB', 'VDD', 'VDD', 1, 0.35, 1, 'mirror gate to VDD, L 0.35 since L 0.15 leaks 0.2 uA at ff_hot')
 mos('M12', 'nfet_01v8', 1200, 900, 'NB', 'PD', 'VSS', 'VSS', 1, 0.15, 1, 'NMOS gate to VSS')
 mos('M13', 'nfet_01v8', 900, 900, 'VCLAMP', 'PD', 'VSS', 'VSS', 2, 0.15, 1, 'VCLAMP to VSS')
 

@@ -113,9 +113,9 @@ schmitt = [
 # FUSE_BUF
 buf_ports = {"VDD": "inout", "VSS": "inout", "A": "in", "Y": "out", "YB": "out"}
 buf = [
-    mos("p", "M1", "WP1", 0.15, "NFP1", "YB", "A", "VDD", "VDD", "NOTE_P1"),
+    mos("p", "M1", "WP1", 0.35, "NFP1", "YB", "A", "VDD", "VDD", "NOTE_P1"),
     mos("n", "M2", "WN1", 0.15, "NFN1", "YB", "A", "VSS", "VSS", "NOTE_N1"),
-    mos("p", "M3", "WP2", 0.15, "NFP2", "Y", "YB", "VDD", "VDD", "NOTE_P2"),
+    mos("p", "M3", "WP2", 0.35, "NFP2", "Y", "YB", "VDD", "VDD", "NOTE_P2"),
     mos("n", "M4", "WN2", 0.15, "NFN2", "Y", "YB", "VSS", "VSS", "NOTE_N2"),
 ]
 
@@ -142,9 +142,9 @@ latch = [
 ]
 
 SIZES = dict(
-    WP1=2, NFP1=1, NOTE_P1="W 2: YB edge under 1 ns into 50 fF plus M3 and M4 at ss_cold",
+    WP1=2, NFP1=1, NOTE_P1="W 2 L 0.35: L 0.15 leaks 0.2 uA/um at ff_hot, 14 buffers sit in power-down",
     WN1=1, NFN1=1, NOTE_N1="W 1: as M1",
-    WP2=6, NFP2=2, NOTE_P2="W 6 nf 2: Y edge under 1 ns into 150 fF at ss_cold",
+    WP2=6, NFP2=2, NOTE_P2="W 6 nf 2 L 0.35: Y edge about 1 ns into 150 fF at ss_cold, low leakage",
     WN2=3, NFN2=2, NOTE_N2="W 3 nf 2: as M3",
     WP3=0.84, NOTE_P3="W 0.84: predriver",
     WN3=0.42, NOTE_N3="W 0.42: predriver",

@@ -72,8 +72,8 @@ def sense():
     body.append(text(860, 40, 'W 8: OUT near 50 mV against the margin-low mirror current'))
     body += mos('nfet_01v8', 'M6', 1100, 0, 1, 0.15, 1, 'OUT', 'PD', 'VSS', 'VSS')
     body.append(text(1160, 40, 'minimum: mirror is off in power-down'))
-    body += mos('pfet_01v8', 'M7', 800, -250, 2, 0.15, 1, 'MG', 'PDB', 'VDD', 'VDD')
-    body.append(text(860, -330, 'W 2: only the gate charge to move, high Vth for low leakage'))
+    body += mos('pfet_01v8', 'M7', 800, -250, 2, 0.35, 1, 'MG', 'PDB', 'VDD', 'VDD')
+    body.append(text(860, -330, 'W 2 L 0.35: only the gate charge to move; L 0.15 would leak 0.4 uA into MG at ff_hot'))
 
     body += cap('C1', 1100, -250, '16f', 'MG', 'VSS')
     body.append(text(1140, -290, 'estimate: 80 um of mirror gate route'))
