@@ -34,8 +34,8 @@ build/fuse_seq.vvp: rtl/fuse_seq.sv
 # MAIN JOB
 # Reads the alternating pattern at the typical corner and prints the words and the verdict.
 read: all
-	@mkdir -p build
-	signoff sim signoff/fuse_macro.toml read_pattern --corner tt | tee build/read_pattern.log | $(PYTHON) tools/read_report.py
+	signoff sim signoff/fuse_macro.toml read_pattern --corner tt
+	$(PYTHON) tools/read_report.py < build/signoff/fuse_macro.sim.read_pattern/spec/read_pattern/tt/run.log
 
 # TESTS
 test: all pytest pending signoff
