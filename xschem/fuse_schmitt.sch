@@ -115,6 +115,22 @@ C {lab_pin.sym} 280 260 0 0 {name=l18 lab=OUTB}
 C {lab_pin.sym} 320 290 0 1 {name=l19 lab=mid_n}
 C {lab_pin.sym} 320 260 0 1 {name=l20 lab=VSS}
 T {W 0.42 L 0.3: weak feedback, sets VT+} 260 320 0 0 0.2 0.2 {}
+C {capa.sym} 600 260 0 0 {name=C1
+m=1
+value=0.5f
+footprint=1206
+device="estimated wire"}
+C {lab_pin.sym} 600 230 0 0 {name=l21 lab=mid_p}
+C {lab_pin.sym} 600 290 0 0 {name=l22 lab=VSS}
+T {stack node route, estimate} 630 300 0 0 0.2 0.2 {}
+C {capa.sym} 900 260 0 0 {name=C2
+m=1
+value=0.5f
+footprint=1206
+device="estimated wire"}
+C {lab_pin.sym} 900 230 0 0 {name=l23 lab=mid_n}
+C {lab_pin.sym} 900 290 0 0 {name=l24 lab=VSS}
+T {stack node route, estimate} 930 300 0 0 0.2 0.2 {}
 C {iopin.sym} 20 -30 0 1 {name=p_VDD lab=VDD}
 C {iopin.sym} 620 30 0 1 {name=p_VSS lab=VSS}
 C {ipin.sym} -20 0 0 0 {name=p_IN lab=IN}

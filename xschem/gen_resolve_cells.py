@@ -108,12 +108,15 @@ schmitt = [
     mos("n", "M4", 1, 0.15, 1, "OUTB", "IN", "mid_n", "VSS", "W 1 L 0.15: VT+ near 1 V, 5 fF of input charge"),
     mos("n", "M5", 1, 0.15, 1, "mid_n", "IN", "VSS", "VSS", "W 1 L 0.15: as M4"),
     mos("n", "M6", 0.42, 0.3, 1, "VDD", "OUTB", "mid_n", "VSS", "W 0.42 L 0.3: weak feedback, sets VT+"),
+    cap("C1", "mid_p", "0.5f", "stack node route, estimate"),
+    cap("C2", "mid_n", "0.5f", "stack node route, estimate"),
 ]
 
 # FUSE_BUF
 buf_ports = {"VDD": "inout", "VSS": "inout", "A": "in", "Y": "out", "YB": "out"}
 buf = [
     mos("p", "M1", "WP1", 0.35, "NFP1", "YB", "A", "VDD", "VDD", "NOTE_P1"),
+    cap("C1", "YB", "1f", "route between the stages, estimate"),
     mos("n", "M2", "WN1", 0.15, "NFN1", "YB", "A", "VSS", "VSS", "NOTE_N1"),
     mos("p", "M3", "WP2", 0.35, "NFP2", "Y", "YB", "VDD", "VDD", "NOTE_P2"),
     mos("n", "M4", "WN2", 0.15, "NFN2", "Y", "YB", "VSS", "VSS", "NOTE_N2"),

@@ -55,7 +55,11 @@ is met on an extracted layout.
 | `bias_startup` | `bias_startup` | at most 1 us | 0.31 us | ss_cold |
 | `trip_normal_wc`, `model_trip`, `logic_*`, `flow_*` | | | not built yet, pending | |
 
-Rows not yet built or met are listed in `signoff/pending`, which CI prints.
+Rows not yet built or met are listed in `signoff/pending`, which CI prints. Two planted faults in
+`tests/faults` are applied to copies of the project by the sign-off run and must each fail a row:
+a sequencer that starts a read on the level of `read` (caught by `read_typical`, 24 of 32 reads),
+and swapped margin tap switches in the core (caught by `trip_margin_low`, 2809 to 3981 Ohm), both
+from `signoff run signoff/fuse_macro.toml --only faults` on the schematic.
 
 ## Use
 
