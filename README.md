@@ -48,7 +48,7 @@ is met on an extracted layout.
 | `trip_margin_low` | `trip` | 750 to 1250 Ohm | 811 to 1153 Ohm (971 at tt) | ff_cold, ss_hot |
 | `trip_margin_high` | `trip` | 2625 to 4375 Ohm | 2809 to 3981 Ohm (3355 at tt) | ff_cold, ss_hot |
 | `ref_sat_margin` (own row) | `trip` | at least 0.05 V | 0.216 V | ss_cold |
-| `strobe_to_valid` | `strobe` | at most 40 ns | 13.9 ns | ss_hot |
+| `strobe_to_valid` | `strobe` | at most 40 ns | 14.0 ns | ss_hot |
 | `fuse_voltage` | `fuse_stress` | at most 0.4 V | 0.300 V | ff_hot |
 | `read_current` | `read_current` | at most 1.5 mA | 0.296 mA | tt |
 | `powerdown_current` | `powerdown` | at most 5 uA | 0.37 uA | ff_hot |
