@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Figures are
-from schematic-level ngspice runs of the leaf cells or of the whole core.
+Each entry is a failure met while the first cut was built, with its cause and the fix. Every figure
+is from a schematic-level ngspice run. Where no run is named, it comes from a block-level sizing
+deck that was not kept in the repository; the whole-core figures can be checked with
+``signoff sim signoff/fuse_macro.toml BENCH --corner CORNER``.
 
 Buffered control nets shorted to their ports
 --------------------------------------------
