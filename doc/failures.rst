@@ -6,6 +6,17 @@ is from a schematic-level ngspice run. Where no run is named, it comes from a bl
 deck that was not kept in the repository; the whole-core figures can be checked with
 ``signoff sim signoff/fuse_macro.toml BENCH --corner CORNER``.
 
+Trip sweep stalled at ff_cold
+-----------------------------
+
+At ff_cold every point of the ``trip`` DC sweep needed dynamic gmin stepping, so one run of 3,450
+points took 9 minutes and the 30 mismatch samples there would have taken most of CI. Raising
+``itl2``, ``rshunt`` and looser tolerances changed nothing; the drivers, bias, Schmitt and latch were
+each replaced in turn without effect, and the same deck at 27 C stepped only 23 times, so the cause
+is the ff models at -40 C rather than one block. The trip is now found by a coarse sweep in 40 Ohm
+steps and a fine one in steps of 0.1% from 15% below the coarse trip, which takes about 2 minutes
+at ff_cold.
+
 Buffered control nets shorted to their ports
 --------------------------------------------
 

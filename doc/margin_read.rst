@@ -30,7 +30,8 @@ A read starts at the release of ``rst_n`` and on every rising edge of ``read`` s
 sequencer is idle. ``read`` is synchronised to ``clk``, so it must stay high for at least three
 clock cycles. A level held high starts no further read, and an edge during a read is ignored.
 ``valid`` falls within three cycles of the edge and rises when ``trim`` holds the new word, about
-3.7 us later at 20 MHz. ``mode`` must be stable from before the edge until ``valid`` has fallen.
+73 cycles later (3.65 us at 20 MHz). ``mode`` must be stable from before the edge until ``valid``
+has fallen.
 
 Screening
 ---------

@@ -115,11 +115,11 @@ schmitt = [
 # FUSE_BUF
 buf_ports = {"VDD": "inout", "VSS": "inout", "A": "in", "Y": "out", "YB": "out"}
 buf = [
-    mos("p", "M1", "WP1", 0.35, "NFP1", "YB", "A", "VDD", "VDD", "NOTE_P1"),
+    mos("p", "M1", 2, 0.35, 1, "YB", "A", "VDD", "VDD", "W 2 L 0.35: L 0.15 leaks 0.2 uA/um at ff_hot, 14 buffers sit in power-down"),
     cap("C1", "YB", "1f", "route between the stages, estimate"),
-    mos("n", "M2", "WN1", 0.15, "NFN1", "YB", "A", "VSS", "VSS", "NOTE_N1"),
-    mos("p", "M3", "WP2", 0.35, "NFP2", "Y", "YB", "VDD", "VDD", "NOTE_P2"),
-    mos("n", "M4", "WN2", 0.15, "NFN2", "Y", "YB", "VSS", "VSS", "NOTE_N2"),
+    mos("n", "M2", 1, 0.15, 1, "YB", "A", "VSS", "VSS", "W 1: as M1"),
+    mos("p", "M3", 6, 0.35, 2, "Y", "YB", "VDD", "VDD", "W 6 nf 2 L 0.35: Y edge about 1 ns into 150 fF at ss_cold, low leakage"),
+    mos("n", "M4", 3, 0.15, 2, "Y", "YB", "VSS", "VSS", "W 3 nf 2: as M3"),
 ]
 
 # FUSE_LATCH
@@ -135,37 +135,14 @@ latch = [
     mos("n", "M8", 0.42, 0.15, 1, "keep", "store_b", "VSS", "VSS", "W 0.42: feedback inverter"),
     mos("n", "M9", 0.42, 0.15, 1, "keep", "ENB", "store", "VSS", "W 0.42: feedback gate, closed while EN low"),
     mos("p", "M10", 0.42, 0.15, 1, "keep", "EN", "store", "VDD", "W 0.42: feedback gate"),
-    mos("p", "M11", "WP3", 0.15, 1, "out_b", "store_b", "VDD", "VDD", "NOTE_P3"),
-    mos("n", "M12", "WN3", 0.15, 1, "out_b", "store_b", "VSS", "VSS", "NOTE_N3"),
-    mos("p", "M13", "WP4", 0.15, "NFP4", "DOUT", "out_b", "VDD", "VDD", "NOTE_P4"),
-    mos("n", "M14", "WN4", 0.15, "NFN4", "DOUT", "out_b", "VSS", "VSS", "NOTE_N4"),
+    mos("p", "M11", 0.84, 0.15, 1, "out_b", "store_b", "VDD", "VDD", "W 0.84: predriver"),
+    mos("n", "M12", 0.42, 0.15, 1, "out_b", "store_b", "VSS", "VSS", "W 0.42: predriver"),
+    mos("p", "M13", 2, 0.15, 1, "DOUT", "out_b", "VDD", "VDD", "W 2: DOUT edge under 1 ns into 30 fF at ss_cold"),
+    mos("n", "M14", 1, 0.15, 1, "DOUT", "out_b", "VSS", "VSS", "W 1: as M13"),
     cap("C1", "ENB", "2f", "ENB route to both gates, estimate"),
     cap("C2", "store", "1f", "storage node route, estimate"),
     cap("C3", "store_b", "1f", "route to the predriver, estimate"),
 ]
-
-SIZES = dict(
-    WP1=2, NFP1=1, NOTE_P1="W 2 L 0.35: L 0.15 leaks 0.2 uA/um at ff_hot, 14 buffers sit in power-down",
-    WN1=1, NFN1=1, NOTE_N1="W 1: as M1",
-    WP2=6, NFP2=2, NOTE_P2="W 6 nf 2 L 0.35: Y edge about 1 ns into 150 fF at ss_cold, low leakage",
-    WN2=3, NFN2=2, NOTE_N2="W 3 nf 2: as M3",
-    WP3=0.84, NOTE_P3="W 0.84: predriver",
-    WN3=0.42, NOTE_N3="W 0.42: predriver",
-    WP4=2, NFP4=1, NOTE_P4="W 2: DOUT edge under 1 ns into 30 fF at ss_cold",
-    WN4=1, NFN4=1, NOTE_N4="W 1: as M13",
-)
-
-
-def fill(devices):
-    result = []
-    for dev in devices:
-        dev = dict(dev)
-        for field in ("w", "nf", "note"):
-            if isinstance(dev.get(field), str) and dev[field] in SIZES:
-                dev[field] = SIZES[dev[field]]
-        result.append(dev)
-    return result
-
 
 os.makedirs(OUT, exist_ok=True)
 for name, devices, ports, left, right in (
@@ -173,6 +150,6 @@ for name, devices, ports, left, right in (
         ("fuse_buf", buf, buf_ports, ["A"], ["Y", "YB"]),
         ("fuse_latch", latch, latch_ports, ["DB", "EN"], ["DOUT"])):
     with open(f"{OUT}/{name}.sch", "w") as f:
-        f.write(schematic(fill(devices), ports))
+        f.write(schematic(devices, ports))
     with open(f"{OUT}/{name}.sym", "w") as f:
         f.write(symbol(ports, left, right))
