@@ -17,6 +17,11 @@ is the ff models at -40 C rather than one block. The trip is now found by a coar
 steps and a fine one in steps of 0.1% from 15% below the coarse trip, which takes about 2 minutes
 at ff_cold.
 
+The first fine window ended 2% above the coarse trip. In 3 of the 90 mismatch samples of a CI run
+the margin-low trip lay higher than that, though still inside the coarse step (959 Ohm against a
+coarse 940 Ohm at tt, sample 19), and the run gave no value. The window now ends 60 Ohm above the
+coarse trip, past the 40 Ohm coarse step, and that sample reads 959.3 Ohm.
+
 Buffered control nets shorted to their ports
 --------------------------------------------
 

@@ -45,7 +45,8 @@ set vsupply = "$&vs"
 * A coarse then a fine rising sweep a mode: margin-low, normal, margin-high. The fine sweep starts 15%
 * below the coarse trip, where the fuse leg sinks far more than the mirror gives and the sense node
 * sits near 0.3 V, far below the Schmitt's lower threshold, so it starts intact, as every read starts
-* from reset. Its step is 0.1% of the trip.
+* from reset. It ends 60 Ohm above, past the coarse step that holds the trip, and its step is 0.1%
+* of the trip.
 * Shell variables carry values across the plots that each sweep makes.
 foreach mode 0 1 2
   let v_lo = $vsupply * ($mode eq 0)
@@ -57,11 +58,11 @@ foreach mode 0 1 2
   dc rfuse0 400 5000 40
   meas dc r_coarse when v(DOUT)=$vhalf rise=1
   let r_start = 0.85 * r_coarse
-  let r_stop = 1.02 * r_coarse
+  let r_stop = r_coarse + 60
   let r_step = 0.001 * r_coarse
-  set fine_start = "$&r_start"
-  dc rfuse0 $fine_start $&r_stop $&r_step
-  meas dc v_sense_start find v(xdut.out) at=$fine_start
+  dc rfuse0 $&r_start $&r_stop $&r_step
+  let v_sense_start = v(xdut.out)[0]
+  print v_sense_start
   let margin = v(xdut.xsense.mg) - v(xdut.rl) - @m.xdut.xsense.xm3.msky130_fd_pr__nfet_01v8[vdsat]
   meas dc r_trip when v(DOUT)=$vhalf rise=1
   meas dc ref_sat_margin find margin at=$&r_trip
