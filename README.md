@@ -42,23 +42,23 @@ is met on an extracted layout.
 |---|---|---|---|---|
 | `read_typical` | `read_pattern` | 32 reads | 32 | tt |
 | `read_corners` | `read_pattern` | 32 reads | 32 at every corner | all five |
-| `trip_normal` | `trip` | 1500 to 2500 Ohm | 1613 to 2287 Ohm (1927 at tt) | ff_cold, ss_hot |
-| `trip_normal_mismatch` | `trip`, 30 fixed-seed samples | 1500 to 2500 Ohm | 1585 to 2335 Ohm | ff_cold, ss_hot |
+| `trip_normal` | `trip` | 1500 to 2500 Ohm | 1614 to 2287 Ohm (1927 at tt) | ff_cold, ss_hot |
+| `trip_normal_mismatch` | `trip`, 30 fixed-seed samples | 1500 to 2500 Ohm | 1586 to 2334 Ohm | ff_cold, ss_hot |
 | `trip_normal_stretch` (stretch) | `trip` | 1800 to 2200 Ohm | missed at ss_hot, ff_cold, ff_hot | ff_cold |
 | `trip_margin_low` | `trip` | 750 to 1250 Ohm | 811 to 1153 Ohm (971 at tt) | ff_cold, ss_hot |
-| `trip_margin_high` | `trip` | 2625 to 4375 Ohm | 2809 to 3981 Ohm (3355 at tt) | ff_cold, ss_hot |
+| `trip_margin_high` | `trip` | 2625 to 4375 Ohm | 2807 to 3982 Ohm (3355 at tt) | ff_cold, ss_hot |
 | `ref_sat_margin` (own row) | `trip` | at least 0.05 V | 0.216 V | ss_cold |
 | `strobe_to_valid` | `strobe` | at most 40 ns | 14.0 ns | ss_hot |
 | `fuse_voltage` | `fuse_stress` | at most 0.4 V | 0.300 V | ff_hot |
 | `read_current` | `read_current` | at most 1.5 mA | 0.296 mA | tt |
 | `powerdown_current` | `powerdown` | at most 5 uA | 0.37 uA | ff_hot |
-| `bias_startup` | `bias_startup` | at most 1 us | 0.31 us | ss_cold |
+| `bias_startup` | `bias_startup` | at most 1 us | 0.315 us | ss_cold |
 | `trip_normal_wc`, `model_trip`, `logic_*`, `flow_*` | | | not built yet, pending | |
 
 Rows not yet built or met are listed in `signoff/pending`, which CI prints. Two planted faults in
 `tests/faults` are applied to copies of the project by the sign-off run and must each fail a row:
 a sequencer that starts a read on the level of `read` (caught by `read_typical`, 24 of 32 reads),
-and swapped margin tap switches in the core (caught by `trip_margin_low`, 2809 to 3981 Ohm), both
+and swapped margin tap switches in the core (caught by `trip_margin_low`, 2809 to 3981 Ohm in its run), both
 from `signoff run signoff/fuse_macro.toml --only faults` on the schematic.
 
 ## Use
