@@ -59,7 +59,7 @@ Rows not yet built or met are listed in `signoff/pending`, which CI prints. Two 
 `tests/faults` are applied to copies of the project by the sign-off run and must each fail a row:
 a sequencer that starts a read on the level of `read` (caught by `read_typical`, 24 of 32 reads),
 and swapped margin tap switches in the core (caught by `trip_margin_low`, 2807 to 3982 Ohm), both
-from `signoff run signoff/fuse_macro.toml --only faults` on the schematic.
+from the faults check of `signoff run signoff/fuse_macro.toml` on the schematic.
 
 ## Use
 
