@@ -8,12 +8,13 @@ export TMPDIR := /tmp
 
 CELLS := fuse_bias fuse_sense fuse_ladder fuse_switch fuse_schmitt fuse_latch fuse_buf
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := $(patsubst mag/%.tcl,build/gds/%.gds,$(wildcard mag/fuse_*.tcl))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists cosim read test pytest signoff pending clean
+.PHONY: all netlists cosim layout read test pytest signoff pending clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 # LEAF NETLISTS
 # xschem exits 1 with no netlist where HOME has no .xschem folder.
@@ -23,6 +24,16 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) --netlist_filename $(@F) $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# LAYOUTS
+# Each drawn block is one Magic Tcl script, run from the project's root, which writes build/gds/CELL.gds.
+layout: $(LAYOUTS)
+
+build/gds/%.gds: mag/%.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< </dev/null >build/gds/$*.log 2>&1 \
+	  || { tail -n 20 build/gds/$*.log; exit 1; }
+	@test -s $@ || { tail -n 20 build/gds/$*.log; echo "magic wrote no $@"; exit 1; }
 
 # SEQUENCER FOR D_COSIM
 cosim: build/fuse_seq.vvp

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by gen_resolve_cells.py} -400 -480 0 0 0.25 0.25 {}
+T {Typed out by gen_fuse_latch.py} -400 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.15
 W=0.84
@@ -20,9 +20,11 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=ENB}
-C {lab_pin.sym} 20 0 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=EN}
+C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {W 0.84: ENB edge close to the EN edge} -40 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M2
 L=0.15
 W=0.42
 nf=1
@@ -36,11 +38,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -30 0 1 {name=l3 lab=ENB}
-C {lab_pin.sym} 280 0 0 0 {name=l4 lab=EN}
-C {lab_pin.sym} 320 0 0 1 {name=l5 lab=VSS}
-T {W 0.42: minimum} 260 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3
+C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=ENB}
+C {lab_pin.sym} 300 0 0 0 {name=l6 lab=EN}
+C {lab_pin.sym} 340 30 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 340 0 0 1 {name=l8 lab=VSS}
+T {W 0.42: minimum} 280 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M3
 L=0.15
 W=0.42
 nf=1
@@ -54,11 +57,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 580 0 0 0 {name=l6 lab=EN}
-C {lab_pin.sym} 620 30 0 1 {name=l7 lab=store}
-C {lab_pin.sym} 620 0 0 1 {name=l8 lab=VSS}
-T {W 0.42: input gate, open while EN high} 560 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M4
+C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=DB}
+C {lab_pin.sym} 620 0 0 0 {name=l10 lab=EN}
+C {lab_pin.sym} 660 30 0 1 {name=l11 lab=store}
+C {lab_pin.sym} 660 0 0 1 {name=l12 lab=VSS}
+T {W 0.42: input gate, open while EN high} 600 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=M4
 L=0.15
 W=0.42
 nf=1
@@ -72,12 +76,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 30 0 1 {name=l9 lab=DB}
-C {lab_pin.sym} 880 0 0 0 {name=l10 lab=ENB}
-C {lab_pin.sym} 920 -30 0 1 {name=l11 lab=store}
-C {lab_pin.sym} 920 0 0 1 {name=l12 lab=VDD}
-T {W 0.42: input gate, matched to M3 to cancel charge injection} 860 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M5
+C {lab_pin.sym} 980 30 0 1 {name=l13 lab=DB}
+C {lab_pin.sym} 940 0 0 0 {name=l14 lab=ENB}
+C {lab_pin.sym} 980 -30 0 1 {name=l15 lab=store}
+C {lab_pin.sym} 980 0 0 1 {name=l16 lab=VDD}
+T {W 0.42: input gate, matched to M3 to cancel charge injection} 920 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 280 0 0 {name=M5
 L=0.15
 W=0.84
 nf=1
@@ -91,12 +95,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 290 0 1 {name=l13 lab=store_b}
-C {lab_pin.sym} -20 260 0 0 {name=l14 lab=store}
-C {lab_pin.sym} 20 230 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 20 260 0 1 {name=l16 lab=VDD}
-T {W 0.84: forward inverter} -40 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=M6
+C {lab_pin.sym} 20 310 0 1 {name=l17 lab=store_b}
+C {lab_pin.sym} -20 280 0 0 {name=l18 lab=store}
+C {lab_pin.sym} 20 250 0 1 {name=l19 lab=VDD}
+C {lab_pin.sym} 20 280 0 1 {name=l20 lab=VDD}
+T {W 0.84: forward inverter} -40 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 280 0 0 {name=M6
 L=0.15
 W=0.42
 nf=1
@@ -110,12 +114,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 230 0 1 {name=l17 lab=store_b}
-C {lab_pin.sym} 280 260 0 0 {name=l18 lab=store}
-C {lab_pin.sym} 320 290 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 320 260 0 1 {name=l20 lab=VSS}
-T {W 0.42: forward inverter} 260 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 260 0 0 {name=M7
+C {lab_pin.sym} 340 250 0 1 {name=l21 lab=store_b}
+C {lab_pin.sym} 300 280 0 0 {name=l22 lab=store}
+C {lab_pin.sym} 340 310 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 340 280 0 1 {name=l24 lab=VSS}
+T {W 0.42: forward inverter} 280 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 280 0 0 {name=M7
 L=0.15
 W=0.42
 nf=1
@@ -129,12 +133,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 290 0 1 {name=l21 lab=keep}
-C {lab_pin.sym} 580 260 0 0 {name=l22 lab=store_b}
-C {lab_pin.sym} 620 230 0 1 {name=l23 lab=VDD}
-C {lab_pin.sym} 620 260 0 1 {name=l24 lab=VDD}
-T {W 0.42: feedback inverter, only closes the loop while EN is low} 560 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=M8
+C {lab_pin.sym} 660 310 0 1 {name=l25 lab=keep}
+C {lab_pin.sym} 620 280 0 0 {name=l26 lab=store_b}
+C {lab_pin.sym} 660 250 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 660 280 0 1 {name=l28 lab=VDD}
+T {W 0.42: feedback inverter, only closes the loop while EN is low} 600 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 280 0 0 {name=M8
 L=0.15
 W=0.42
 nf=1
@@ -148,12 +152,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 230 0 1 {name=l25 lab=keep}
-C {lab_pin.sym} 880 260 0 0 {name=l26 lab=store_b}
-C {lab_pin.sym} 920 290 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 920 260 0 1 {name=l28 lab=VSS}
-T {W 0.42: feedback inverter} 860 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M9
+C {lab_pin.sym} 980 250 0 1 {name=l29 lab=keep}
+C {lab_pin.sym} 940 280 0 0 {name=l30 lab=store_b}
+C {lab_pin.sym} 980 310 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 980 280 0 1 {name=l32 lab=VSS}
+T {W 0.42: feedback inverter} 920 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 560 0 0 {name=M9
 L=0.15
 W=0.42
 nf=1
@@ -167,12 +171,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 490 0 1 {name=l29 lab=keep}
-C {lab_pin.sym} -20 520 0 0 {name=l30 lab=ENB}
-C {lab_pin.sym} 20 550 0 1 {name=l31 lab=store}
-C {lab_pin.sym} 20 520 0 1 {name=l32 lab=VSS}
-T {W 0.42: feedback gate, closed while EN low} -40 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 520 0 0 {name=M10
+C {lab_pin.sym} 20 530 0 1 {name=l33 lab=keep}
+C {lab_pin.sym} -20 560 0 0 {name=l34 lab=ENB}
+C {lab_pin.sym} 20 590 0 1 {name=l35 lab=store}
+C {lab_pin.sym} 20 560 0 1 {name=l36 lab=VSS}
+T {W 0.42: feedback gate, closed while EN low} -40 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 560 0 0 {name=M10
 L=0.15
 W=0.42
 nf=1
@@ -186,12 +190,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 550 0 1 {name=l33 lab=keep}
-C {lab_pin.sym} 280 520 0 0 {name=l34 lab=EN}
-C {lab_pin.sym} 320 490 0 1 {name=l35 lab=store}
-C {lab_pin.sym} 320 520 0 1 {name=l36 lab=VDD}
-T {W 0.42: feedback gate} 260 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 520 0 0 {name=M11
+C {lab_pin.sym} 340 590 0 1 {name=l37 lab=keep}
+C {lab_pin.sym} 300 560 0 0 {name=l38 lab=EN}
+C {lab_pin.sym} 340 530 0 1 {name=l39 lab=store}
+C {lab_pin.sym} 340 560 0 1 {name=l40 lab=VDD}
+T {W 0.42: feedback gate} 280 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 560 0 0 {name=M11
 L=0.15
 W=0.84
 nf=1
@@ -205,12 +209,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 550 0 1 {name=l37 lab=out_b}
-C {lab_pin.sym} 580 520 0 0 {name=l38 lab=store_b}
-C {lab_pin.sym} 620 490 0 1 {name=l39 lab=VDD}
-C {lab_pin.sym} 620 520 0 1 {name=l40 lab=VDD}
-T {W 0.84: predriver} 560 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 520 0 0 {name=M12
+C {lab_pin.sym} 660 590 0 1 {name=l41 lab=out_b}
+C {lab_pin.sym} 620 560 0 0 {name=l42 lab=store_b}
+C {lab_pin.sym} 660 530 0 1 {name=l43 lab=VDD}
+C {lab_pin.sym} 660 560 0 1 {name=l44 lab=VDD}
+T {W 0.84: predriver} 600 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 560 0 0 {name=M12
 L=0.15
 W=0.42
 nf=1
@@ -224,12 +228,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 920 490 0 1 {name=l41 lab=out_b}
-C {lab_pin.sym} 880 520 0 0 {name=l42 lab=store_b}
-C {lab_pin.sym} 920 550 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 920 520 0 1 {name=l44 lab=VSS}
-T {W 0.42: predriver} 860 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=M13
+C {lab_pin.sym} 980 530 0 1 {name=l45 lab=out_b}
+C {lab_pin.sym} 940 560 0 0 {name=l46 lab=store_b}
+C {lab_pin.sym} 980 590 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 980 560 0 1 {name=l48 lab=VSS}
+T {W 0.42: predriver} 920 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 840 0 0 {name=M13
 L=0.15
 W=2
 nf=1
@@ -243,11 +247,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} -20 780 0 0 {name=l45 lab=out_b}
-C {lab_pin.sym} 20 750 0 1 {name=l46 lab=VDD}
-C {lab_pin.sym} 20 780 0 1 {name=l47 lab=VDD}
-T {W 2: DOUT edge under 1 ns into 30 fF at ss_cold} -40 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 780 0 0 {name=M14
+C {lab_pin.sym} 20 870 0 1 {name=l49 lab=DOUT}
+C {lab_pin.sym} -20 840 0 0 {name=l50 lab=out_b}
+C {lab_pin.sym} 20 810 0 1 {name=l51 lab=VDD}
+C {lab_pin.sym} 20 840 0 1 {name=l52 lab=VDD}
+T {W 2: DOUT edge under 1 ns into 30 fF at ss_cold} -40 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 840 0 0 {name=M14
 L=0.15
 W=1
 nf=1
@@ -261,37 +266,37 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 320 750 0 1 {name=l48 lab=DOUT}
-C {lab_pin.sym} 280 780 0 0 {name=l49 lab=out_b}
-C {lab_pin.sym} 320 810 0 1 {name=l50 lab=VSS}
-C {lab_pin.sym} 320 780 0 1 {name=l51 lab=VSS}
-T {W 1: as M13} 260 840 0 0 0.2 0.2 {}
-C {capa.sym} 600 780 0 0 {name=C1
+C {lab_pin.sym} 340 810 0 1 {name=l53 lab=DOUT}
+C {lab_pin.sym} 300 840 0 0 {name=l54 lab=out_b}
+C {lab_pin.sym} 340 870 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 340 840 0 1 {name=l56 lab=VSS}
+T {W 1: as M13} 280 900 0 0 0.2 0.2 {}
+C {capa.sym} 640 840 0 0 {name=C1
 m=1
 value=2f
 footprint=1206
 device="estimated wire"}
-C {lab_pin.sym} 600 750 0 0 {name=l52 lab=ENB}
-C {lab_pin.sym} 600 810 0 0 {name=l53 lab=VSS}
-T {ENB route to both gates, estimate} 630 820 0 0 0.2 0.2 {}
-C {capa.sym} 900 780 0 0 {name=C2
+C {lab_pin.sym} 640 810 0 1 {name=l57 lab=ENB}
+C {lab_pin.sym} 640 870 0 1 {name=l58 lab=VSS}
+T {ENB route to both gates, estimate} 600 900 0 0 0.2 0.2 {}
+C {capa.sym} 960 840 0 0 {name=C2
 m=1
 value=1f
 footprint=1206
 device="estimated wire"}
-C {lab_pin.sym} 900 750 0 0 {name=l54 lab=store}
-C {lab_pin.sym} 900 810 0 0 {name=l55 lab=VSS}
-T {storage node route, estimate} 930 820 0 0 0.2 0.2 {}
-C {capa.sym} 0 1040 0 0 {name=C3
+C {lab_pin.sym} 960 810 0 1 {name=l59 lab=store}
+C {lab_pin.sym} 960 870 0 1 {name=l60 lab=VSS}
+T {storage node route, estimate} 920 900 0 0 0.2 0.2 {}
+C {capa.sym} 0 1120 0 0 {name=C3
 m=1
 value=1f
 footprint=1206
 device="estimated wire"}
-C {lab_pin.sym} 0 1010 0 0 {name=l56 lab=store_b}
-C {lab_pin.sym} 0 1070 0 0 {name=l57 lab=VSS}
-T {route to the predriver, estimate} 30 1080 0 0 0.2 0.2 {}
-C {iopin.sym} 20 -30 0 1 {name=p_VDD lab=VDD}
-C {iopin.sym} 320 30 0 1 {name=p_VSS lab=VSS}
-C {ipin.sym} 620 -30 0 1 {name=p_DB lab=DB}
-C {ipin.sym} -20 0 0 0 {name=p_EN lab=EN}
-C {opin.sym} 20 810 0 0 {name=p_DOUT lab=DOUT}
+C {lab_pin.sym} 0 1090 0 1 {name=l61 lab=store_b}
+C {lab_pin.sym} 0 1150 0 1 {name=l62 lab=VSS}
+T {route to the predriver, estimate} -40 1180 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -320 0 0 {name=p3 lab=DB}
+C {ipin.sym} -400 -280 0 0 {name=p4 lab=EN}
+C {opin.sym} -400 -240 0 0 {name=p5 lab=DOUT}

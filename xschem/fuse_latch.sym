@@ -12,19 +12,19 @@ L 4 -40 30 40 30 {}
 L 4 -40 -30 -40 30 {}
 L 4 40 -30 40 30 {}
 L 4 -60 -10 -40 -10 {}
-T {DB} -35 -15 0 0 0.15 0.15 {}
 L 4 -60 10 -40 10 {}
-T {EN} -35 5 0 0 0.15 0.15 {}
-L 4 40 -10 60 -10 {}
-T {DOUT} 35 -15 0 1 0.15 0.15 {}
-L 4 0 -50 0 -30 {}
-L 4 0 30 0 50 {}
-T {VDD} 5 -28 0 0 0.15 0.15 {}
-T {VSS} 5 16 0 0 0.15 0.15 {}
-B 5 -2.5 -52.5 2.5 -47.5 {name=VDD dir=inout}
-B 5 -2.5 47.5 2.5 52.5 {name=VSS dir=inout}
+L 4 60 -10 40 -10 {}
+L 4 -20 -50 -20 -30 {}
+L 4 -20 50 -20 30 {}
+B 5 -22.5 -52.5 -17.5 -47.5 {name=VDD dir=inout}
+B 5 -22.5 47.5 -17.5 52.5 {name=VSS dir=inout}
 B 5 -62.5 -12.5 -57.5 -7.5 {name=DB dir=in}
 B 5 -62.5 7.5 -57.5 12.5 {name=EN dir=in}
 B 5 57.5 -12.5 62.5 -7.5 {name=DOUT dir=out}
-T {@symname} -35 55 0 0 0.2 0.2 {}
-T {@name} 15 -55 0 0 0.2 0.2 {}
+T {DB} -35 -16 0 0 0.2 0.2 {}
+T {EN} -35 4 0 0 0.2 0.2 {}
+T {DOUT} 35 -16 0 1 0.2 0.2 {}
+T {VDD} -30 -27 0 0 0.2 0.2 {}
+T {VSS} -30 15 0 0 0.2 0.2 {}
+T {@symname} -35 35 0 0 0.2 0.2 {}
+T {@name} -35 -50 0 0 0.2 0.2 {}

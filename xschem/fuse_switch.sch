@@ -4,8 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by gen_sense_cells.py} -400 -480 0 0 0.25 0.25 {}
-T {W 30 L 0.15: 31 Ohm at ss_cold, 0.2 nA off at ff_hot, same on both legs} 60 -60 0 0 0.25 0.25 {}
+T {Typed out by gen_fuse_switch.py} -400 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.15
 W=30
@@ -20,7 +19,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {iopin.sym} 20 -30 0 0 {name=p1 lab=A}
-C {iopin.sym} 20 30 0 0 {name=p2 lab=B}
-C {ipin.sym} -20 0 0 0 {name=p3 lab=G}
-C {iopin.sym} 20 0 0 0 {name=p4 lab=VSS}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=A}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=G}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=B}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
+T {W 30 L 0.15: 31 Ohm at ss_cold, 0.2 nA off at ff_hot, same on both legs} -40 60 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=A}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=B}
+C {ipin.sym} -400 -320 0 0 {name=p3 lab=G}
+C {iopin.sym} -400 -280 0 0 {name=p4 lab=VSS}

@@ -1,0 +1,33 @@
+"""Types out fuse_sense.sch and fuse_sense.sym beside this file."""
+
+from schematic import Schematic, symbol
+
+PORTS = {'VDD': 'inout', 'VSS': 'inout', 'VCLAMP': 'in', 'SL': 'inout', 'RL': 'inout',
+         'SRST': 'in', 'PD': 'in', 'PDB': 'in', 'OUT': 'out'}
+
+sense = Schematic('fuse_sense', PORTS)
+
+# MIRROR
+sense.mos('M1', 'pfet_01v8_lvt', 'MG', 'MG', 'VDD', 'VDD', 80, 3, 8,
+          'W 80 L 3: 240 um2, 0.44 V overdrive at tt, long L keeps the drain-difference error near 1%')
+sense.mos('M2', 'pfet_01v8_lvt', 'OUT', 'MG', 'VDD', 'VDD', 80, 3, 8,
+          'matched to M1, 2x2 common centroid with end dummies')
+
+# CLAMPS
+sense.mos('M3', 'nfet_01v8', 'MG', 'VCLAMP', 'RL', 'VSS', 40, 1, 8,
+          'W 40 L 1 nf 8: 40 um2 for 0.75 mV sigma, replicated in the bias')
+sense.mos('M4', 'nfet_01v8', 'OUT', 'VCLAMP', 'SL', 'VSS', 40, 1, 8,
+          'matched to M3, 2x2 common centroid with end dummies')
+
+# RESET AND POWER-DOWN
+sense.mos('M5', 'nfet_01v8', 'OUT', 'SRST', 'VSS', 'VSS', 8, 0.15, 4,
+          'W 8: OUT near 50 mV against the margin-low mirror current')
+sense.mos('M6', 'nfet_01v8', 'OUT', 'PD', 'VSS', 'VSS', 1, 0.15, 1,
+          'minimum: mirror is off in power-down')
+sense.mos('M7', 'pfet_01v8', 'MG', 'PDB', 'VDD', 'VDD', 2, 0.35, 1,
+          'W 2 L 0.35: only the gate charge to move; L 0.15 would leak 0.4 uA into MG at ff_hot')
+
+sense.write('gen_fuse_sense.py')
+symbol('fuse_sense', [('VDD', 'inout', 'top'), ('VSS', 'inout', 'bottom'), ('VCLAMP', 'in', 'left'),
+                      ('SL', 'inout', 'right'), ('RL', 'inout', 'right'), ('SRST', 'in', 'left'),
+                      ('PD', 'in', 'left'), ('PDB', 'in', 'left'), ('OUT', 'out', 'right')], 140, 100)
