@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Write doc/crossings.rst from the signoff sim runs that `make crossings` leaves."""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+TITLE = "Crossings of the operating ranges"
+INTRO = """\
+The sign-off corners pair slow transistors with high poly resistance and capacitance, low supply and
+either temperature end, and fast ones with the opposite. The crossings below are the other ends that
+the specification's ranges allow: slow and cold at 1.98 V, fast and hot at 1.62 V, and passives against
+transistors (ss with low resistance and capacitance, ff with high) at both temperature ends. Each
+block's shortest bench was run once at each of them on the netlists named in each table, outside CI,
+by ``make crossings`` (``signoff sim`` on the configurations in ``signoff/crossings/``). Every figure is
+judged against the row of the sign-off configuration, and a miss is listed as it came out.
+
+This page is written by ``tools/crossings_table.py`` from those runs.
+"""
+
+
+def rows_of(config):
+    """Limits of every row that a configuration and its includes hold, by row name."""
+    rows, queue = {}, [Path(config)]
+    while queue:
+        data = tomllib.loads(queue.pop().read_text())
+        include = data.get("include", [])
+        queue += [Path(name) for name in ([include] if isinstance(include, str) else include)]
+        for row in data.get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+def exit_status(folder):
+    status = Path(str(folder).rstrip("/") + ".status")
+    if not status.is_file():
+        raise SystemExit(f"crossings: no {status}, so the run of {folder} did not end")
+    return int(status.read_text())
+
+
+def read_values(folder):
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise SystemExit(f"crossings: no {path}; the run did not finish")
+    with path.open(newline="") as handle:
+        records = list(csv.DictReader(handle))
+    if not records:
+        raise SystemExit(f"crossings: {path} holds no figure")
+    for record in records:
+        if set(record) != {"row", "where", "value", "unit", "netlist"}:
+            raise SystemExit(f"crossings: unexpected columns in {path}: {sorted(record)}")
+        try:
+            record["value"] = float(record["value"])
+        except ValueError:
+            raise SystemExit(f"crossings: unparsed value {record['value']!r} in {path}") from None
+    return records
+
+
+def judge(row, least, greatest):
+    low, high = row.get("min"), row.get("max")
+    met = (low is None or least >= low) and (high is None or greatest <= high)
+    if row.get("stretch"):
+        return "stretch, met" if met else "stretch, missed"
+    return "met" if met else "MISSED"
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
+def table(config, folder):
+    rows = rows_of(config)
+    groups = {}
+    for record in read_values(folder):
+        if record["row"] not in rows:
+            raise SystemExit(f"crossings: {folder} has row {record['row']!r}, which {config} does not hold")
+        groups.setdefault((record["row"], record["where"], record["unit"], record["netlist"]), []).append(record["value"])
+    lines = [config, "-" * len(config), ""]
+    status = exit_status(folder)
+    if status:
+        lines += [f"``signoff sim`` exited with status {status} on this run, so a bench may have failed. Every "
+                  "figure that it printed is listed.", ""]
+    lines += [".. list-table::", "   :header-rows: 1", "",
+             "   * - Row", "     - Corner", "     - Least", "     - Greatest", "     - Limit", "     - Netlist",
+             "     - Status"]
+    for (name, where, unit, netlist), values in sorted(groups.items()):
+        least, greatest = min(values), max(values)
+        lines += [f"   * - ``{name}``", f"     - {where}", f"     - {least:.4g} {unit}", f"     - {greatest:.4g} {unit}",
+                  f"     - {limit_text(rows[name])}", f"     - {netlist}", f"     - {judge(rows[name], least, greatest)}"]
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments):
+    if not arguments or any(":" not in argument for argument in arguments):
+        raise SystemExit("usage: crossings_table.py CONFIG:RUN_FOLDER ...")
+    parts = [TITLE, "=" * len(TITLE), "", INTRO]
+    for argument in arguments:
+        config, folder = argument.split(":", 1)
+        parts.append(table(config, folder))
+    sys.stdout.write("\n".join(parts))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
