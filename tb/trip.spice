@@ -34,8 +34,19 @@ vl_tap_hi l_tap_hi 0 0
 vl_srst l_srst 0 0
 vl_strobe l_strobe 0 {vdd}
 
+* REFERENCE CLAMP PROBE
+* The drawn sense stage is extracted with its devices renumbered, so the clamp's own vdsat can't be
+* read by name. A kit device of the clamp's size, held at the clamp's terminal voltages by sources that
+* draw nothing from the core, gives its vdsat. Under mismatch the probe has a draw of its own, about
+* 0.75 mV of threshold, which is small against the margin.
+e_probe_d probe_d 0 xdut.xsense.mg 0 1
+e_probe_g probe_g 0 xdut.vclamp 0 1
+e_probe_s probe_s 0 xdut.rl 0 1
+xprobe probe_d probe_g probe_s 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
++ nrd=0.0073 nrs=0.0073 sa=0 sb=0 sd=0 mult=1
+
 .control
-save DOUT vdda xdut.out xdut.xsense.mg xdut.rl @m.xdut.xsense.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+save DOUT vdda xdut.out xdut.xsense.mg xdut.rl @m.xprobe.msky130_fd_pr__nfet_01v8[vdsat]
 op
 let vh = 0.5 * v(vdda)
 let vs = v(vdda)
@@ -63,7 +74,7 @@ foreach mode 0 1 2
   dc rfuse0 $&r_start $&r_stop $&r_step
   let v_sense_start = v(xdut.out)[0]
   print v_sense_start
-  let margin = v(xdut.xsense.mg) - v(xdut.rl) - @m.xdut.xsense.xm3.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin = v(xdut.xsense.mg) - v(xdut.rl) - @m.xprobe.msky130_fd_pr__nfet_01v8[vdsat]
   meas dc r_trip when v(DOUT)=$vhalf rise=1
   meas dc ref_sat_margin find margin at=$&r_trip
   if $mode eq 0
