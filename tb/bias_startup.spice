@@ -1,9 +1,10 @@
-* bias_startup: bias and clamp gate settling from the supply ramp and from power-down release
+* bias_startup: bias and clamp gate settling from a fast and a slow supply ramp and from power-down release
 .include ../spice/fuse_read.spice
 .include core_rig.spice
 
 * SUPPLIES
-* Both supplies ramp in 10 ns from 100 ns, with the macro out of power-down.
+* Both supplies ramp in 10 ns from 100 ns, with the macro out of power-down. The second run ramps
+* them in 100 us instead, with PD held low.
 vdda vdda 0 pwl(0 0 100n 0 110n {vdd})
 vddl vddl 0 pwl(0 0 100n 0 110n {vdd})
 
@@ -40,10 +41,12 @@ save vdda PD xdut.vclamp xdut.xbias.nr
 run
 
 * SETTLING
-* The bias current is read as its voltage on the beta multiplier's resistor (node nr). Each
-* time runs from the supply reaching 99% of its final value, or from PD falling at the macro,
-* to the last crossing of a 2% error band.
+* The bias current is read as its voltage on the beta multiplier's resistor (node nr), and the error
+* is the larger of its and VCLAMP's relative errors from their final values. A ramp's time runs from the
+* supply's 99% point to the last exit from the 2% band after it, and is zero where both are inside the
+* band at that point and stay there, so it is never negative. PD release is timed from PD falling.
 let v_final = v(vdda)[length(vdda) - 1]
+set supply = "$&v_final"
 let v_ramp = 0.99 * v_final
 let vh = 0.5 * v_final
 meas tran t_ramp_end when v(vdda)=$&v_ramp rise=1
@@ -55,24 +58,45 @@ meas tran bias_end find v(xdut.xbias.nr) at=7.9u
 
 let clamp_error = abs(v(xdut.vclamp) / clamp_on - 1)
 let bias_error = abs(v(xdut.xbias.nr) / bias_on - 1)
-meas tran t_clamp when clamp_error=0.02 cross=last to=2.9u
-meas tran t_bias when bias_error=0.02 cross=last to=2.9u
-let t_last = t_clamp
-if t_bias gt t_clamp
-  let t_last = t_bias
+let settle_error = 0.5 * (clamp_error + bias_error + abs(clamp_error - bias_error))
+meas tran error_after max settle_error from=$&t_ramp_end to=2.9u
+let t_exit = t_ramp_end
+if error_after gt 0.02
+  meas tran t_exit when settle_error=0.02 cross=last from=$&t_ramp_end to=2.9u
 end
-let t_settle = 1e6 * (t_last - t_ramp_end)
+let t_settle = 1e6 * (t_exit - t_ramp_end)
+echo supply ramp of 10 ns
 print t_settle
 
 let clamp_error = abs(v(xdut.vclamp) / clamp_end - 1)
 let bias_error = abs(v(xdut.xbias.nr) / bias_end - 1)
-meas tran t_clamp when clamp_error=0.02 cross=last from=$&t_release to=7.9u
-meas tran t_bias when bias_error=0.02 cross=last from=$&t_release to=7.9u
-let t_last = t_clamp
-if t_bias gt t_clamp
-  let t_last = t_bias
+let settle_error = 0.5 * (clamp_error + bias_error + abs(clamp_error - bias_error))
+meas tran t_exit when settle_error=0.02 cross=last from=$&t_release to=7.9u
+let t_settle = 1e6 * (t_exit - t_release)
+echo PD release
+print t_settle
+
+* SLOW RAMP
+alter @vdda[pwl] = [ 0 0 1u 0 101u $supply ]
+alter @vddl[pwl] = [ 0 0 1u 0 101u $supply ]
+alter @vl_srst[pwl] = [ 0 0 1u 0 101u $supply ]
+alter @vl_pd[pwl] = [ 0 0 1 0 ]
+tran 20n 106u 0 50n
+
+let v_ramp = 0.99 * $supply
+meas tran t_ramp_end when v(vdda)=$&v_ramp rise=1
+meas tran clamp_end find v(xdut.vclamp) at=105.9u
+meas tran bias_end find v(xdut.xbias.nr) at=105.9u
+let clamp_error = abs(v(xdut.vclamp) / clamp_end - 1)
+let bias_error = abs(v(xdut.xbias.nr) / bias_end - 1)
+let settle_error = 0.5 * (clamp_error + bias_error + abs(clamp_error - bias_error))
+meas tran error_after max settle_error from=$&t_ramp_end to=105.9u
+let t_exit = t_ramp_end
+if error_after gt 0.02
+  meas tran t_exit when settle_error=0.02 cross=last from=$&t_ramp_end to=105.9u
 end
-let t_settle = 1e6 * (t_last - t_release)
+let t_settle = 1e6 * (t_exit - t_ramp_end)
+echo supply ramp of 100 us
 print t_settle
 .endc
 .end

@@ -1,0 +1,211 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import loop_gain  # noqa: E402
+
+FREQUENCY = np.logspace(0, 10, 401)
+
+
+def two_pole(gain, pole_1, pole_2, frequency=FREQUENCY):
+    s = 1j * frequency
+    return gain / ((1 + s / pole_1) * (1 + s / pole_2))
+
+
+def two_pole_answer(gain, pole_1, pole_2):
+    """Exact unity frequency and phase margin of a two-pole loop."""
+    # |T| = 1 is a quadratic in x = f^2
+    a = 1 / (pole_1 * pole_2) ** 2
+    b = 1 / pole_1 ** 2 + 1 / pole_2 ** 2
+    x = (-b + np.sqrt(b * b - 4 * a * (1 - gain ** 2))) / (2 * a)
+    unity = np.sqrt(x)
+    return unity, 180 - np.degrees(np.arctan(unity / pole_1) + np.arctan(unity / pole_2))
+
+
+# PHASE MARGIN
+
+@pytest.mark.parametrize("pole_2", [2e5, 1e6, 1e7])
+def test_two_pole_loop_gives_its_phase_margin(pole_2):
+    unity, margin = two_pole_answer(1000, 1e3, pole_2)
+    found_unity, found_margin = loop_gain.phase_margin(FREQUENCY, two_pole(1000, 1e3, pole_2))
+    assert found_margin == pytest.approx(margin, abs=0.3)
+    assert found_unity == pytest.approx(unity, rel=0.01)
+
+
+def test_half_the_gain_moves_the_margin():
+    _, margin = loop_gain.phase_margin(FREQUENCY, two_pole(1000, 1e3, 1e6))
+    _, halved = loop_gain.phase_margin(FREQUENCY, two_pole(500, 1e3, 1e6))
+    assert 51 < margin < 52
+    assert 65 < halved < 67
+
+
+def test_positive_feedback_has_no_phase_margin():
+    with pytest.raises(ValueError, match="negative feedback"):
+        loop_gain.phase_margin(FREQUENCY, -two_pole(1000, 1e3, 1e6))
+
+
+def test_gain_below_one_has_no_phase_margin():
+    response = two_pole(0.5, 1e3, 1e6)
+    assert loop_gain.phase_margin(FREQUENCY, response) is None
+    assert loop_gain.peak_gain(FREQUENCY, response) == pytest.approx(0.5, rel=1e-3)
+
+
+def two_crossings(first_margin, second_margin):
+    """A loop that falls through 1 at 100 Hz, rises above it at 31.6 kHz and falls again at 10 MHz."""
+    level = np.interp(np.log10(FREQUENCY), [0, 4, 5, 9, 10], [2, -2, 2, -2, -3])
+    phase = np.interp(np.log10(FREQUENCY), [0, 1.5, 2.5, 6.5, 7.5, 10],
+                      [0, first_margin - 180, first_margin - 180, second_margin - 180, second_margin - 180, -200])
+    return 10 ** level * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first, second", [(30, 70), (70, 30)])
+def test_worst_of_several_crossings_is_taken_in_both_orders(first, second):
+    crossings = loop_gain.unity_crossings(FREQUENCY, two_crossings(first, second))
+    assert [round(np.log10(f), 2) for f, _ in crossings] == [2, 4.5, 7]
+    unity, margin = loop_gain.phase_margin(FREQUENCY, two_crossings(first, second))
+    assert margin == pytest.approx(30, abs=0.5)
+    assert unity == pytest.approx(1e2 if first < second else 1e7, rel=0.01)
+
+
+def test_sample_exactly_at_unity_is_one_crossing():
+    response = 10 ** np.linspace(2, -2, len(FREQUENCY)) * np.exp(-1j * np.radians(60))
+    assert len(loop_gain.unity_crossings(FREQUENCY, response)) == 1
+    assert loop_gain.phase_margin(FREQUENCY, response)[1] == pytest.approx(120)
+
+
+# TIAN PROBE
+
+def probe_readings(gm, output, load):
+    """Both injections of a probe between an amplifier's output (x) and its input load (y)."""
+    # Voltage injection: x returns -output (gm + 1/load) times the voltage at y.
+    v_cut = 1 / (1 + output * (gm + 1 / load))
+    v_driving = v_cut - 1
+    # Current injection: the unit current splits between (1/output + gm) and 1/load.
+    i_probe = (1 / load) / (1 / output + gm + 1 / load)
+    return v_driving, v_cut, i_probe
+
+
+def test_probe_gives_the_loop_gain_with_both_sides_loaded():
+    s = 2j * np.pi * FREQUENCY
+    output = 1 / (1 / 100e3 + s * 1e-12)
+    load = 1 / (1 / 50e3 + s * 3e-12)
+    expected = 1e-3 * output * load / (output + load)
+    gain = loop_gain.return_ratio(*probe_readings(1e-3, output, load))
+    assert np.allclose(gain, expected, rtol=1e-9)
+    assert gain[0].real == pytest.approx(33.33, rel=1e-3)
+
+
+def test_probe_sides_swapped_gives_another_gain():
+    v_driving, v_cut, i_probe = probe_readings(1e-3, 100e3, 50e3)
+    assert loop_gain.return_ratio(v_driving, v_cut, i_probe) == pytest.approx(33.33, rel=1e-3)
+    assert abs(loop_gain.return_ratio(v_cut, v_driving, i_probe) - 33.33) > 1
+
+
+# GARBLED INPUT
+
+@pytest.mark.parametrize("frequency, gain", [
+    (FREQUENCY[:5], two_pole(1000, 1e3, 1e6, FREQUENCY[:5])),
+    (FREQUENCY, two_pole(1000, 1e3, 1e6)[:-1]),
+    (FREQUENCY[::-1], two_pole(1000, 1e3, 1e6)),
+    (FREQUENCY, np.where(FREQUENCY > 1e5, np.nan, two_pole(1000, 1e3, 1e6))),
+])
+def test_garbled_response_fails(frequency, gain):
+    with pytest.raises(ValueError):
+        loop_gain.phase_margin(frequency, gain)
+
+
+def write_sweep(path, rows):
+    lines = [" frequency v(a) v(a)"] + [f" {f:e} {1.0:e} {0.0:e}" for f in FREQUENCY[:rows]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_sweep_file_is_read(tmp_path):
+    write_sweep(tmp_path / "sweep.txt", 50)
+    frequency, vectors = loop_gain.read_columns(tmp_path / "sweep.txt", ["v(a)"])
+    assert len(frequency) == 50 and np.all(vectors["v(a)"] == 1)
+
+
+def test_truncated_sweep_fails(tmp_path):
+    write_sweep(tmp_path / "sweep.txt", 3)
+    with pytest.raises(ValueError):
+        loop_gain.read_columns(tmp_path / "sweep.txt", ["v(a)"])
+
+
+def test_sweep_with_a_garbled_row_fails(tmp_path):
+    write_sweep(tmp_path / "sweep.txt", 50)
+    text = (tmp_path / "sweep.txt").read_text().splitlines()
+    text[20] = text[20][:15]
+    (tmp_path / "sweep.txt").write_text("\n".join(text))
+    with pytest.raises(ValueError):
+        loop_gain.read_columns(tmp_path / "sweep.txt", ["v(a)"])
+
+
+def test_missing_column_or_file_fails(tmp_path):
+    write_sweep(tmp_path / "sweep.txt", 50)
+    with pytest.raises(ValueError):
+        loop_gain.read_columns(tmp_path / "sweep.txt", ["v(b)"])
+    with pytest.raises(OSError):
+        loop_gain.read_columns(tmp_path / "absent.txt", ["v(a)"])
+
+
+# FINDING THE LOOPS
+
+BIAS = """\
+.subckt fuse_bias VDD VSS PD PDB VCLAMP
+X4 n2 n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
+X0 n1 n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=10
+X7 n2 n2 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=5
+X2 n1 n2 n3 VSS sky130_fd_pr__nfet_01v8 l=1
++ w=20 nf=4
+X9 VSS n3 VSS sky130_fd_pr__res_high_po w=0.69 l=13.32
+X1 VCLAMP n1 VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=30
+X3 VCLAMP n4 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=30
+X8 n4 VCLAMP VSS sky130_fd_pr__res_high_po w=0.69 l=107.16
+X5 VSS n4 VSS sky130_fd_pr__res_high_po w=0.69 l=211.19
+X6 VCLAMP PD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2
+C1 n4 VSS 2f
+.ends fuse_bias
+"""
+
+
+def test_loops_are_found_by_connectivity():
+    ports, body = loop_gain.subcircuits(BIAS)["fuse_bias"]
+    loops = loop_gain.find_loops(ports, body)
+    assert loops["vclamp"]["name"] == "X3" and loops["vclamp"]["g"] == "n4"
+    assert loops["beta"]["name"] == "X2" and loops["beta"]["g"] == "n2"
+
+
+def test_broken_copy_cuts_each_gate_and_keeps_the_rest():
+    ports, body = loop_gain.subcircuits(BIAS)["fuse_bias"]
+    copy, driving = loop_gain.broken_cell("fuse_bias_loop", ports, body, loop_gain.find_loops(ports, body))
+    assert driving == {"vclamp": "n4", "beta": "n2"}
+    assert "X3 VCLAMP loop_vclamp_in VSS VSS" in copy
+    assert "vloop_vclamp n4 loop_vclamp_in dc 0 ac 0" in copy
+    assert "iloop_beta VSS n2 dc 0 ac 0" in copy
+    assert copy.count("\nX") == len(body) - 1
+
+
+def test_two_replicas_are_refused():
+    twice = BIAS.replace("C1 n4 VSS 2f", "X10 VCLAMP n4 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=30")
+    ports, body = loop_gain.subcircuits(twice)["fuse_bias"]
+    with pytest.raises(ValueError, match="2 candidates"):
+        loop_gain.find_loops(ports, body)
+
+
+def test_unterminated_subcircuit_fails():
+    with pytest.raises(ValueError):
+        loop_gain.subcircuits(BIAS.replace(".ends fuse_bias", ""))
+
+
+def test_deck_puts_the_broken_copy_into_the_core():
+    ports, body = loop_gain.subcircuits(BIAS)["fuse_bias"]
+    copy, driving = loop_gain.broken_cell("fuse_bias_loop", ports, body, loop_gain.find_loops(ports, body))
+    instance = loop_gain.bias_instance()
+    text = loop_gain.deck("header.spice", "cells.spice", copy, instance, driving, 1.8)
+    line = next(line for line in text.splitlines() if line.split()[:1] == [instance])
+    assert line.endswith(" fuse_bias_loop")
+    assert text.count("alter @v.xdut.%s.vloop_vclamp[acmag] = 1" % instance.lower()) == len(loop_gain.STATES)
