@@ -12,7 +12,7 @@ LAYOUTS := $(patsubst mag/%.tcl,build/gds/%.gds,$(wildcard mag/fuse_*.tcl))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists cosim layout read test pytest signoff pending clean
+.PHONY: all netlists cosim layout read test pytest signoff pending crossings worst-case-table clean
 
 all: netlists cosim layout
 
@@ -66,6 +66,26 @@ signoff: all
 pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings of the specification's ranges, outside CI.
+# The figures, misses too, are written to doc/crossings.rst. The drawn blocks' rows are judged on
+# their 30 fixed-seed mismatch samples, as in sign-off.
+CROSSING_CORNERS := ss_cold_1v98,ff_hot_1v62,ss_rclow_cold,ss_rclow_hot,ff_rchigh_cold,ff_rchigh_hot
+CROSSING_CORES ?= 4
+crossing_benches_fuse_macro := trip strobe fuse_stress powerdown bias_startup loop --samples 0
+crossing_benches_fuse_sense := sense_trip
+crossing_benches_fuse_ladder := ladder_dc
+crossing_benches_fuse_schmitt := hysteresis_wc
+CROSSING_CONFIGS := fuse_macro fuse_sense fuse_ladder fuse_schmitt
+
+crossings: all
+	$(foreach config,$(CROSSING_CONFIGS),signoff sim signoff/crossings/$(config).toml $(crossing_benches_$(config)) \
+	  --corner $(CROSSING_CORNERS) -j $(CROSSING_CORES) --out build/signoff/crossings-$(config); \
+	  echo $$? > build/signoff/crossings-$(config).status;)
+	$(PYTHON) tools/crossings_table.py $(foreach config,$(CROSSING_CONFIGS),signoff/crossings/$(config).toml:build/signoff/crossings-$(config)) \
+	  > build/crossings.rst
+	mv build/crossings.rst doc/crossings.rst
 
 clean:
 	rm -rf build

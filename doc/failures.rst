@@ -103,3 +103,60 @@ leaks about 0.2 uA per um of width at ff_hot, against 0.004 uA at L 0.35. The bu
 the mirror-gate pull-up of ``fuse_sense`` and the bias pull-up of ``fuse_bias`` are now L 0.35, and
 the core draws 0.37 uA in power-down at ff_hot (``signoff sim signoff/fuse_macro.toml powerdown
 --corner ff_hot``, schematic).
+
+Layout rule checks of the drawn blocks
+--------------------------------------
+
+The first runs of the three Magic scripts failed DRC in a few repeated ways, each fixed in the script
+(``signoff run`` on each block's analog configuration, then ``signoff extract``):
+
+- The first device generator call of the Schmitt drew nothing, because Magic's generators need a box
+  to exist, and a missing M1 left li.6 errors. A box is now set right after the cell is loaded.
+- Metal 1 ended flush with an mcon at guard-ring ties and stub ends (met1.4 and 791_m1.4, 42 places in
+  the ladder), and via1 and licon enclosures were short on the Schmitt (via.5a, met2.5, met1.5). Metal
+  now runs past each contact in the direction of its wire.
+- The 0.3 um p-tap rail under the clamp rows was too narrow for its contacts (licon.7, li.5). It is
+  0.45 um tall with the mcon inset.
+- The generators' lone gate contacts of M6 and M7 in the sense stage are below the 0.083 um2 metal 1
+  area (met1.6). They are enlarged.
+
+Open OUTB riser in the Schmitt
+------------------------------
+
+The riser of ``OUTB`` had no via on its middle metal 2 track, so the feedback gates were a net of
+their own and LVS counted 7 nets against 6 (``signoff extract signoff/fuse_schmitt.toml``). The via
+was added.
+
+Loop break without the gate load
+--------------------------------
+
+A DC-closed, AC-open break at ``CG`` without the replica's gate capacitance on the far side gave a
+phase margin of 90 degrees at tt, 14 degrees better than the real loop. That capacitance behind the
+divider's 34 kOhm is the loop's second pole. The ``loop`` bench uses a Tian probe at the cut
+instead, which keeps the loading on both sides, and gives 75.7 degrees at 7.80 MHz at tt, against
+75.1 degrees at 7.92 MHz from the break with the gate load copied onto ``CG`` (scratch decks at tt,
+schematic).
+
+A sample of the loop gain that lay exactly on unity was first counted as two crossings. The crossing
+test is now strict on both sides, with a test of its own.
+
+Sense stage trip at a crossing (fuse_sense)
+-------------------------------------------
+
+At the crossing of slow transistors with low poly resistance at -40 C and 1.62 V (``ss_rclow_cold``),
+one of the 30 fixed-seed samples of ``sense_trip_error`` came out at 4.03% against its 4% row, with a
+mean of 1.97% (``make crossings``, extracted). The sense stage alone trips 1.73% high at ss_cold and
+2.06% low at ff_hot without mismatch, against the 1.2% systematic line of the budget. Its sign follows
+the drain-voltage difference between the legs: the mirror diode sits at ``VDD - Vsg`` while ``OUT``
+trips at half the supply, and the clamps see the same difference.
+
+Two attempts were run on the schematic (``signoff sim signoff/fuse_sense.toml sense_trip --schematic
+--samples 0``, tt, ss_cold and ff_hot), each keeping W/L:
+
+1. Clamps W 80 L 2 nf 16 in place of W 40 L 1: 1.58% at ss_cold and -1.92% at ff_hot.
+2. Mirror W 120 L 4.5 nf 12 in place of W 80 L 3: 1.45% and -1.59%.
+
+Neither length removes the error, which comes from the stage's finite gain between the balance point
+and the half-supply crossing rather than from one device. The mirror would need 2.25 times its area
+to gain 0.3% at that crossing, so neither change was adopted. The crossing miss is on the pending
+list. Every sign-off corner meets the row, and the macro's own trip rows are met there.
