@@ -156,7 +156,7 @@ Two attempts were run on the schematic (``signoff sim signoff/fuse_sense.toml se
 1. Clamps W 80 L 2 nf 16 in place of W 40 L 1: 1.58% at ss_cold and -1.92% at ff_hot.
 2. Mirror W 120 L 4.5 nf 12 in place of W 80 L 3: 1.45% and -1.59%.
 
-Neither length removes the error, which comes from the stage's finite gain between the balance point
-and the half-supply crossing rather than from one device. The mirror would need 2.25 times its area
+Neither length removes most of the error, so it does not come from one device's output conductance
+alone. The mirror would need 2.25 times its area
 to gain 0.3% at that crossing, so neither change was adopted. The crossing miss is on the pending
 list. Every sign-off corner meets the row, and the macro's own trip rows are met there.
