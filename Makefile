@@ -87,5 +87,24 @@ crossings: all
 	  > build/crossings.rst
 	mv build/crossings.rst doc/crossings.rst
 
+# WORST-CASE TABLE
+# Outside CI. Worst-case sets and 30 fixed-seed samples of the trip and the hysteresis at the four
+# outer corners, then doc/worst_case.rst from their logs. The ff_cold samples take about 35 minutes
+# on three cores.
+WC_CORNERS := ss_cold ss_hot ff_cold ff_hot
+WC_OUT := build/signoff/worst-case
+WC_JOBS ?= 3
+
+worst-case-table: all
+	@mkdir -p $(WC_OUT)
+	for corner in $(WC_CORNERS); do \
+	  signoff sim signoff/fuse_macro.toml trip_wc --corner $$corner -j 1 --out $(WC_OUT)/trip_wc-$$corner || exit 1; \
+	  signoff sim signoff/fuse_schmitt.toml hysteresis_wc --corner $$corner -j 1 --out $(WC_OUT)/hysteresis_wc-$$corner || exit 1; \
+	  signoff sim signoff/fuse_schmitt.toml hysteresis --corner $$corner --samples 30 -j $(WC_JOBS) --out $(WC_OUT)/hysteresis-$$corner || exit 1; \
+	  signoff sim signoff/fuse_macro.toml trip --corner $$corner --samples 30 -j $(WC_JOBS) --out $(WC_OUT)/trip-$$corner || exit 1; \
+	done
+	$(PYTHON) -m sector_fuse.table $(WC_OUT) $(WC_CORNERS) > build/worst_case.rst
+	mv build/worst_case.rst doc/worst_case.rst
+
 clean:
 	rm -rf build

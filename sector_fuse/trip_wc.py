@@ -1,0 +1,80 @@
+import os
+import sys
+import time
+
+import numpy as np
+
+from . import mismatch, rig, worstcase
+
+OPERATING_STEP = (10.0, 0.03)    # C and V of the operating finite differences
+
+
+def environment():
+    try:
+        return {key: os.environ["SIGNOFF_" + key.upper()] for key in
+                ("header", "netlist", "dir", "corner", "temp", "vdd")}
+    except KeyError as error:
+        raise SystemExit(f"trip_wc runs under signoff, which sets {error.args[0]}")
+
+
+def report_variables(bench, variables):
+    print(f"* {len(variables)} mismatch variables, excluded:")
+    for item in bench.excluded:
+        print(f"*   {item.block} {item.name} ({item.description}): {item.reason}")
+
+
+def report(name, result):
+    temperature, supply = result.operating
+    print(f"* {result.bound} bound: {result.iterations} linearisations, "
+          f"turns {', '.join(f'{a:.1f}' for a in result.angles[1:]) or '-'} degrees, "
+          f"beta {worstcase.beta_of(result.statistical):.3f}")
+    print(f"{name} = {result.value:.6g}")
+    print(f"temp_{result.bound} = {temperature:g}")
+    print(f"vdd_{result.bound} = {supply:g}")
+
+
+def largest(variables, point, count=6):
+    order = np.argsort(-np.abs(point))[:count]
+    return ", ".join(f"{variables[i].name} {point[i]:+.2f}" for i in order)
+
+
+def run_search(variables, evaluate, name, bounds=("lower", "upper")):
+    env = environment()
+    start = np.array([float(env["temp"]), float(env["vdd"])])
+    lower = np.array([rig.TEMPERATURE_RANGE[0], rig.SUPPLY_RANGE[0]])
+    upper = np.array([rig.TEMPERATURE_RANGE[1], rig.SUPPLY_RANGE[1]])
+    figure = worstcase.Figure(evaluate, len(variables), mismatch.fd_groups(variables),
+                              operating_step=OPERATING_STEP, upper=upper)
+    nominal = figure(start, np.zeros(len(variables)))
+    print(f"{name}_nominal = {nominal:.6g}")
+    for bound in bounds:
+        before = figure.simulations
+        result = worstcase.search(figure, lower, upper, start, bound)
+        report(name, result)
+        print(f"* largest at the {bound} set: {largest(variables, result.statistical)}")
+        print(f"simulations_{bound} = {figure.simulations - before}")
+    print(f"simulations = {figure.simulations}")
+    return figure
+
+
+def main():
+    env = environment()
+    began = time.time()
+    log = open(os.path.join(env["dir"], "ngspice.log"), "w")
+    bench = rig.Rig(env["header"], env["netlist"], env["dir"], log=log)
+    try:
+        variables = bench.build_variables()
+        report_variables(bench, variables)
+        run_search(variables, bench.trip, "r_normal")
+    finally:
+        bench.close()
+        log.close()
+    print(f"* {env['corner']}: {time.time() - began:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (rig.BenchError, worstcase.SearchError, rig.NgspiceError, ValueError, KeyError) as error:
+        print(f"trip_wc: {error}", file=sys.stderr)
+        sys.exit(1)
