@@ -252,17 +252,16 @@ def render(corners, trip, hysteresis, trip_mc, hysteresis_mc):
     add("A worst-case value is compared with mean -+ 3 sigma of the samples only where the search ended")
     add("at the corner's own temperature and supply. The allowance is twice the sampling uncertainty of")
     add(f"mean -+ 3 sigma from {SAMPLES} samples, sigma sqrt(1/n + 9/(2(n-1))).")
-    add("The ``trip`` bench finds the trip where the DC sweep flips ``DOUT``, and the search takes the")
-    add("sense node's crossing of the Schmitt's rising threshold. Because every point of that sweep is")
-    add("solved afresh (see Figures), ``DOUT`` flips near the Schmitt's falling threshold, so the bench")
-    add("reads lower by the offset in the table, taken at the nominal point of the corner. The offset")
+    add("The ``trip`` bench reads the trip in a transient with a slowly rising fuse, and the search takes")
+    add("the sense node's crossing of the Schmitt's rising threshold from operating points. The two")
+    add("methods differ slightly at the nominal point of the corner, and that offset, given in the table,")
     add("is added to the samples before they are compared.")
     add("")
     rows = []
     for corner in corners:
         for figure, worst, mc, bounds in (("trip", trip[corner], trip_mc[corner], ("lower", "upper")),
                                           ("hysteresis", hysteresis[corner], hysteresis_mc[corner], ("lower",))):
-            offset = worst["nominal"] - mc["nominal"] if figure == "trip" else worst["nominal"] - mc["nominal"]
+            offset = worst["nominal"] - mc["nominal"]
             if math.isnan(offset):
                 offset = 0.0
             for bound in bounds:

@@ -7,8 +7,11 @@ vdda vdda 0 {vdd}
 vddl vddl 0 {vdd}
 
 * FUSES
-* Fuse 0 is swept; the others stay intact.
-rfuse0 FUSE0 0 1k
+* Fuse 0 is a bench model whose resistance, in ohms, follows the voltage of vramp. It rises slowly
+* through the tap's trip after the sense node is released from reset, as in a read of a fuse that is
+* a little higher each time. The others stay intact.
+vramp ramp 0 pwl(0 1k)
+bfuse0 FUSE0 0 i = v(FUSE0) / v(ramp)
 rfuse1 FUSE1 0 500
 rfuse2 FUSE2 0 500
 rfuse3 FUSE3 0 500
@@ -18,7 +21,8 @@ rfuse6 FUSE6 0 500
 rfuse7 FUSE7 0 500
 
 * CONTROL PINS
-* Held as during the strobe window of bit 0: powered, fuse 0 selected, sense node free, latch open.
+* As during the strobe window of bit 0: powered, fuse 0 selected, latch open. SRST holds the sense
+* node low for the first 200 ns.
 vl_pd l_pd 0 0
 vl_sel0 l_sel0 0 {vdd}
 vl_sel1 l_sel1 0 0
@@ -31,7 +35,7 @@ vl_sel7 l_sel7 0 0
 vl_tap_lo l_tap_lo 0 0
 vl_tap_nom l_tap_nom 0 {vdd}
 vl_tap_hi l_tap_hi 0 0
-vl_srst l_srst 0 0
+vl_srst l_srst 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
 vl_strobe l_strobe 0 {vdd}
 
 * REFERENCE CLAMP PROBE
@@ -46,19 +50,18 @@ xprobe probe_d probe_g probe_s 0 sky130_fd_pr__nfet_01v8 L=1 W=40 nf=8 ad=5.8 as
 + nrd=0.0073 nrs=0.0073 sa=0 sb=0 sd=0 mult=1
 
 .control
-save DOUT vdda xdut.out xdut.xsense.mg xdut.rl @m.xprobe.msky130_fd_pr__nfet_01v8[vdsat]
+set num_threads=1
+save DOUT vdda ramp xdut.out xdut.xsense.mg xdut.rl @m.xprobe.msky130_fd_pr__nfet_01v8[vdsat]
 op
-let vh = 0.5 * v(vdda)
 let vs = v(vdda)
-set vhalf = "$&vh"
 set vsupply = "$&vs"
 
-* A coarse then a fine rising sweep a mode: margin-low, normal, margin-high. The fine sweep starts 15%
-* below the coarse trip, where the fuse leg sinks far more than the mirror gives and the sense node
-* sits near 0.3 V, far below the Schmitt's lower threshold, so it starts intact, as every read starts
-* from reset. It ends 60 Ohm above, past the coarse step that holds the trip, and its step is 0.1%
-* of the trip.
-* Shell variables carry values across the plots that each sweep makes.
+* RAMPS
+* One read a mode: margin-low, normal, margin-high. Each ramp spans 0.72 to 1.35 times the tap's
+* typical value, which holds the corners and 3 sigma of mismatch, and takes 40 us. Halving that rate
+* moves the normal trip by 0.5 Ohm at tt. A DC sweep can't stand in here: the sign-off runs solve
+* every point of a DC sweep afresh, so the Schmitt keeps no state and DOUT would flip near its falling
+* threshold.
 foreach mode 0 1 2
   let v_lo = $vsupply * ($mode eq 0)
   let v_nom = $vsupply * ($mode eq 1)
@@ -66,17 +69,18 @@ foreach mode 0 1 2
   alter vl_tap_lo dc = $&v_lo
   alter vl_tap_nom dc = $&v_nom
   alter vl_tap_hi dc = $&v_hi
-  dc rfuse0 400 5000 40
-  meas dc r_coarse when v(DOUT)=$vhalf rise=1
-  let r_start = 0.85 * r_coarse
-  let r_stop = r_coarse + 60
-  let r_step = 0.001 * r_coarse
-  dc rfuse0 $&r_start $&r_stop $&r_step
-  let v_sense_start = v(xdut.out)[0]
-  print v_sense_start
+  let tap = 970 + 970 * ($mode eq 1) + 2425 * ($mode eq 2)
+  let r_start = 0.72 * tap
+  let r_stop = 1.35 * tap
+  alter @vramp[pwl] = [ 0 $&r_start 300n $&r_start 40.3u $&r_stop ]
+  tran 2n 40.3u 0 20n
+
+  let vh = 0.5 * $vsupply
+  meas tran v_sense_start find v(xdut.out) at=290n
+  meas tran t_trip when v(DOUT)=$&vh rise=1 from=300n
+  meas tran r_trip find v(ramp) at=$&t_trip
   let margin = v(xdut.xsense.mg) - v(xdut.rl) - @m.xprobe.msky130_fd_pr__nfet_01v8[vdsat]
-  meas dc r_trip when v(DOUT)=$vhalf rise=1
-  meas dc ref_sat_margin find margin at=$&r_trip
+  meas tran ref_sat_margin find margin at=$&t_trip
   if $mode eq 0
     let r_margin_low = r_trip
     print r_margin_low
