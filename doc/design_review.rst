@@ -48,23 +48,25 @@ voltage at trip from the block-level sizing deck of ``fuse_bias`` (not kept), th
        centre tripped at 2.50 kOhm at ss_hot.
      - Budget per corner from the kit's unit equation. Normal tap centred at 1.94 kOhm with
        2.85 um units of 485 Ohm. Clamp pair sized at the lowest fuse voltage.
-     - ``trip_normal`` at every corner, ``trip_normal_mismatch``. ``trip_normal_wc`` is on the
-       pending list.
+     - ``trip_normal`` at every corner, ``trip_normal_mismatch``, ``trip_normal_wc`` at every
+       corner.
    * - R5
      - medium
      - The worst-case search varied only each unit's sheet resistance, while the kit draws body
        and head apart, so it saw half the tap sigma that a Monte Carlo sees.
-     - One variable per unit whose sigma combines the body and head draws.
-     - The worst-case search is not built yet (pending ``trip_normal_wc``). Its unit test with
-       known sensitivities comes with it.
+     - A body and a head variable for each unit, each with the kit's own sigma, so the search sees
+       the same tap sigma as the kit's Monte Carlo.
+     - ``tests/test_worstcase.py`` (known sensitivities and covariance), and ``trip_wc`` against the
+       30-sample Monte Carlo in ``doc/worst_case.rst``.
    * - R6
      - medium
      - Ladder straps and contacts add 1 to 1.7% on the 2 kOhm path, and capacitance-only
        extraction can't see them.
-     - Identical straps for every unit, 1 Ohm per junction at most, computed from the drawn
-       geometry.
-     - No run can show it. The calculation comes with the ladder layout (pending
-       ``layout_fuse_ladder``).
+     - Straps computed from the drawn geometry and held inside a 0.3% line. The common-centroid
+       order needs straps that cross other units, so four junctions measure 1.19 to 1.89 Ohm
+       against the plan's 1 Ohm and the straps are not identical. That item is on the pending list.
+     - No run can show it. ``tools/ladder_straps.py`` computes 0.25% at the normal tap and 0.020%
+       on the tap ratios from the layout script.
    * - R7
      - medium
      - A swap of the margin taps passes every row, since the 500 Ohm and 5 kOhm pattern reads the
@@ -104,3 +106,56 @@ voltage at trip from the block-level sizing deck of ``fuse_bias`` (not kept), th
        The logic testbench's bank must carry the latch, ``strobe`` and ``srst`` behaviour.
      - ``read_pattern``. The bank rule is pending with the logic testbench
        (``logic_bank_latch``).
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed in the same way, from its generators, benches, sign-off
+configuration and the waveforms of one normal read at ss_cold and ff_hot. Findings C1 to C4 and their
+repairs are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 35 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - C1
+     - high
+     - The sense stage was sized by hand, and its trip at its own worst-case parameter sets was
+       unknown. The 30 fixed-seed mismatch samples cover about 2 sigma, not the beta = 3 ellipsoid.
+     - The worst-case parameter-set search of ``sector_fuse`` (``trip_wc`` and ``hysteresis_wc``).
+       No resize was needed: the trip at its own worst-case sets leaves 6.5% above and 4.2% below
+       the limits (``doc/worst_case.rst``).
+     - Row ``trip_normal_wc`` at every corner, the Schmitt's row ``schmitt_hysteresis_wc``, the
+       tests in ``tests/test_worstcase.py``, and the comparison with the Monte Carlo in
+       ``doc/worst_case.rst``.
+   * - C2
+     - medium
+     - The ``VCLAMP`` regulator and the beta multiplier are feedback loops, and no run showed their
+       stability.
+     - The ``loop`` bench cuts each loop with a Tian probe in a copy of ``fuse_bias`` inside the
+       real core, with the 5 pF and both clamp gates on ``VCLAMP``, in reset and in reads of 500 Ohm
+       and 5 kOhm fuses. The beta multiplier's loop is positive feedback whose gain stays below 1,
+       so it has no unity crossing and is judged by its peak gain instead.
+     - Rows ``loop_phase_margin`` (at least 45 degrees) and ``beta_loop_gain`` (at most 0.8) at
+       every corner.
+   * - C3
+     - low
+     - Start-up was shown only for a 10 ns supply ramp and for ``PD`` release. A slow ramp can let a
+       start-up detector turn off before the loop leaves the zero state, and timed from the 99% point
+       its settling came out negative, which sign-off refuses for a lone maximum.
+     - ``bias_startup`` adds a 100 us ramp with the macro out of power-down. Each ramp's time runs
+       from the supply's 99% point to the last exit from the 2% band after it, and is zero where the
+       bias and ``VCLAMP`` are inside the band by then and stay there.
+     - Row ``bias_startup`` at every corner, three figures a corner.
+   * - C4
+     - low
+     - CI took about 12 of its 30 minutes before the worst-case search, the analog configurations
+       and the extracted rows were added.
+     - Budgets: ``trip_wc`` at most 3 minutes over the five corners, each analog configuration at
+       most 2 minutes, extracted rows at most 1.5 times their schematic time.
+     - CI_TEXT

@@ -1,26 +1,33 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Every figure
-is from a schematic-level ngspice run. Where no run is named, it comes from a block-level sizing
-deck that was not kept in the repository; the whole-core figures can be checked with
-``signoff sim signoff/fuse_macro.toml BENCH --corner CORNER``.
+Each entry is a failure met while the macro was built, with its cause and the fix. Figures are from
+schematic-level ngspice runs unless an entry says extracted. Where no run is named, a figure comes
+from a block-level sizing deck that was not kept in the repository, and the whole-core figures can be
+checked with ``signoff sim signoff/fuse_macro.toml BENCH --corner CORNER``.
 
-Trip sweep stalled at ff_cold
------------------------------
+Trip sweep stalled at ff_cold, and read low at every corner
+-----------------------------------------------------------
 
-At ff_cold every point of the ``trip`` DC sweep needed dynamic gmin stepping, so one run of 3,450
-points took 9 minutes and the 30 mismatch samples there would have taken most of CI. Raising
-``itl2``, ``rshunt`` and looser tolerances changed nothing; the drivers, bias, Schmitt and latch were
-each replaced in turn without effect, and the same deck at 27 C stepped only 23 times, so the cause
-is the ff models at -40 C rather than one block. The trip is now found by a coarse sweep in 40 Ohm
-steps and a fine one in steps of 0.1% from 15% below the coarse trip, which takes about 2 minutes
-at ff_cold.
+At ff_cold every point of the first ``trip`` DC sweep needed dynamic gmin stepping, so one run of
+3,450 points took 9 minutes. A coarse sweep in 40 Ohm steps and a fine one in steps of 0.1% then
+brought it to about 2 minutes, and the cause was put down to the ff models at -40 C.
 
-The first fine window ended 2% above the coarse trip. In 3 of the 90 mismatch samples of a CI run
-the margin-low trip lay higher than that, though still inside the coarse step (959 Ohm against a
-coarse 940 Ohm at tt, sample 19), and the run gave no value. The window now ends 60 Ohm above the
-coarse trip, past the 40 Ohm coarse step, and that sample reads 959.3 Ohm.
+The worst-case search later showed the real cause. The sign-off runs load ngspice with
+``ngbehavior=hsa``, and in that mode ngspice solves every point of a DC sweep afresh from its
+initial junction voltages. Each point is a new operating point, which is slow where gmin stepping
+is needed, and a bistable block keeps no state from one point to the next. The Schmitt alone, swept
+up and down at ss_hot, flipped at 0.768 V both ways, against 0.948 and 0.752 V in a transient ramp.
+So ``DOUT`` flipped near the Schmitt's falling threshold, and the bench read the normal trip 1.3 to
+2.3% below the trip on rising resistance (1927.4 against 1959.4 Ohm at tt, schematic). Every row
+still held with that offset.
+
+``trip`` now reads each mode in a transient. The sense node is released from reset with the bench
+fuse at 0.72 times the tap, and the fuse's resistance rises to 1.35 times the tap in 40 us, so
+``DOUT`` rises at the trip on rising resistance, as in a read. The normal trip at tt is 1960.3 Ohm,
+against 1959.4 Ohm from the operating points of ``trip_wc``, and 1959.8 Ohm at half the ramp rate
+(``signoff sim signoff/fuse_macro.toml trip --corner tt --samples 0``, sense stage, ladder and
+Schmitt extracted). A run takes about 15 s at every corner, ff_cold included.
 
 Buffered control nets shorted to their ports
 --------------------------------------------
@@ -160,3 +167,16 @@ Neither length removes most of the error, so it does not come from one device's 
 alone. The mirror would need 2.25 times its area
 to gain 0.3% at that crossing, so neither change was adopted. The crossing miss is on the pending
 list. Every sign-off corner meets the row, and the macro's own trip rows are met there.
+
+Schmitt thresholds for the worst-case search (sector_fuse)
+----------------------------------------------------------
+
+The first probe took the Schmitt's rising threshold from one ramp and read it on the input node. The
+Schmitt's kickback through the source resistor and coarse time steps quantised the crossing by 10 to
+15 mV, and the search turned by 26 degrees from one linearisation to the next without settling. The
+probe now reads the ramp source and refines with a second ramp of 30 mV/us around the coarse value.
+
+At ss_cold the coarse falling threshold lagged the true one by 18 mV, because the output edge is
+slow there, and fell outside the first fine window of 30 mV on each side
+(``build/signoff/worst-case/hysteresis_wc-ss_cold``). The fine window is now 60 mV on each side over
+4 us.

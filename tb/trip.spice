@@ -72,13 +72,31 @@ foreach mode 0 1 2
   let tap = 970 + 970 * ($mode eq 1) + 2425 * ($mode eq 2)
   let r_start = 0.72 * tap
   let r_stop = 1.35 * tap
-  alter @vramp[pwl] = [ 0 $&r_start 300n $&r_start 40.3u $&r_stop ]
+  set ramp_start = "$&r_start"
+  set ramp_stop = "$&r_stop"
+  alter @vramp[pwl] = [ 0 $ramp_start 300n $ramp_start 40.3u $ramp_stop ]
   tran 2n 40.3u 0 20n
 
+  * A trip outside the ramp is reported at the ramp's end that it lies beyond. Both ends lie outside
+  * every row's limits, so such a read fails its row instead of voiding the run.
   let vh = 0.5 * $vsupply
   meas tran v_sense_start find v(xdut.out) at=290n
-  meas tran t_trip when v(DOUT)=$&vh rise=1 from=300n
-  meas tran r_trip find v(ramp) at=$&t_trip
+  meas tran dout_start find v(DOUT) at=300n
+  meas tran dout_top max v(DOUT) from=300n
+  if dout_start gt vh
+    echo trip below the ramp in mode $mode
+    let t_trip = 300n
+    let r_trip = $ramp_start
+  end
+  if (dout_start le vh) and (dout_top le vh)
+    echo trip above the ramp in mode $mode
+    let t_trip = 40.2u
+    let r_trip = $ramp_stop
+  end
+  if (dout_start le vh) and (dout_top gt vh)
+    meas tran t_trip when v(DOUT)=$&vh rise=1 from=300n
+    meas tran r_trip find v(ramp) at=$&t_trip
+  end
   let margin = v(xdut.xsense.mg) - v(xdut.rl) - @m.xprobe.msky130_fd_pr__nfet_01v8[vdsat]
   meas tran ref_sat_margin find margin at=$&t_trip
   if $mode eq 0
