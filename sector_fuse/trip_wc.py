@@ -57,24 +57,32 @@ def run_search(variables, evaluate, name, bounds=("lower", "upper")):
     return figure
 
 
-def main():
+def run_bench(name, figure_of, bounds=("lower", "upper"), schmitt_only=False):
+    """One worst-case bench: the rig in one ngspice process, its variables, the search and its report.
+
+    figure_of(bench) gives the figure as a function of the operating and statistical parameters.
+    """
     env = environment()
     began = time.time()
-    log = open(os.path.join(env["dir"], "ngspice.log"), "w")
-    bench = rig.Rig(env["header"], env["netlist"], env["dir"], log=log)
-    try:
-        variables = bench.build_variables()
-        report_variables(bench, variables)
-        run_search(variables, bench.trip, "r_normal")
-    finally:
-        bench.close()
-        log.close()
+    with open(os.path.join(env["dir"], "ngspice.log"), "w") as log:
+        bench = rig.Rig(env["header"], env["netlist"], env["dir"], log=log, schmitt_only=schmitt_only)
+        try:
+            variables = bench.build_variables(include_core=not schmitt_only)
+            report_variables(bench, variables)
+            run_search(variables, figure_of(bench), name, bounds=bounds)
+        finally:
+            bench.close()
     print(f"* {env['corner']}: {time.time() - began:.0f} s")
 
 
-if __name__ == "__main__":
+def command(bench_name, name, figure_of, **options):
+    """Entry point of a command bench, which must exit non-zero when a simulation fails."""
     try:
-        main()
+        run_bench(name, figure_of, **options)
     except (rig.BenchError, worstcase.SearchError, rig.NgspiceError, ValueError, KeyError) as error:
-        print(f"trip_wc: {error}", file=sys.stderr)
+        print(f"{bench_name}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    command("trip_wc", "r_normal", lambda bench: bench.trip)
