@@ -28,6 +28,9 @@ def run_folder(tmp_path, lines, status="0"):
     folder = tmp_path / "run"
     (folder / "spec").mkdir(parents=True)
     (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(lines) + "\n")
+    (folder / "netlists").mkdir()
+    (folder / "netlists" / "fuse_sense.spice").write_text("")
+    (folder / "netlists" / "fuse_bias.schematic.spice").write_text("")
     (tmp_path / "run.status").write_text(status + "\n")
     return str(tmp_path / "config.toml"), str(folder)
 
@@ -73,3 +76,24 @@ def test_run_that_did_not_end_fails(tmp_path):
     (tmp_path / "run.status").unlink()
     with pytest.raises(SystemExit):
         crossings_table.table(config, folder)
+
+
+def test_extracted_and_schematic_blocks_are_named(tmp_path):
+    config, folder = run_folder(tmp_path, ["trip_normal,ff_hot_1v62,1600,Ohm,schematic"])
+    assert "extracted: ``fuse_sense``; schematic: ``fuse_bias``" in crossings_table.table(config, folder)
+
+
+def test_run_without_netlists_fails(tmp_path):
+    config, folder = run_folder(tmp_path, ["trip_normal,ff_hot_1v62,1600,Ohm,schematic"])
+    for path in (Path(folder) / "netlists").iterdir():
+        path.unlink()
+    with pytest.raises(SystemExit):
+        crossings_table.table(config, folder)
+
+
+def test_samples_are_grouped_by_corner(tmp_path):
+    config, folder = run_folder(tmp_path, ["trip_normal,ss_rclow_cold sample 1,1600,Ohm,layout",
+                                           "trip_normal,ss_rclow_cold sample 2,2600,Ohm,layout"])
+    text = crossings_table.table(config, folder)
+    assert text.count("     - ss_rclow_cold") == 1
+    assert "2600 Ohm" in text and "MISSED" in text

@@ -10,13 +10,21 @@ TITLE = "Crossings of the operating ranges"
 INTRO = """\
 The sign-off corners pair slow transistors with high poly resistance and capacitance, low supply and
 either temperature end, and fast ones with the opposite. The crossings below are the other ends that
-the specification's ranges allow: slow and cold at 1.98 V, fast and hot at 1.62 V, and passives against
-transistors (ss with low resistance and capacitance, ff with high) at both temperature ends. Each
-block's shortest bench was run once at each of them on the netlists named in each table, outside CI,
-by ``make crossings`` (``signoff sim`` on the configurations in ``signoff/crossings/``). Every figure is
-judged against the row of the sign-off configuration, and a miss is listed as it came out.
+the specification's ranges allow: slow and cold at 1.98 V (``ss_cold_1v98``), fast and hot at 1.62 V
+(``ff_hot_1v62``), and passives against transistors at both temperature ends (``ss_rclow_*`` with
+low resistance and capacitance, ``ff_rchigh_*`` with high). Each block's shortest bench was run once
+at each of them, outside CI, by ``make crossings`` (``signoff sim`` on the configurations in
+``signoff/crossings/``):
 
-This page is written by ``tools/crossings_table.py`` from those runs.
+- ``fuse_bias``: ``bias_startup``, ``loop`` and ``powerdown``
+- ``fuse_sense``, ``fuse_ladder``, ``fuse_switch`` and ``fuse_schmitt`` in the core: ``trip`` and
+  ``fuse_stress``
+- ``fuse_latch`` and ``fuse_buf``: ``strobe``
+- the drawn blocks alone: ``sense_trip``, ``ladder_dc`` and ``hysteresis_wc``, the first two on 30
+  fixed-seed mismatch samples as in sign-off
+
+Every figure is judged against the row of the sign-off configuration, and a miss is listed as it
+came out. This page is written by ``tools/crossings_table.py`` from those runs.
 """
 
 
@@ -57,6 +65,21 @@ def read_values(folder):
     return records
 
 
+def netlists(folder):
+    """Which blocks the run simulated from their extracted layouts, read from its netlists folder."""
+    names = sorted(path.name for path in (Path(folder) / "netlists").glob("*.spice"))
+    if not names:
+        raise SystemExit(f"crossings: {folder} holds no netlists")
+    extracted = [name[:-len(".spice")] for name in names if not name.endswith(".schematic.spice")]
+    schematic = [name[:-len(".schematic.spice")] for name in names if name.endswith(".schematic.spice")]
+    parts = []
+    if extracted:
+        parts.append("extracted: " + ", ".join(f"``{name}``" for name in extracted))
+    if schematic:
+        parts.append("schematic: " + ", ".join(f"``{name}``" for name in schematic))
+    return "Netlists " + "; ".join(parts) + "."
+
+
 def judge(row, least, greatest):
     low, high = row.get("min"), row.get("max")
     met = (low is None or least >= low) and (high is None or greatest <= high)
@@ -78,18 +101,20 @@ def table(config, folder):
     for record in read_values(folder):
         if record["row"] not in rows:
             raise SystemExit(f"crossings: {folder} has row {record['row']!r}, which {config} does not hold")
-        groups.setdefault((record["row"], record["where"], record["unit"], record["netlist"]), []).append(record["value"])
-    lines = [config, "-" * len(config), ""]
+        corner = record["where"].split(" sample ")[0]
+        groups.setdefault((record["row"], corner, record["unit"], record["netlist"]), []).append(record["value"])
+    lines = [config, "-" * len(config), "", netlists(folder), ""]
     status = exit_status(folder)
     if status:
         lines += [f"``signoff sim`` exited with status {status} on this run, so a bench may have failed. Every "
                   "figure that it printed is listed.", ""]
     lines += [".. list-table::", "   :header-rows: 1", "",
-             "   * - Row", "     - Corner", "     - Least", "     - Greatest", "     - Limit", "     - Netlist",
-             "     - Status"]
+             "   * - Row", "     - Corner", "     - Values", "     - Least", "     - Greatest", "     - Limit",
+             "     - Netlist", "     - Status"]
     for (name, where, unit, netlist), values in sorted(groups.items()):
         least, greatest = min(values), max(values)
-        lines += [f"   * - ``{name}``", f"     - {where}", f"     - {least:.4g} {unit}", f"     - {greatest:.4g} {unit}",
+        lines += [f"   * - ``{name}``", f"     - {where}", f"     - {len(values)}", f"     - {least:.4g} {unit}",
+                  f"     - {greatest:.4g} {unit}",
                   f"     - {limit_text(rows[name])}", f"     - {netlist}", f"     - {judge(rows[name], least, greatest)}"]
     return "\n".join(lines) + "\n"
 

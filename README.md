@@ -27,39 +27,60 @@ transparent latch resolve the bit, and a SystemVerilog sequencer steps through t
 ```
 
 Every control pin of the core has a two-inverter input buffer (`fuse_buf`). The leaf cells are
-xschem schematics in `xschem/`, the core `spice/fuse_read.spice` is hand-written SPICE, and the
-sequencer is `rtl/fuse_seq.sv`.
+xschem schematics in `xschem/`, each typed out by its own generator (`gen_fuse_*.py`) on a shared
+writer (`schematic.py`). The sense stage, the Schmitt trigger and the reference ladder are drawn by
+one Magic Tcl script each in `mag/`, and sign-off simulates them from their extracted layouts. The
+core `spice/fuse_read.spice` is hand-written SPICE, and the sequencer is `rtl/fuse_seq.sv`.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/fuse_macro.toml` (verdict SIGNOFF
-OPEN) on the schematic, with every analog block as transistors, estimated wire loads, and the
-sequencer in d_cosim (Icarus) where the bench is a read. Each is the worst over the corners that
-its row names. Nothing is drawn or extracted yet, so no row marked extracted in the specification
-is met on an extracted layout.
+RESULTS_TABLE
 
-| Row | Bench | Limit | Result (schematic) | Worst at |
+## Worst-case parameter sets
+
+The sense stage is judged at per-performance worst-case parameter sets (Schwencker et al., Analog
+Circuit Sizing using Adaptive Worst-Case Parameter Sets, sections 2 and 3). For each figure and
+bound, the search in `sector_fuse` takes temperature and supply to the ends that the sign of their
+gradient gives, then places the kit's mismatch on the beta = 3 ellipsoid from a linearisation over
+every threshold and every poly body and head, and repeats until the set turns less than 5 degrees.
+It finds the devices in the sign-off netlist by connectivity, so it runs on the extracted blocks.
+All points of one search run in one ngspice process, in 76 to 77 simulations a corner for the two
+trip bounds and 27 to 30 for the hysteresis.
+
+| Figure | ss corners | ff corners | tt | Limit |
 |---|---|---|---|---|
-| `read_typical` | `read_pattern` | 32 reads | 32 | tt |
-| `read_corners` | `read_pattern` | 32 reads | 32 at every corner | all five |
-| `trip_normal` | `trip` | 1500 to 2500 Ohm | 1614 to 2287 Ohm (1927 at tt) | ff_cold, ss_hot |
-| `trip_normal_mismatch` | `trip`, 30 fixed-seed samples | 1500 to 2500 Ohm | 1586 to 2334 Ohm | ff_cold, ss_hot |
-| `trip_normal_stretch` (stretch) | `trip` | 1800 to 2200 Ohm | missed at ss_hot, ff_cold, ff_hot | ff_cold |
-| `trip_margin_low` | `trip` | 750 to 1250 Ohm | 811 to 1153 Ohm (971 at tt) | ff_cold, ss_hot |
-| `trip_margin_high` | `trip` | 2625 to 4375 Ohm | 2807 to 3982 Ohm (3355 at tt) | ff_cold, ss_hot |
-| `ref_sat_margin` (own row) | `trip` | at least 0.05 V | 0.216 V | ss_cold |
-| `strobe_to_valid` | `strobe` | at most 40 ns | 14.0 ns | ss_hot |
-| `fuse_voltage` | `fuse_stress` | at most 0.4 V | 0.300 V | ff_hot |
-| `read_current` | `read_current` | at most 1.5 mA | 0.296 mA | tt |
-| `powerdown_current` | `powerdown` | at most 5 uA | 0.37 uA | ff_hot |
-| `bias_startup` | `bias_startup` | at most 1 us | 0.315 us | ss_cold |
-| `trip_normal_wc`, `model_trip`, `logic_*`, `flow_*` | | | not built yet, pending | |
+WC_ROWS
 
-Rows not yet built or met are listed in `signoff/pending`, which CI prints. Two planted faults in
-`tests/faults` are applied to copies of the project by the sign-off run and must each fail a row:
-a sequencer that starts a read on the level of `read` (caught by `read_typical`, 24 of 32 reads),
-and swapped margin tap switches in the core (caught by `trip_margin_low`, 2807 to 3982 Ohm), both
-from the faults check of `signoff run signoff/fuse_macro.toml` on the schematic.
+Lower trip sets land at -40 C and 1.98 V, upper ones at 125 C and 1.62 V, and the hysteresis sets
+at 125 C and 1.62 V. `doc/worst_case.rst` compares them with 30 fixed-seed Monte Carlo samples at
+ss_cold, ss_hot, ff_cold and ff_hot, which agree within the sampling spread, and describes the
+variables that the search leaves out and why. The slow and fast corners alone understate the
+spread. At ss_hot the trip's Monte Carlo reaches 2354 Ohm, and its worst-case set 2394 Ohm.
+
+## Layout
+
+| Block | Size (um) | Area (um2) | Matching drawn |
+|---|---|---|---|
+| `fuse_sense` | 38.04 x 41.59 | 1582 | Mirror pair and clamp pair each in two rows of ABBA over BAAB, end dummies tied off |
+| `fuse_ladder` | 164.24 x 23.46 | 3853 | 49 units in one row: the seven ladder units in the centre with the centroids of the 1, 2 and 3.5 kOhm sections on it, the two shunts interleaved S Q Q S outward, a dummy at each end |
+| `fuse_schmitt` | 11.48 x 11.26 | 129 | none needed |
+
+The three blocks take 0.0056 mm2 (`CELL.area_um2` from `signoff run` on each block's analog
+configuration). Only capacitance is extracted, so the ladder's strap and contact resistance is
+computed from the drawn geometry by `tools/ladder_straps.py`. It adds 4.85 Ohm (0.25%) at the
+normal tap, inside its 0.3% line, and 0.016% and 0.020% to the two tap ratios. The common-centroid
+order needs straps that cross other units, so four junctions measure 1.19 to 1.89 Ohm against the
+planned 1 Ohm and the straps are not identical. That item is on the pending list.
+
+![fuse_sense](doc/fuse_sense.png)
+![fuse_ladder](doc/fuse_ladder.png)
+![fuse_schmitt](doc/fuse_schmitt.png)
+
+## Crossings
+
+Each block's shortest bench was run once outside CI at the crossings of the specification's
+ranges: slow and cold at 1.98 V, fast and hot at 1.62 V, and passives against transistors at both
+temperature ends. `doc/crossings.rst` lists every figure. CROSSING_TEXT
 
 ## Use
 
@@ -77,6 +98,9 @@ configuration in `signoff/`):
 make test
 ```
 
+Two longer runs stay outside CI and rewrite their pages in `doc/`: `make crossings` (about
+7 minutes on 8 cores) and `make worst-case-table` (about 7 minutes).
+
 ## Ports of fuse_read
 
 | Port | Direction | Description |
@@ -91,15 +115,17 @@ make test
 | `DOUT` | output | Latched bit, 1 for a blown fuse |
 
 The sequencer, the read sequence and the margin-read procedure are described in
-`doc/margin_read.rst`. The design review of the plan is in `doc/design_review.rst`, and the design
-failures met so far, with their causes and fixes, are in `doc/failures.rst`.
+`doc/margin_read.rst`. The design reviews of the plan and of the first cut are in
+`doc/design_review.rst`, and the design failures met so far, with their causes and fixes, are in
+`doc/failures.rst`.
 
 ## Tools
 
 The project needs, on PATH: ngspice 45 built with d_cosim and Icarus support (`ivlng`), xschem,
-Icarus Verilog, GNU make, Python 3.11 with pytest, and the SKY130 kit (sky130A) under `PDK_ROOT`.
-`.ci/run` installs the Python packages and checks that the rest is present.
+Magic, Netgen and KLayout (for sign-off's DRC, LVS and extraction, and the layout pictures), Icarus
+Verilog, GNU make, Python 3.11 with pytest and numpy, and the SKY130 kit (sky130A) under
+`PDK_ROOT`. `.ci/run` installs the Python packages and checks that the rest is present.
 
 Sign-off needs the `signoff` command, which judges every row of `signoff/fuse_macro.limits.toml`
-at the corners of `signoff/corners.limits.toml`. Its last line is the verdict. Only SIGNOFF PASS
+and of the drawn blocks' own configurations at the corners of `signoff/corners.limits.toml`. Its last line is the verdict. Only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
