@@ -46,7 +46,7 @@ def main():
         taps = "ok" if all(bits[read, index][3] for index in range(8)) else "wrong"
         print(f"{mode:16} {expected}  {word(bits, read, 1, half)}  {word(bits, read, 2, half)}  {taps}")
     verdict = "PASS" if count >= needed else "FAIL"
-    print(f"read_pattern at tt (schematic): {count} of {needed} reads correct: {verdict}")
+    print(f"read_pattern at tt: {count} of {needed} reads correct: {verdict}")
     return 0 if verdict == "PASS" else 1
 
 

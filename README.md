@@ -34,7 +34,49 @@ core `spice/fuse_read.spice` is hand-written SPICE, and the sequencer is `rtl/fu
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `.ci/run` on a clean clone, which ran `signoff run` on each
+configuration in `signoff/` in 369 s on 8 cores. The macro's rows simulate the core with the drawn
+sense stage, Schmitt trigger and ladder extracted (capacitance only) and the bias, switches, latch
+and buffers as schematics, with their estimated wire loads, and with the sequencer in d_cosim
+(Icarus) where the bench is a read. signoff labels that mixed netlist schematic in its table. The
+drawn blocks' own rows are on their extracted layouts alone. Each figure is the worst over the
+corners that its row names.
+
+| Row | Bench | Limit | Result | Worst at |
+|---|---|---|---|---|
+| `read_typical` | `read_pattern` | 32 reads | 32 | tt |
+| `read_corners` | `read_pattern` | 32 reads | 32 at every corner | all five |
+| `trip_normal` | `trip` | 1500 to 2500 Ohm | 1640.9 to 2328.7 Ohm (1960.3 at tt) | ff_cold, ss_hot |
+| `trip_normal_wc` | `trip_wc` | 1500 to 2500 Ohm | 1597.2 to 2393.8 Ohm | ff_cold and ff_hot, ss_cold and ss_hot |
+| `trip_normal_mismatch` | `trip`, 30 fixed-seed samples | 1500 to 2500 Ohm | 1597.6 to 2353.6 Ohm | ff_cold, ss_hot |
+| `trip_normal_stretch` (stretch) | `trip` | 1800 to 2200 Ohm | missed at ss_cold, ss_hot, ff_cold and ff_hot | ff_cold |
+| `trip_margin_low` | `trip` | 750 to 1250 Ohm | 825.7 to 1178.7 Ohm (988.1 at tt) | ff_cold, ss_hot |
+| `trip_margin_high` | `trip` | 2625 to 4375 Ohm | 2859.8 to 4052.4 Ohm (3416.0 at tt) | ff_cold, ss_hot |
+| `strobe_to_valid` | `strobe` | at most 40 ns | 21.07 ns | ss_hot |
+| `fuse_voltage` | `fuse_stress` | at most 0.4 V | 0.302 V | ff_hot |
+| `read_current` | `read_current` | at most 1.5 mA | 0.296 mA | tt |
+| `powerdown_current` | `powerdown` | at most 5 uA | 0.37 uA | ff_hot |
+| `bias_startup` | `bias_startup` | at most 1 us | 0.317 us (the 100 us ramp is settled by its 99% point at every corner) | ss_cold |
+| `ref_sat_margin` (own row) | `trip` | at least 0.05 V | 0.217 V | ss_cold |
+| `loop_phase_margin` (own row) | `loop` | at least 45 degrees | 72.7 degrees | ff_hot |
+| `beta_loop_gain` (own row) | `loop` | at most 0.8 | 0.529 | ff_hot |
+| `sense_trip_error` (`fuse_sense`, own row) | `sense_trip`, 30 samples a corner | -4 to 4% | -3.09 to 3.68% | ss_cold |
+| `ladder_ratio_error` (`fuse_ladder`, own row) | `ladder_dc`, 30 samples a corner | -2.1 to 2.1% | -1.23 to 1.38% | ff_cold |
+| `schmitt_hysteresis_wc` (`fuse_schmitt`, own row) | `hysteresis_wc` | at least 100 mV | 117.9 mV | ff_cold and ff_hot |
+| `model_trip`, `logic_*`, `flow_*` | | | not built yet, pending | |
+
+The three drawn blocks have zero DRC errors and match their schematics in LVS, and their
+configurations end SIGNOFF PASS. The macro's ends SIGNOFF OPEN, because the model, logic and flow
+rows are not built yet. They and the other open items are listed in `signoff/pending`, which CI
+prints.
+
+Three planted faults in `tests/faults` are applied to copies of the project by the sign-off run,
+and each is caught in that CI run:
+
+- A sequencer that starts a read on the level of `read` fails `read_typical` (24 of 32 reads).
+- Swapped margin tap switches in the core fail `trip_margin_low`. The margin-low read then trips
+  above the end of its ramp, and the bench reports that end, 1309.5 Ohm.
+- A ladder whose `THI` port is strapped to the wrong unit's head fails LVS of `fuse_ladder`.
 
 ## Worst-case parameter sets
 
@@ -45,23 +87,26 @@ gradient gives, then places the kit's mismatch on the beta = 3 ellipsoid from a 
 every threshold and every poly body and head, and repeats until the set turns less than 5 degrees.
 It finds the devices in the sign-off netlist by connectivity, so it runs on the extracted blocks.
 All points of one search run in one ngspice process, in 76 to 77 simulations a corner for the two
-trip bounds and 27 to 30 for the hysteresis.
+trip bounds and 28 to 30 for the hysteresis.
 
-| Figure | ss corners | ff corners | tt | Limit |
+| Figure (same CI run) | ss corners | ff corners | tt | Limit |
 |---|---|---|---|---|
-WC_ROWS
+| Normal trip, lower set (Ohm) | 2110.5 | 1597.2 | 1860.1 | at least 1500 |
+| Normal trip, upper set (Ohm) | 2393.8 | 1803.7 | 2105.0 | at most 2500 |
+| Schmitt hysteresis, lower set (mV) | 148.6 | 117.9 | 131.2 | at least 100 |
 
 Lower trip sets land at -40 C and 1.98 V, upper ones at 125 C and 1.62 V, and the hysteresis sets
 at 125 C and 1.62 V. `doc/worst_case.rst` compares them with 30 fixed-seed Monte Carlo samples at
 ss_cold, ss_hot, ff_cold and ff_hot, which agree within the sampling spread, and describes the
 variables that the search leaves out and why. The slow and fast corners alone understate the
-spread. At ss_hot the trip's Monte Carlo reaches 2354 Ohm, and its worst-case set 2394 Ohm.
+spread: in the same CI run the normal trip reads 2328.7 Ohm at ss_hot, its 30 samples there reach
+2353.6 Ohm, and its upper worst-case set 2393.8 Ohm.
 
 ## Layout
 
 | Block | Size (um) | Area (um2) | Matching drawn |
 |---|---|---|---|
-| `fuse_sense` | 38.04 x 41.59 | 1582 | Mirror pair and clamp pair each in two rows of ABBA over BAAB, end dummies tied off |
+| `fuse_sense` | 38.04 x 41.59 | 1582 | Mirror pair in two rows of ten fingers (AABBBBAA over BBAAAABB), clamp pair ABBA over BAAB, end dummies tied off |
 | `fuse_ladder` | 164.24 x 23.46 | 3853 | 49 units in one row: the seven ladder units in the centre with the centroids of the 1, 2 and 3.5 kOhm sections on it, the two shunts interleaved S Q Q S outward, a dummy at each end |
 | `fuse_schmitt` | 11.48 x 11.26 | 129 | none needed |
 
@@ -80,7 +125,10 @@ planned 1 Ohm and the straps are not identical. That item is on the pending list
 
 Each block's shortest bench was run once outside CI at the crossings of the specification's
 ranges: slow and cold at 1.98 V, fast and hot at 1.62 V, and passives against transistors at both
-temperature ends. `doc/crossings.rst` lists every figure. CROSSING_TEXT
+temperature ends. `doc/crossings.rst` lists every figure (`make crossings`, with the sense stage,
+Schmitt and ladder extracted). Every macro row holds there, the normal trip spanning 1690.8 to
+2260.0 Ohm. The sense stage's own row misses at ss with low poly resistance
+and -40 C in 1 of its 30 samples (4.03% against 4%), which is on the pending list.
 
 ## Use
 
