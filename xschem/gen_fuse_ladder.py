@@ -17,14 +17,15 @@ ladder.text('End dummies and the interleave of ladder and shunt units are placed
 taps = {0: 'VSS', 2: 'TLO', 4: 'TNOM', 7: 'THI'}
 nets = [taps.get(k, f'N{k}') for k in range(8)]
 for k in range(7):
-    ladder.res(f'R{k + 1}', UNIT, nets[k + 1], nets[k], 'VSS', '2.85 x 3 um unit' if k == 0 else '', L=UNIT_LENGTH)
+    note = '2.85 x 3 um unit, 485 Ohm: wide for a small body and head draw' if k == 0 else 'as R1'
+    ladder.res(f'R{k + 1}', UNIT, nets[k + 1], nets[k], 'VSS', note, L=UNIT_LENGTH)
 
 # SHUNTS
 # Matched chains on both legs, so Rfuse || Rsh = Rtap || Rsh still trips at Rfuse = Rtap.
 for top, prefix in (('SL', 'S'), ('RL', 'Q')):
     chain = [top] + [f'{prefix}{k}' for k in range(1, SHUNT_UNITS)] + ['VSS']
     for k in range(SHUNT_UNITS):
-        note = f'{top} shunt, {SHUNT_UNITS} units' if k == 0 else ''
+        note = f'{top} shunt, {SHUNT_UNITS} units of the ladder unit' if k == 0 else 'as R1'
         ladder.res(f'R{prefix}{k + 1}', UNIT, chain[k], chain[k + 1], 'VSS', note, L=UNIT_LENGTH)
 
 ladder.write('gen_fuse_ladder.py')
