@@ -89,8 +89,7 @@ crossings: all
 
 # WORST-CASE TABLE
 # Outside CI. Worst-case sets and 30 fixed-seed samples of the trip and the hysteresis at the four
-# outer corners, then doc/worst_case.rst from their logs. The ff_cold samples take about 35 minutes
-# on three cores.
+# outer corners, then doc/worst_case.rst from their logs. About 7 minutes with WC_JOBS=7.
 WC_CORNERS := ss_cold ss_hot ff_cold ff_hot
 WC_OUT := build/signoff/worst-case
 WC_JOBS ?= 3

@@ -4,9 +4,10 @@ Design review of the plan
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
 worst corner. Findings R1 to R9 came from the first review, S1 and S2 from a second reading of the
 plan and the specification. Every finding below was fixed in the plan or in the first cut, and no
-limit of the specification was eased. Figures named here are from schematic-level runs: the fuse
-voltage at trip from the block-level sizing deck of ``fuse_bias`` (not kept), the others from
-``signoff run signoff/fuse_macro.toml``.
+limit of the specification was eased. Figures named in this table are from schematic-level runs: the
+fuse voltage at trip from the block-level sizing deck of ``fuse_bias`` (not kept), the strap figures
+of R6 from the drawn ladder by ``tools/ladder_straps.py``, the others from ``signoff run
+signoff/fuse_macro.toml``.
 
 .. list-table::
    :header-rows: 1

@@ -29,6 +29,12 @@ against 1959.4 Ohm from the operating points of ``trip_wc``, and 1959.8 Ohm at h
 (``signoff sim signoff/fuse_macro.toml trip --corner tt --samples 0``, sense stage, ladder and
 Schmitt extracted). A run takes about 15 s at every corner, ff_cold included.
 
+The first transient version measured the trip with a ``when`` that finds nothing if ``DOUT`` never
+rises inside the ramp. With the planted swapped-tap fault the margin-low read trips above its ramp,
+so the measure failed and the run was voided, which a fault check does not count as a catch. A trip
+outside the ramp is now reported at the ramp's end that it lies beyond. Both ends lie outside every
+row's limits, so the fault now fails ``trip_margin_low`` at 1309.5 Ohm (faults check of the CI run).
+
 Buffered control nets shorted to their ports
 --------------------------------------------
 

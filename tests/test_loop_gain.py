@@ -1,12 +1,8 @@
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tools"))
-import loop_gain  # noqa: E402
+from sector_fuse import loop_gain
 
 FREQUENCY = np.logspace(0, 10, 401)
 

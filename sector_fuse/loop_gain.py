@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .netlist import logical_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / 'spice' / 'fuse_read.spice'
 SWEEP = 'dec 40 1 10g'
@@ -15,22 +17,6 @@ STATES = [('reset', 500, True), ('read_500', 500, False), ('read_5k', 5000, Fals
 
 
 # NETLIST
-
-def logical_lines(text):
-    """Lines of a SPICE text with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith('*'):
-            continue
-        if line.startswith('+'):
-            if not lines:
-                raise ValueError('continuation line with nothing before it')
-            lines[-1] += ' ' + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def subcircuits(text):
     """Every .subckt of a netlist: name -> (ports, element lines)."""
