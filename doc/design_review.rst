@@ -161,6 +161,6 @@ repairs are below.
        most 2 minutes, extracted rows at most 1.5 times their schematic time. ``trip`` now reads
        each mode in a transient, about 15 s a run at every corner, where its DC sweeps took up to
        2 minutes at ff_cold.
-     - The whole of ``.ci/run`` on a clean clone took 369 s on 8 cores. Of that, the macro's rows
-       took 216 s and its faults 52 s, ``trip_wc`` 23 to 39 s a corner in parallel, and the three
-       analog configurations 14 s (ladder), 10 s (Schmitt) and 80 s (sense stage).
+     - The whole of ``.ci/run`` on a clean clone took 374 s on 8 cores. Of that, the macro's rows
+       took 213 s and its faults 51 s, ``trip_wc`` 20 to 35 s a corner in parallel, and the three
+       analog configurations 16 s (ladder), 13 s (Schmitt) and 86 s (sense stage).

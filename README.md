@@ -35,7 +35,7 @@ core `spice/fuse_read.spice` is hand-written SPICE, and the sequencer is `rtl/fu
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone, which ran `signoff run` on each
-configuration in `signoff/` in 369 s on 8 cores. The macro's rows simulate the core with the drawn
+configuration in `signoff/` in 374 s on 8 cores. The macro's rows simulate the core with the drawn
 sense stage, Schmitt trigger and ladder extracted (capacitance only) and the bias, switches, latch
 and buffers as schematics, with their estimated wire loads, and with the sequencer in d_cosim
 (Icarus) where the bench is a read. signoff labels that mixed netlist schematic in its table. The
