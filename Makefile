@@ -12,7 +12,7 @@ LAYOUTS := $(patsubst mag/%.tcl,build/gds/%.gds,$(wildcard mag/fuse_*.tcl))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists cosim layout read test pytest signoff pending crossings worst-case-table clean
+.PHONY: all netlists cosim layout read test pytest signoff pending crossings worst-case-table plots clean
 
 all: netlists cosim layout
 
@@ -104,6 +104,23 @@ worst-case-table: all
 	done
 	$(PYTHON) -m sector_fuse.table $(WC_OUT) $(WC_CORNERS) > build/worst_case.rst
 	mv build/worst_case.rst doc/worst_case.rst
+
+# DATASHEET PLOTS
+# Outside CI. The trip bench over temperature at tt, ss and ff, each at its sign-off supply and poly
+# corner, and one read's waveforms at tt, each drawn into doc/ by its script from the run, then the
+# drawn blocks from their GDS. About 2 minutes on two cores.
+PLOT_CORNERS := tt_m40c,tt_0c,tt_27c,tt_85c,tt_125c,ss_m40c,ss_0c,ss_27c,ss_85c,ss_125c,ff_m40c,ff_0c,ff_27c,ff_85c,ff_125c
+PLOT_CONFIG := signoff/datasheet/trip.toml
+PLOT_OUT := build/signoff/datasheet
+
+plots: all
+	signoff sim $(PLOT_CONFIG) trip --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(PLOT_OUT)-trip
+	signoff sim $(PLOT_CONFIG) read_wave --corner tt --out $(PLOT_OUT)-wave
+	$(PYTHON) tools/plot_trip_temperature.py $(PLOT_OUT)-trip signoff/datasheet/corners.toml doc/trip_temperature.png
+	$(PYTHON) tools/plot_read_waveform.py $(PLOT_OUT)-wave doc/read_waveform.png
+	klayout -zz -r tools/layout_png.py -rd gds=build/gds/fuse_sense.gds -rd png=doc/fuse_sense.png -rd width=900
+	klayout -zz -r tools/layout_png.py -rd gds=build/gds/fuse_ladder.gds -rd png=doc/fuse_ladder.png -rd width=1600
+	klayout -zz -r tools/layout_png.py -rd gds=build/gds/fuse_schmitt.gds -rd png=doc/fuse_schmitt.png -rd width=900
 
 clean:
 	rm -rf build
