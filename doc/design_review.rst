@@ -82,8 +82,9 @@ signoff/fuse_macro.toml``.
        ``valid`` is high.
      - Capture register loaded into ``trim`` in one cycle at the end of a read; ``valid`` is low
        during a read. The margin-read procedure ends with a normal read.
-     - ``read_pattern`` checks ``trim`` after each read. The check that ``trim`` never moves while
-       ``valid`` is high belongs to the logic testbench (pending).
+     - ``read_pattern`` checks ``trim`` after each read. The logic testbench fails any change of
+       ``trim`` while ``valid`` was high in the cycle before, and any cycle of a read with ``valid``
+       high (row ``logic_failures``).
    * - R9
      - medium
      - With ``PD`` high the bias sits at the zero-current state that the start-up branch detects,
@@ -97,16 +98,19 @@ signoff/fuse_macro.toml``.
        margin-high screen.
      - A read starts only on a rising edge of the synchronised ``read`` seen while idle.
      - ``read_pattern`` holds ``read`` for 5 us on its margin-low read, longer than a read, so a
-       second read would put the wrong tap under the margin-high bits. A logic testbench check is
-       pending (``logic_read_held``).
+       second read would put the wrong tap under the margin-high bits. The logic testbench holds
+       ``read`` for 200 cycles past the end of a margin-low read, changes the mode under it, and
+       fails any second read (row ``logic_failures``). The planted level-sensitive read fails both.
    * - S2
      - medium
      - A capture taken a bit early shifts ``trim`` by one bit, yet every row that looks at
        ``DOUT`` alone passes.
      - ``read_pattern`` counts a bit only when ``trim`` holds it too once ``valid`` has risen.
        The logic testbench's bank must carry the latch, ``strobe`` and ``srst`` behaviour.
-     - ``read_pattern``. The bank rule is pending with the logic testbench
-       (``logic_bank_latch``).
+     - ``read_pattern``. The logic testbench's bank latches its sense node only while ``strobe``
+       is high, holds it low while ``srst`` or ``pd`` is high, and reads unknown until the bias
+       has settled, so a capture a bit early or late, or a sense reset with the latch open, fails
+       ``logic_failures``.
 
 Review of the first cut
 -----------------------

@@ -29,7 +29,6 @@ module fuse_seq (
   logic [5:0]  wait_count;
   logic [2:0]  bit_index;
   logic [1:0]  phase;
-  logic [1:0]  mode_q;
   logic [7:0]  capture;
   logic        start_pending;
   logic [2:0]  read_sync;
@@ -61,7 +60,6 @@ module fuse_seq (
       wait_count    <= '0;
       bit_index     <= '0;
       phase         <= '0;
-      mode_q        <= 2'b00;
       capture       <= '0;
       trim          <= '0;
       valid         <= 1'b0;
@@ -75,7 +73,6 @@ module fuse_seq (
         Idle: begin
           if (start_pending || read_rise) begin
             start_pending <= 1'b0;
-            mode_q        <= mode;
             tap           <= tap_of(mode);
             valid         <= 1'b0;
             pd            <= 1'b0;
