@@ -105,10 +105,11 @@ worst-case-table: all
 	$(PYTHON) -m sector_fuse.table $(WC_OUT) $(WC_CORNERS) > build/worst_case.rst
 	mv build/worst_case.rst doc/worst_case.rst
 
-# DATASHEET PLOTS
+# DATASHEET RUNS AND PLOTS
 # Outside CI. The trip bench over temperature at tt, ss and ff, each at its sign-off supply and poly
-# corner, and one read's waveforms at tt, each drawn into doc/ by its script from the run, then the
-# drawn blocks from their GDS. About 2 minutes on two cores.
+# corner, one read's waveforms at tt, and the read model at tt, each drawn into doc/ by its script
+# from the run, then the drawn blocks from their GDS. The timed read near the trip at ss_cold prints
+# its figures only. About 3 minutes on two cores.
 PLOT_CORNERS := tt_m40c,tt_0c,tt_27c,tt_85c,tt_125c,ss_m40c,ss_0c,ss_27c,ss_85c,ss_125c,ff_m40c,ff_0c,ff_27c,ff_85c,ff_125c
 PLOT_CONFIG := signoff/datasheet/trip.toml
 PLOT_OUT := build/signoff/datasheet
@@ -118,6 +119,9 @@ plots: all
 	signoff sim $(PLOT_CONFIG) read_wave --corner tt --out $(PLOT_OUT)-wave
 	$(PYTHON) tools/plot_trip_temperature.py $(PLOT_OUT)-trip signoff/datasheet/corners.toml doc/trip_temperature.png
 	$(PYTHON) tools/plot_read_waveform.py $(PLOT_OUT)-wave doc/read_waveform.png
+	signoff sim signoff/fuse_macro.toml model --corner tt --out $(PLOT_OUT)-model
+	$(PYTHON) tools/plot_error_rate.py $(PLOT_OUT)-model/spec/model/tt/command.log doc/error_rate.png
+	signoff sim signoff/datasheet/model.toml timed_read --corner ss_cold --out $(PLOT_OUT)-timed
 	klayout -zz -r tools/layout_png.py -rd gds=build/gds/fuse_sense.gds -rd png=doc/fuse_sense.png -rd width=900
 	klayout -zz -r tools/layout_png.py -rd gds=build/gds/fuse_ladder.gds -rd png=doc/fuse_ladder.png -rd width=1600
 	klayout -zz -r tools/layout_png.py -rd gds=build/gds/fuse_schmitt.gds -rd png=doc/fuse_schmitt.png -rd width=900

@@ -14,7 +14,7 @@ def environment():
         return {key: os.environ["SIGNOFF_" + key.upper()] for key in
                 ("header", "netlist", "dir", "corner", "temp", "vdd")}
     except KeyError as error:
-        raise SystemExit(f"trip_wc runs under signoff, which sets {error.args[0]}")
+        raise SystemExit(f"this bench runs under signoff, which sets {error.args[0]}")
 
 
 def report_variables(bench, variables):
