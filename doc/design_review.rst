@@ -63,11 +63,13 @@ signoff/fuse_macro.toml``.
      - medium
      - Ladder straps and contacts add 1 to 1.7% on the 2 kOhm path, and capacitance-only
        extraction can't see them.
-     - Straps computed from the drawn geometry and held inside a 0.3% line. The common-centroid
-       order needs straps that cross other units, so four junctions measure 1.19 to 1.89 Ohm
-       against the plan's 1 Ohm and the straps are not identical. That item is on the pending list.
-     - No run can show it. ``tools/ladder_straps.py`` computes 0.25% at the normal tap and 0.020%
-       on the tap ratios from the layout script.
+     - Straps computed from the drawn geometry, at most 1 Ohm a junction and held inside a 0.3%
+       line. The common-centroid order gives the straps spans of two to four units, so they are
+       built from different metals and are not identical. The junctions measure 0.59 Ohm
+       (bridges) and 0.71 to 0.91 Ohm (straps).
+     - No run can show it. ``tools/ladder_straps.py`` computes 0.18% at the normal tap and at most
+       0.035% on the tap ratios from the layout script, and ``tests/test_ladder_straps.py`` holds
+       every drawn junction to 1 Ohm.
    * - R7
      - medium
      - A swap of the margin taps passes every row, since the 500 Ohm and 5 kOhm pattern reads the

@@ -10,7 +10,8 @@ set pad_inner 1.475         ;# head metal 1 spans 1.475 to 3.52 um from the row 
 set pad_outer 3.52
 set ring_inner 4.06         ;# guard ring local interconnect
 set ring_outer 4.23
-set track_width 2.5         ;# metal 2 strap tracks
+set band_outer 4.43         ;# level 0 straps end one metal 3 space below level 1
+set track_width 2.5         ;# strap tracks above the ring
 set track_space 0.5
 set via_inset 0.12
 
@@ -79,25 +80,40 @@ proc bridge {i side} {
     rect metal1 [expr {[xpos $i] + $pad_half - 0.01}] $y0 [expr {[xpos [expr {$i + 1}]] - $pad_half + 0.01}] $y1
 }
 
-# Strap from unit i to unit j on one side, through a metal 2 track (metal 3 where cross is set)
-proc strap {i j side level {cross 0}} {
-    global pad_half track_width via_inset
-    set y [track_y $side $level]
-    set half [expr {$track_width / 2.0}]
-    set edge [expr {$side eq "t" ? $y + $half : $y - $half}]
+# Strap from unit i to unit j on one side, with its track on the listed metals. A level 0 track runs
+# over the heads and lands on them. A higher level is a track beyond the ring, reached by metal 1 stubs.
+# Every metal up to the highest listed one is stacked on the landings and joined there by via arrays.
+proc strap {i j side level layers} {
+    global pad_half pad_inner band_outer track_width via_inset
+    if {$level == 0} {
+        set y0 $pad_inner
+        set y1 $band_outer
+    } else {
+        set y [track_y t $level]
+        set y0 [expr {$y - $track_width / 2.0}]
+        set y1 [expr {$y + $track_width / 2.0}]
+    }
+    if {$side eq "b"} {lassign [list [expr {-$y1}] [expr {-$y0}]] y0 y1}
+
+    set metals {metal1 metal2 metal3 metal4}
+    set top [lsearch $metals [lindex $layers end]]
     foreach k [list $i $j] {
-        stub $k $side $edge
         set x [xpos $k]
-        rect metal2 [expr {$x - $pad_half}] [expr {$y - $half}] [expr {$x + $pad_half}] [expr {$y + $half}]
-        rect via1 [expr {$x - $pad_half + $via_inset}] [expr {$y - $half + $via_inset}] \
-            [expr {$x + $pad_half - $via_inset}] [expr {$y + $half - $via_inset}]
-        if {$cross} {
-            rect via2 [expr {$x - $pad_half + 2 * $via_inset}] [expr {$y - $half + 2 * $via_inset}] \
-                [expr {$x + $pad_half - 2 * $via_inset}] [expr {$y + $half - 2 * $via_inset}]
+        if {$level == 0} {
+            rect metal1 [expr {$x - $pad_half}] $y0 [expr {$x + $pad_half}] $y1
+        } else {
+            stub $k $side [expr {$side eq "t" ? $y1 : $y0}]
+        }
+        for {set m 1} {$m <= $top} {incr m} {
+            rect [lindex $metals $m] [expr {$x - $pad_half}] $y0 [expr {$x + $pad_half}] $y1
+            set inset [expr {$m * $via_inset}]
+            rect via$m [expr {$x - $pad_half + $inset}] [expr {$y0 + $inset}] \
+                [expr {$x + $pad_half - $inset}] [expr {$y1 - $inset}]
         }
     }
-    set layer [expr {$cross ? "metal3" : "metal2"}]
-    rect $layer [expr {[xpos $i] - $pad_half}] [expr {$y - $half}] [expr {[xpos $j] + $pad_half}] [expr {$y + $half}]
+    foreach layer $layers {
+        rect $layer [expr {[xpos $i] - $pad_half}] $y0 [expr {[xpos $j] + $pad_half}] $y1
+    }
 }
 
 # Head to the guard ring, which is VSS
@@ -113,13 +129,15 @@ proc to_ring {i side} {
 # LADDER CORE
 # R1 (23) from VSS, N1 over the top to R2 (25), TLO bridged to R3 (26), N3 over the top to R4 (22),
 # TNOM bridged to R5 (21), N5 over the top to R6 (24), N6 under the row to R7 (27), THI.
+# N1 and N3 cross each other over the heads on separate metals, and N5 passes over both on level 1,
+# since its head at 24 lies under both of them.
 to_ring 23 b
-strap 23 25 t 1
+strap 23 25 t 0 {metal2}
 bridge 25 b
-strap 22 26 t 2
+strap 22 26 t 0 {metal3 metal4}
 bridge 21 b
-strap 21 24 t 3
-strap 24 27 b 1
+strap 21 24 t 1 {metal1 metal2 metal3 metal4}
+strap 24 27 b 0 {metal2 metal3 metal4}
 
 # SHUNTS
 # Each shunt runs inward from its port on the left, crosses the core in metal 3 and runs outward to VSS.
@@ -134,9 +152,9 @@ foreach {chain cross_level} [list $sl_chain 1 $rl_chain 2] {
         if {$j - $i == 1} {
             bridge $i $side
         } elseif {$j - $i == 3} {
-            strap $i $j $side 1
+            strap $i $j $side 1 {metal2}
         } else {
-            strap $i $j $side $cross_level 1
+            strap $i $j $side $cross_level {metal3}
         }
     }
     to_ring [lindex $chain end] b
@@ -151,7 +169,7 @@ foreach i [list 0 [expr {$units - 1}]] {
 # PORTS
 # Port stubs reach the outer edge of the tracks, where the level above connects.
 set bottom_edge [expr {[track_y b 2] - $track_width / 2.0}]
-set top_edge [expr {[track_y t 3] + $track_width / 2.0}]
+set top_edge [expr {[track_y t 1] + $track_width / 2.0}]
 foreach {name i side} {SL 1 b RL 2 b TNOM 21 b VSS 23 b TLO 25 b THI 27 t} {
     set y [expr {$side eq "t" ? $top_edge : $bottom_edge}]
     stub $i $side $y

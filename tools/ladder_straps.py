@@ -7,9 +7,11 @@ from pathlib import Path
 # KIT VALUES
 # Sheet resistance in Ohm per square and resistance per cut, from the extract section of the kit's Magic
 # technology file. Cut size, spacing and border in um, from its GDS output section.
-SHEET = {"metal1": 0.125, "metal2": 0.125, "metal3": 0.047}
-CUT_OHM = {"mcon": 9.3, "via1": 4.5, "via2": 3.41}
-CUT_GRID = {"mcon": (0.17, 0.19, 0.0), "via1": (0.15, 0.17, 0.055), "via2": (0.2, 0.2, 0.04)}
+SHEET = {"metal1": 0.125, "metal2": 0.125, "metal3": 0.047, "metal4": 0.047}
+CUT_OHM = {"mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41}
+CUT_GRID = {"mcon": (0.17, 0.19, 0.0), "via1": (0.15, 0.17, 0.055), "via2": (0.2, 0.2, 0.04),
+            "via3": (0.2, 0.2, 0.06)}
+METALS = ("metal1", "metal2", "metal3", "metal4")
 
 # Head local interconnect of a res_high_po_2p85 unit as the device generator draws it; the mcon array
 # over it joins the head to its metal 1
@@ -19,7 +21,8 @@ HEAD_HEIGHT = 2.16
 # Body of one unit in the shortest-path search; any value far above the straps keeps the path on the chain
 UNIT_WEIGHT = 1e6
 
-CONSTANTS = ("pitch", "pad_half", "pad_inner", "pad_outer", "ring_outer", "track_width", "track_space", "via_inset")
+CONSTANTS = ("pitch", "pad_half", "pad_inner", "pad_outer", "ring_outer", "band_outer", "track_width", "track_space",
+             "via_inset")
 
 
 def cuts(layer, width, height):
@@ -60,12 +63,19 @@ def parse(text):
         words = line.split()
         if not words or words[0].startswith("#"):
             continue
-        if words[0] == "strap" and len(words) == 5:
-            links.append(("strap", int(words[1]), int(words[2]), words[3], int(words[4])))
+        strap = re.fullmatch(r"strap (\d+) (\d+) ([tb]) (\d+) \{([a-z0-9 ]+)\}", line.strip())
+        if strap:
+            layers = tuple(strap.group(5).split())
+            if any(layer not in METALS for layer in layers) or list(layers) != sorted(layers):
+                raise ValueError(f"unknown or unordered metals in the LADDER CORE section: {line.strip()}")
+            if int(strap.group(4)) == 0 and "metal1" in layers:
+                raise ValueError(f"a level 0 track on metal 1 shorts the heads it passes: {line.strip()}")
+            links.append(("strap", int(strap.group(1)), int(strap.group(2)), strap.group(3), int(strap.group(4)),
+                          layers))
         elif words[0] == "bridge" and len(words) == 3:
-            links.append(("bridge", int(words[1]), int(words[1]) + 1, words[2], 0))
+            links.append(("bridge", int(words[1]), int(words[1]) + 1, words[2], 0, ()))
         elif words[0] == "to_ring" and len(words) == 3:
-            links.append(("ring", int(words[1]), int(words[1]), words[2], 0))
+            links.append(("ring", int(words[1]), int(words[1]), words[2], 0, ()))
         else:
             raise ValueError(f"unread line in the LADDER CORE section: {line.strip()}")
 
@@ -99,13 +109,60 @@ def head_centre(constants):
     return (constants["pad_inner"] + constants["pad_outer"]) / 2.0
 
 
-def strap_ohm(constants, span, level):
-    """Head metal to head metal through stubs, via arrays and a metal 2 track `span` units long."""
+def solve(resistors, start, stop):
+    """Resistance between two nodes of a network of (node, node, Ohm), by nodal analysis."""
+    nodes = sorted({node for a, b, _ in resistors for node in (a, b)} - {stop}, key=str)
+    index = {node: k for k, node in enumerate(nodes)}
+    size = len(nodes)
+    matrix = [[0.0] * (size + 1) for _ in range(size)]
+    for a, b, ohm in resistors:
+        for near, far in ((a, b), (b, a)):
+            if near in index:
+                matrix[index[near]][index[near]] += 1.0 / ohm
+                if far in index:
+                    matrix[index[near]][index[far]] -= 1.0 / ohm
+    matrix[index[start]][size] = 1.0
+
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(matrix[row][column]))
+        if abs(matrix[pivot][column]) < 1e-12:
+            raise ValueError(f"no metal path from {start} to {stop}")
+        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
+        for row in range(size):
+            if row != column and matrix[row][column]:
+                factor = matrix[row][column] / matrix[column][column]
+                for k in range(column, size + 1):
+                    matrix[row][k] -= factor * matrix[column][k]
+    return matrix[index[start]][size] / matrix[index[start]][index[start]]
+
+
+def strap_ohm(constants, span, level, layers):
+    """Head metal to head metal of a strap `span` units long, with its track on `layers`.
+
+    Every landing stacks the metals up to the highest one of the track, with a via array between each pair
+    that is inset by one more via_inset per cut layer, as the script draws it. The metals of a track meet
+    only there. A level 0 track lands on the head metal, a higher one at the end of a metal 1 stub.
+    """
     pad = 2 * constants["pad_half"]
-    stub = wire("metal1", track_centre(constants, level) - head_centre(constants), pad)
-    via = contact("via1", pad - 2 * constants["via_inset"], constants["track_width"] - 2 * constants["via_inset"])
-    track = wire("metal2", span * constants["pitch"], constants["track_width"])
-    return 2 * stub + 2 * via + track
+    if level == 0:
+        height = constants["band_outer"] - constants["pad_inner"]
+        stub = 0.0
+    else:
+        height = constants["track_width"]
+        stub = wire("metal1", track_centre(constants, level) - head_centre(constants), pad)
+
+    resistors = []
+    for end in ("i", "j"):
+        if stub:
+            resistors.append((("head", end), ("metal1", end), stub))
+        for k in range(METALS.index(layers[-1])):
+            inset = (k + 1) * constants["via_inset"]
+            cut = contact(f"via{k + 1}", pad - 2 * inset, height - 2 * inset)
+            resistors.append(((METALS[k], end), (METALS[k + 1], end), cut))
+    for layer in layers:
+        resistors.append(((layer, "i"), (layer, "j"), wire(layer, span * constants["pitch"], height)))
+    start, stop = [("head" if stub else "metal1", end) for end in ("i", "j")]
+    return solve(resistors, start, stop)
 
 
 def bridge_ohm(constants):
@@ -136,9 +193,9 @@ def graph(constants, links, ports, row):
             add(("li", unit, "b"), ("li", unit, "t"), UNIT_WEIGHT)
             for side in "bt":
                 add(("li", unit, side), ("m1", unit, side), head_ohm())
-    for kind, i, j, side, level in links:
+    for kind, i, j, side, level, layers in links:
         if kind == "strap":
-            add(("m1", i, side), ("m1", j, side), strap_ohm(constants, j - i if j > i else i - j, level))
+            add(("m1", i, side), ("m1", j, side), strap_ohm(constants, abs(j - i), level, layers))
         elif kind == "bridge":
             add(("m1", i, side), ("m1", j, side), bridge_ohm(constants))
     for name, (unit, side) in ports.items():
@@ -173,9 +230,11 @@ def path(edges, start, stop):
 def junctions(constants, links):
     """Strap and contact resistance of every unit-to-unit junction of the core."""
     table = []
-    for kind, i, j, side, level in links:
+    for kind, i, j, side, level, layers in links:
         if kind == "strap":
-            table.append((f"{kind} {i}-{j} {side}{level}", strap_ohm(constants, abs(j - i), level) + 2 * head_ohm()))
+            metals = "+".join(layer[-1] for layer in layers)
+            table.append((f"{kind} {i}-{j} {side}{level} m{metals}",
+                          strap_ohm(constants, abs(j - i), level, layers) + 2 * head_ohm()))
         elif kind == "bridge":
             table.append((f"{kind} {i}-{j} {side}", bridge_ohm(constants) + 2 * head_ohm()))
     return table
