@@ -23,7 +23,8 @@ signoff/fuse_macro.toml``.
      - With a pfet_01v8 mirror (threshold about 1.16 V at ss_cold) the margin-low stack needs
        about 1.74 V at 1.62 V supply. The reference clamp leaves saturation and the margin-low trip
        moves to about 1.37 kOhm, past its 1.25 kOhm limit.
-     - Mirror of pfet_01v8_lvt, 240 um2 each. The bias block's PMOS devices are lvt too.
+     - Mirror of pfet_01v8_lvt, 240 um2 each in the plan and 540 um2 each as built (doc/failures.rst,
+       sense stage trip at a crossing). The bias block's PMOS devices are lvt too.
      - ``trip`` prints ``ref_sat_margin`` in every mode, held at 50 mV or more at every corner by
        the project's row ``ref_sat_margin``. ``trip_margin_low`` at every corner.
    * - R2

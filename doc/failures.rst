@@ -170,9 +170,24 @@ Two attempts were run on the schematic (``signoff sim signoff/fuse_sense.toml se
 2. Mirror W 120 L 4.5 nf 12 in place of W 80 L 3: 1.45% and -1.59%.
 
 Neither length removes most of the error, so it does not come from one device's output conductance
-alone. The mirror would need 2.25 times its area
-to gain 0.3% at that crossing, so neither change was adopted. The crossing miss is on the pending
-list. Every sign-off corner meets the row, and the macro's own trip rows are met there.
+alone. Both attempts were judged on the systematic error of one sample, which understates the larger
+mirror: 2.25 times the area also cuts the mirror pair's mismatch by a factor of 1.5, and the mirror
+pair carries most of the trip's mismatch budget (0.8% of 0.94% sigma).
+
+Two more attempts were run with 30 fixed-seed samples at ss_rclow_cold, ss_cold and ff_hot
+(``signoff sim signoff/crossings/fuse_sense.toml sense_trip --schematic --corner
+ss_rclow_cold,ss_cold,ff_hot --samples 30``), against -4.07 to 3.79% for the committed sizes on the
+schematic:
+
+3. Both changes together: -2.34 to 2.67%. On the drawn block the larger clamps slowed the
+   margin-high read at ss_hot, where ``OUT`` and ``SL`` charge the clamp's gate area through a
+   current difference of about 10 uA, and ``strobe_to_valid`` rose from 21.07 to 36.77 ns against its
+   40 ns row (extracted). At L 2 for the bias block's clamp replica as well it read 41.35 ns. The
+   clamps were therefore kept.
+4. The mirror of attempt 2 alone (W 120 L 4.5 nf 12, 540 um2 each, the clamps at W 40 L 1):
+   -3.19 to 2.98%. This was adopted and drawn. On the extracted block ``sense_trip_error`` spans
+   -2.49 to 2.32% at the five sign-off corners and 0.80 to 2.65% at ss_rclow_cold (30 samples each),
+   and ``strobe_to_valid`` reads 23.04 ns at ss_hot. The block grew from 1582 to 2895 um2.
 
 Schmitt thresholds for the worst-case search (sector_fuse)
 ----------------------------------------------------------

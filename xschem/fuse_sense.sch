@@ -6,9 +6,9 @@ S {}
 E {}
 T {Typed out by gen_fuse_sense.py} -400 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1
-L=3
-W=80
-nf=8
+L=4.5
+W=120
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -23,11 +23,11 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=MG}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=MG}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {W 80 L 3: 240 um2, 0.44 V overdrive at tt, long L keeps the drain-difference error near 1%} -40 60 0 0 0.2 0.2 {}
+T {W 120 L 4.5: 540 um2 each, cuts the drain-difference and mismatch shares of the trip, W/L and overdrive kept} -40 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 0 0 0 {name=M2
-L=3
-W=80
-nf=8
+L=4.5
+W=120
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -42,7 +42,7 @@ C {lab_pin.sym} 340 30 0 1 {name=l5 lab=OUT}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=MG}
 C {lab_pin.sym} 340 -30 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 340 0 0 1 {name=l8 lab=VDD}
-T {matched to M1, 2x2 common centroid with end dummies} 280 60 0 0 0.2 0.2 {}
+T {matched to M1, two-row common centroid with end dummies} 280 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M3
 L=1
 W=40
@@ -61,7 +61,7 @@ C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=MG}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=VCLAMP}
 C {lab_pin.sym} 660 30 0 1 {name=l11 lab=RL}
 C {lab_pin.sym} 660 0 0 1 {name=l12 lab=VSS}
-T {W 40 L 1 nf 8: 40 um2 for 0.75 mV sigma, replicated in the bias} 600 60 0 0 0.2 0.2 {}
+T {W 40 L 1 nf 8: 40 um2 for 0.75 mV sigma, replicated in the bias. L 2 would slow the margin-high read} 600 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M4
 L=1
 W=40

@@ -8,14 +8,14 @@ PORTS = {'VDD': 'inout', 'VSS': 'inout', 'VCLAMP': 'in', 'SL': 'inout', 'RL': 'i
 sense = Schematic('fuse_sense', PORTS)
 
 # MIRROR
-sense.mos('M1', 'pfet_01v8_lvt', 'MG', 'MG', 'VDD', 'VDD', 80, 3, 8,
-          'W 80 L 3: 240 um2, 0.44 V overdrive at tt, long L keeps the drain-difference error near 1%')
-sense.mos('M2', 'pfet_01v8_lvt', 'OUT', 'MG', 'VDD', 'VDD', 80, 3, 8,
-          'matched to M1, 2x2 common centroid with end dummies')
+sense.mos('M1', 'pfet_01v8_lvt', 'MG', 'MG', 'VDD', 'VDD', 120, 4.5, 12,
+          'W 120 L 4.5: 540 um2 each, cuts the drain-difference and mismatch shares of the trip, W/L and overdrive kept')
+sense.mos('M2', 'pfet_01v8_lvt', 'OUT', 'MG', 'VDD', 'VDD', 120, 4.5, 12,
+          'matched to M1, two-row common centroid with end dummies')
 
 # CLAMPS
 sense.mos('M3', 'nfet_01v8', 'MG', 'VCLAMP', 'RL', 'VSS', 40, 1, 8,
-          'W 40 L 1 nf 8: 40 um2 for 0.75 mV sigma, replicated in the bias')
+          'W 40 L 1 nf 8: 40 um2 for 0.75 mV sigma, replicated in the bias. L 2 would slow the margin-high read')
 sense.mos('M4', 'nfet_01v8', 'OUT', 'VCLAMP', 'SL', 'VSS', 40, 1, 8,
           'matched to M3, 2x2 common centroid with end dummies')
 

@@ -32,6 +32,9 @@ writer (`schematic.py`). The sense stage, the Schmitt trigger and the reference 
 one Magic Tcl script each in `mag/`, and sign-off simulates them from their extracted layouts. The
 core `spice/fuse_read.spice` is hand-written SPICE, and the sequencer is `rtl/fuse_seq.sv`.
 
+The datasheet with the read sequence, the margin-read procedure, the results and the read model is
+[doc/datasheet.rst](doc/datasheet.rst).
+
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone, which ran `signoff run` on each
@@ -106,16 +109,18 @@ spread: in the same CI run the normal trip reads 2328.7 Ohm at ss_hot, its 30 sa
 
 | Block | Size (um) | Area (um2) | Matching drawn |
 |---|---|---|---|
-| `fuse_sense` | 38.04 x 41.59 | 1582 | Mirror pair in two rows of ten fingers (AABBBBAA over BBAAAABB), clamp pair ABBA over BAAB, end dummies tied off |
-| `fuse_ladder` | 164.24 x 23.46 | 3853 | 49 units in one row: the seven ladder units in the centre with the centroids of the 1, 2 and 3.5 kOhm sections on it, the two shunts interleaved S Q Q S outward, a dummy at each end |
+| `fuse_sense` | 72.20 x 40.10 | 2895 | Mirror pair in two rows of fourteen fingers (AABBBBAAAABB over BBAAAABBBBAA, twelve active and an end dummy at each end), clamp pair ABBA over BAAB, end dummies tied off |
+| `fuse_ladder` | 164.24 x 17.46 | 2868 | 49 units in one row: the seven ladder units in the centre with the centroids of the 1, 2 and 3.5 kOhm sections on it, the two shunts interleaved S Q Q S outward, a dummy at each end |
 | `fuse_schmitt` | 11.48 x 11.26 | 129 | none needed |
 
-The three blocks take 0.0056 mm2 (`CELL.area_um2` from `signoff run` on each block's analog
+The three blocks take 0.0059 mm2 (`CELL.area_um2` from `signoff run` on each block's analog
 configuration). Only capacitance is extracted, so the ladder's strap and contact resistance is
-computed from the drawn geometry by `tools/ladder_straps.py`. It adds 4.85 Ohm (0.25%) at the
-normal tap, inside its 0.3% line, and 0.016% and 0.020% to the two tap ratios. The common-centroid
-order needs straps that cross other units, so four junctions measure 1.19 to 1.89 Ohm against the
-planned 1 Ohm and the straps are not identical. That item is on the pending list.
+computed from the drawn geometry by `tools/ladder_straps.py`. The common-centroid order gives the
+straps spans of two to four units, so each strap has its own set of metals. Two straps cross each
+other over the heads on separate metals, and the third passes over both on a track beyond the
+guard ring, with metal 1 to metal 4 stacked. Every junction is at most 1 Ohm: the two bridges
+measure 0.59 Ohm and the four straps 0.71 to 0.91 Ohm. Together they add 3.55 Ohm (0.18%) at the
+normal tap, inside its 0.3% line, and -0.012% and -0.035% to the two tap ratios.
 
 ![fuse_sense](doc/fuse_sense.png)
 ![fuse_ladder](doc/fuse_ladder.png)
@@ -146,8 +151,11 @@ configuration in `signoff/`):
 make test
 ```
 
-Two longer runs stay outside CI and rewrite their pages in `doc/`: `make crossings` (about
-7 minutes on 8 cores) and `make worst-case-table` (about 7 minutes).
+Three longer runs stay outside CI and rewrite their pages or plots in `doc/`: `make crossings`
+(about 7 minutes on 8 cores), `make worst-case-table` (about 7 minutes) and `make plots` (about
+3 minutes on two cores), which reruns the trip bench at five temperatures at tt, ss and ff, one
+read's waveforms at tt, the read model at tt and the timed read at ss_cold, and redraws the
+datasheet's plots and the three layout pictures.
 
 ## Ports of fuse_read
 
@@ -171,7 +179,8 @@ The sequencer, the read sequence and the margin-read procedure are described in
 
 The project needs, on PATH: ngspice 45 built with d_cosim and Icarus support (`ivlng`), xschem,
 Magic, Netgen and KLayout (for sign-off's DRC, LVS and extraction, and the layout pictures), Icarus
-Verilog, GNU make, Python 3.11 with pytest and numpy, and the SKY130 kit (sky130A) under
+Verilog, Yosys and OpenROAD with the stock OpenROAD flow scripts under `FLOW_HOME`, GNU make,
+Python 3.11 with pytest, numpy, scipy and matplotlib, and the SKY130 kit (sky130A) under
 `PDK_ROOT`. `.ci/run` installs the Python packages and checks that the rest is present.
 
 Sign-off needs the `signoff` command, which judges every row of `signoff/fuse_macro.limits.toml`
