@@ -87,7 +87,7 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
      - ff_hot_1v62
      - 3
      - 0 us
-     - 0.1217 us
+     - 0.1218 us
      - at most 1
      - schematic
      - met
@@ -95,7 +95,7 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
      - ff_rchigh_cold
      - 3
      - 0 us
-     - 0.2462 us
+     - 0.2463 us
      - at most 1
      - schematic
      - met
@@ -103,7 +103,7 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
      - ff_rchigh_hot
      - 3
      - 0 us
-     - 0.1668 us
+     - 0.1661 us
      - at most 1
      - schematic
      - met
@@ -111,7 +111,7 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
      - ss_cold_1v98
      - 3
      - 0 us
-     - 0.2592 us
+     - 0.2595 us
      - at most 1
      - schematic
      - met
@@ -119,7 +119,7 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
      - ss_rclow_cold
      - 3
      - 0 us
-     - 0.1887 us
+     - 0.1889 us
      - at most 1
      - schematic
      - met
@@ -127,30 +127,30 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
      - ss_rclow_hot
      - 3
      - 0 us
-     - 0.1356 us
+     - 0.1357 us
      - at most 1
      - schematic
      - met
    * - ``fuse_voltage``
      - ff_hot_1v62
      - 8
-     - 0.06641 V
-     - 0.2952 V
+     - 0.06609 V
+     - 0.2951 V
      - at most 0.4
      - schematic
      - met
    * - ``fuse_voltage``
      - ff_rchigh_cold
      - 8
-     - 0.06393 V
-     - 0.286 V
+     - 0.06351 V
+     - 0.2861 V
      - at most 0.4
      - schematic
      - met
    * - ``fuse_voltage``
      - ff_rchigh_hot
      - 8
-     - 0.06075 V
+     - 0.06087 V
      - 0.2837 V
      - at most 0.4
      - schematic
@@ -158,15 +158,15 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
    * - ``fuse_voltage``
      - ss_cold_1v98
      - 8
-     - 0.06701 V
-     - 0.2978 V
+     - 0.06661 V
+     - 0.298 V
      - at most 0.4
      - schematic
      - met
    * - ``fuse_voltage``
      - ss_rclow_cold
      - 8
-     - 0.07812 V
+     - 0.07788 V
      - 0.3025 V
      - at most 0.4
      - schematic
@@ -174,16 +174,16 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
    * - ``fuse_voltage``
      - ss_rclow_hot
      - 8
-     - 0.06899 V
+     - 0.06874 V
      - 0.308 V
      - at most 0.4
      - schematic
      - met
    * - ``loop_phase_margin``
      - ff_hot_1v62
-     - 3
-     - 73.64 deg
-     - 74.23 deg
+     - 2
+     - 73.66 deg
+     - 74.24 deg
      - at least 45
      - schematic
      - met
@@ -191,7 +191,7 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
      - ff_rchigh_cold
      - 3
      - 77.03 deg
-     - 77.49 deg
+     - 77.5 deg
      - at least 45
      - schematic
      - met
@@ -199,7 +199,7 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
      - ff_rchigh_hot
      - 3
      - 75.65 deg
-     - 76.1 deg
+     - 76.11 deg
      - at least 45
      - schematic
      - met
@@ -214,7 +214,7 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
    * - ``loop_phase_margin``
      - ss_rclow_cold
      - 3
-     - 75.65 deg
+     - 75.66 deg
      - 76.25 deg
      - at least 45
      - schematic
@@ -222,7 +222,7 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
    * - ``loop_phase_margin``
      - ss_rclow_hot
      - 3
-     - 73.94 deg
+     - 73.96 deg
      - 74.52 deg
      - at least 45
      - schematic
@@ -230,96 +230,96 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
    * - ``powerdown_current``
      - ff_hot_1v62
      - 1
-     - 0.291 uA
-     - 0.291 uA
+     - 0.2851 uA
+     - 0.2851 uA
      - at most 5
      - schematic
      - met
    * - ``powerdown_current``
      - ff_rchigh_cold
      - 1
-     - 0.000235 uA
-     - 0.000235 uA
+     - 0.0002428 uA
+     - 0.0002428 uA
      - at most 5
      - schematic
      - met
    * - ``powerdown_current``
      - ff_rchigh_hot
      - 1
-     - 0.3731 uA
-     - 0.3731 uA
+     - 0.366 uA
+     - 0.366 uA
      - at most 5
      - schematic
      - met
    * - ``powerdown_current``
      - ss_cold_1v98
      - 1
-     - 0.0002208 uA
-     - 0.0002208 uA
+     - 0.0002287 uA
+     - 0.0002287 uA
      - at most 5
      - schematic
      - met
    * - ``powerdown_current``
      - ss_rclow_cold
      - 1
-     - 0.0001479 uA
-     - 0.0001479 uA
+     - 0.0001544 uA
+     - 0.0001544 uA
      - at most 5
      - schematic
      - met
    * - ``powerdown_current``
      - ss_rclow_hot
      - 1
-     - 0.01423 uA
-     - 0.01423 uA
+     - 0.01412 uA
+     - 0.01412 uA
      - at most 5
      - schematic
      - met
    * - ``ref_sat_margin``
      - ff_hot_1v62
      - 3
-     - 0.4232 V
-     - 0.5861 V
+     - 0.4092 V
+     - 0.5738 V
      - at least 0.05
      - schematic
      - met
    * - ``ref_sat_margin``
      - ff_rchigh_cold
      - 3
-     - 0.7182 V
-     - 0.8433 V
+     - 0.7121 V
+     - 0.8382 V
      - at least 0.05
      - schematic
      - met
    * - ``ref_sat_margin``
      - ff_rchigh_hot
      - 3
-     - 0.8797 V
-     - 1.032 V
+     - 0.8661 V
+     - 1.021 V
      - at least 0.05
      - schematic
      - met
    * - ``ref_sat_margin``
      - ss_cold_1v98
      - 3
-     - 0.5632 V
-     - 0.682 V
+     - 0.5603 V
+     - 0.6797 V
      - at least 0.05
      - schematic
      - met
    * - ``ref_sat_margin``
      - ss_rclow_cold
      - 3
-     - 0.1436 V
-     - 0.2695 V
+     - 0.1405 V
+     - 0.2669 V
      - at least 0.05
      - schematic
      - met
    * - ``ref_sat_margin``
      - ss_rclow_hot
      - 3
-     - 0.2589 V
-     - 0.418 V
+     - 0.2485 V
+     - 0.4091 V
      - at least 0.05
      - schematic
      - met
@@ -327,7 +327,7 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
      - ff_hot_1v62
      - 3
      - 0.574 ns
-     - 9.687 ns
+     - 10.29 ns
      - at most 40
      - schematic
      - met
@@ -335,7 +335,7 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
      - ff_rchigh_cold
      - 3
      - 0.381 ns
-     - 15.24 ns
+     - 16.52 ns
      - at most 40
      - schematic
      - met
@@ -343,7 +343,7 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
      - ff_rchigh_hot
      - 3
      - 0.426 ns
-     - 18.85 ns
+     - 20.96 ns
      - at most 40
      - schematic
      - met
@@ -351,7 +351,7 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
      - ss_cold_1v98
      - 3
      - 0.544 ns
-     - 16.37 ns
+     - 17.5 ns
      - at most 40
      - schematic
      - met
@@ -359,7 +359,7 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
      - ss_rclow_cold
      - 3
      - 0.894 ns
-     - 9.322 ns
+     - 9.755 ns
      - at most 40
      - schematic
      - met
@@ -367,199 +367,199 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
      - ss_rclow_hot
      - 4
      - 0.859 ns
-     - 10.47 ns
+     - 11 ns
      - at most 40
      - schematic
      - met
    * - ``trip_margin_high``
      - ff_hot_1v62
      - 1
-     - 3050 Ohm
-     - 3050 Ohm
+     - 3056 Ohm
+     - 3056 Ohm
      - 2625 to 4375
      - schematic
      - met
    * - ``trip_margin_high``
      - ff_rchigh_cold
      - 1
-     - 3770 Ohm
-     - 3770 Ohm
+     - 3775 Ohm
+     - 3775 Ohm
      - 2625 to 4375
      - schematic
      - met
    * - ``trip_margin_high``
      - ff_rchigh_hot
      - 1
-     - 3926 Ohm
-     - 3926 Ohm
+     - 3955 Ohm
+     - 3955 Ohm
      - 2625 to 4375
      - schematic
      - met
    * - ``trip_margin_high``
      - ss_cold_1v98
      - 1
-     - 3798 Ohm
-     - 3798 Ohm
+     - 3791 Ohm
+     - 3791 Ohm
      - 2625 to 4375
      - schematic
      - met
    * - ``trip_margin_high``
      - ss_rclow_cold
      - 1
-     - 2949 Ohm
-     - 2949 Ohm
+     - 2929 Ohm
+     - 2929 Ohm
      - 2625 to 4375
      - schematic
      - met
    * - ``trip_margin_high``
      - ss_rclow_hot
      - 1
-     - 3081 Ohm
-     - 3081 Ohm
+     - 3075 Ohm
+     - 3075 Ohm
      - 2625 to 4375
      - schematic
      - met
    * - ``trip_margin_low``
      - ff_hot_1v62
      - 1
-     - 893.9 Ohm
-     - 893.9 Ohm
+     - 892 Ohm
+     - 892 Ohm
      - 750 to 1250
      - schematic
      - met
    * - ``trip_margin_low``
      - ff_rchigh_cold
      - 1
-     - 1088 Ohm
-     - 1088 Ohm
+     - 1087 Ohm
+     - 1087 Ohm
      - 750 to 1250
      - schematic
      - met
    * - ``trip_margin_low``
      - ff_rchigh_hot
      - 1
-     - 1138 Ohm
-     - 1138 Ohm
+     - 1142 Ohm
+     - 1142 Ohm
      - 750 to 1250
      - schematic
      - met
    * - ``trip_margin_low``
      - ss_cold_1v98
      - 1
-     - 1094 Ohm
-     - 1094 Ohm
+     - 1090 Ohm
+     - 1090 Ohm
      - 750 to 1250
      - schematic
      - met
    * - ``trip_margin_low``
      - ss_rclow_cold
      - 1
-     - 857.5 Ohm
-     - 857.5 Ohm
+     - 850.9 Ohm
+     - 850.9 Ohm
      - 750 to 1250
      - schematic
      - met
    * - ``trip_margin_low``
      - ss_rclow_hot
      - 1
-     - 903.4 Ohm
-     - 903.4 Ohm
+     - 899.3 Ohm
+     - 899.3 Ohm
      - 750 to 1250
      - schematic
      - met
    * - ``trip_normal``
      - ff_hot_1v62
      - 1
-     - 1758 Ohm
-     - 1758 Ohm
+     - 1759 Ohm
+     - 1759 Ohm
      - 1500 to 2500
      - schematic
      - met
    * - ``trip_normal``
      - ff_rchigh_cold
      - 1
-     - 2163 Ohm
-     - 2163 Ohm
+     - 2164 Ohm
+     - 2164 Ohm
      - 1500 to 2500
      - schematic
      - met
    * - ``trip_normal``
      - ff_rchigh_hot
      - 1
-     - 2260 Ohm
-     - 2260 Ohm
+     - 2273 Ohm
+     - 2273 Ohm
      - 1500 to 2500
      - schematic
      - met
    * - ``trip_normal``
      - ss_cold_1v98
      - 1
-     - 2176 Ohm
-     - 2176 Ohm
+     - 2170 Ohm
+     - 2170 Ohm
      - 1500 to 2500
      - schematic
      - met
    * - ``trip_normal``
      - ss_rclow_cold
      - 1
-     - 1691 Ohm
-     - 1691 Ohm
+     - 1680 Ohm
+     - 1680 Ohm
      - 1500 to 2500
      - schematic
      - met
    * - ``trip_normal``
      - ss_rclow_hot
      - 1
-     - 1774 Ohm
-     - 1774 Ohm
+     - 1769 Ohm
+     - 1769 Ohm
      - 1500 to 2500
      - schematic
      - met
    * - ``trip_normal_stretch``
      - ff_hot_1v62
      - 1
-     - 1758 Ohm
-     - 1758 Ohm
+     - 1759 Ohm
+     - 1759 Ohm
      - 1800 to 2200
      - schematic
      - stretch, missed
    * - ``trip_normal_stretch``
      - ff_rchigh_cold
      - 1
-     - 2163 Ohm
-     - 2163 Ohm
+     - 2164 Ohm
+     - 2164 Ohm
      - 1800 to 2200
      - schematic
      - stretch, met
    * - ``trip_normal_stretch``
      - ff_rchigh_hot
      - 1
-     - 2260 Ohm
-     - 2260 Ohm
+     - 2273 Ohm
+     - 2273 Ohm
      - 1800 to 2200
      - schematic
      - stretch, missed
    * - ``trip_normal_stretch``
      - ss_cold_1v98
      - 1
-     - 2176 Ohm
-     - 2176 Ohm
+     - 2170 Ohm
+     - 2170 Ohm
      - 1800 to 2200
      - schematic
      - stretch, met
    * - ``trip_normal_stretch``
      - ss_rclow_cold
      - 1
-     - 1691 Ohm
-     - 1691 Ohm
+     - 1680 Ohm
+     - 1680 Ohm
      - 1800 to 2200
      - schematic
      - stretch, missed
    * - ``trip_normal_stretch``
      - ss_rclow_hot
      - 1
-     - 1774 Ohm
-     - 1774 Ohm
+     - 1769 Ohm
+     - 1769 Ohm
      - 1800 to 2200
      - schematic
      - stretch, missed
@@ -568,8 +568,6 @@ signoff/crossings/fuse_sense.toml
 ---------------------------------
 
 Netlists extracted: ``fuse_sense``.
-
-``signoff sim`` exited with status 1 on this run, so a bench may have failed. Every figure that it printed is listed.
 
 .. list-table::
    :header-rows: 1
@@ -585,48 +583,48 @@ Netlists extracted: ``fuse_sense``.
    * - ``sense_trip_error``
      - ff_hot_1v62
      - 30
-     - -1.8 %
-     - 0.6653 %
+     - -1.402 %
+     - 0.07425 %
      - -4 to 4
      - layout
      - met
    * - ``sense_trip_error``
      - ff_rchigh_cold
      - 30
-     - -1.898 %
-     - 0.8938 %
+     - -1.451 %
+     - 0.1323 %
      - -4 to 4
      - layout
      - met
    * - ``sense_trip_error``
      - ff_rchigh_hot
      - 30
-     - -3.321 %
-     - -0.9274 %
+     - -2.619 %
+     - -1.219 %
      - -4 to 4
      - layout
      - met
    * - ``sense_trip_error``
      - ss_cold_1v98
      - 30
-     - -1.091 %
-     - 2.112 %
+     - -0.8138 %
+     - 1.041 %
      - -4 to 4
      - layout
      - met
    * - ``sense_trip_error``
      - ss_rclow_cold
      - 30
-     - 0.799 %
-     - 4.032 %
+     - 0.8041 %
+     - 2.65 %
      - -4 to 4
      - layout
-     - MISSED
+     - met
    * - ``sense_trip_error``
      - ss_rclow_hot
      - 30
-     - -0.5322 %
-     - 2.184 %
+     - -0.3473 %
+     - 1.252 %
      - -4 to 4
      - layout
      - met

@@ -279,9 +279,13 @@ def render(corners, trip, hysteresis, trip_mc, hysteresis_mc):
     add("")
     differing = [row for row in rows if row[-1] == "differs"]
     if differing:
-        add("Where a row differs by more than its allowance, the linear model of the search does not")
-        add("hold over the beta = 3 ellipsoid for that figure: " +
+        add("These rows differ by more than their allowance: " +
             ", ".join(f"{row[1]} at {row[0]}" for row in differing) + ".")
+        outward = [row for row in differing if (float(row[5]) > 0) == row[1].endswith("upper")]
+        if outward:
+            add("Where the worst case lies beyond mean -+ 3 sigma, the set is the more pessimistic of the")
+            add("two. The samples use the same seeds at every corner, so their sampling errors are shared")
+            add("between corners. No larger Monte Carlo was run to settle which one is nearer.")
     else:
         add("Every compared value agrees with its samples within the allowance.")
     add("")

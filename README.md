@@ -131,9 +131,9 @@ normal tap, inside its 0.3% line, and -0.012% and -0.035% to the two tap ratios.
 Each block's shortest bench was run once outside CI at the crossings of the specification's
 ranges: slow and cold at 1.98 V, fast and hot at 1.62 V, and passives against transistors at both
 temperature ends. `doc/crossings.rst` lists every figure (`make crossings`, with the sense stage,
-Schmitt and ladder extracted). Every macro row holds there, the normal trip spanning 1690.8 to
-2260.0 Ohm. The sense stage's own row misses at ss with low poly resistance
-and -40 C in 1 of its 30 samples (4.03% against 4%), which is on the pending list.
+Schmitt and ladder extracted). Every row holds there, the normal trip spanning 1680 to 2273 Ohm,
+and the sense stage's own row -2.62 to 2.65% over 30 samples at each crossing. Only the stretch
+window is missed, as at the sign-off corners.
 
 ## Use
 
