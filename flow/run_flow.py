@@ -8,6 +8,9 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+from sector_fuse.logic import work_folder  # noqa: E402
+
 STAGE = Path('sky130hd') / 'fuse_seq' / 'base'
 CORNERS = ('slow', 'fast')
 FLOW_FOLDERS = ('logs', 'objects', 'reports', 'results')
@@ -78,14 +81,6 @@ def results(work):
 
 
 # FLOW
-
-def work_folder(argv):
-    if len(argv) > 1:
-        return Path(argv[1])
-    if 'SIGNOFF_DIR' in os.environ:
-        return Path(os.environ['SIGNOFF_DIR'])
-    raise RuntimeError('give a work folder, or run under signoff, which sets SIGNOFF_DIR')
-
 
 def run_flow(work):
     flow_home = os.environ.get('FLOW_HOME')

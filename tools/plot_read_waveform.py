@@ -12,15 +12,11 @@ import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from plot_trip_temperature import PlotError, netlist_words  # noqa: E402
 
 COLUMNS = ["time", "v(clk)", "v(SRST)", "v(STROBE)", "v(xdut.out)", "v(xdut.out_n)", "v(DOUT)", "v(FUSE1)", "v(FUSE2)"]
 FIGURES = ["t_strobe_blown", "t_strobe_intact", "strobe_to_dout_blown", "strobe_to_dout_intact"]
 NO_CROSSING = 1000  # the deck's value for a DOUT that never settles
-BLOCK_NAMES = {"fuse_sense": "sense stage", "fuse_ladder": "ladder", "fuse_schmitt": "Schmitt"}
-
-
-class PlotError(Exception):
-    pass
 
 
 def read_waves(path):
@@ -68,19 +64,6 @@ def read_figures(path):
         if not math.isfinite(found[name]) or found[name] < 0 or found[name] >= NO_CROSSING:
             raise PlotError(f"{path}: DOUT never settled ({name} = {found[name]})")
     return found
-
-
-def netlist_words(folder):
-    names = sorted(path.name for path in Path(folder).glob("*.spice"))
-    if not names:
-        raise PlotError(f"{folder} holds no netlists")
-    extracted = [name[:-len(".spice")] for name in names if not name.endswith(".schematic.spice")]
-    if not extracted:
-        return "all blocks schematic"
-    extracted.sort(key=lambda name: list(BLOCK_NAMES).index(name) if name in BLOCK_NAMES else len(BLOCK_NAMES))
-    words = [BLOCK_NAMES.get(name, name) for name in extracted]
-    listed = words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
-    return f"{listed} extracted, other blocks schematic"
 
 
 def plot(waves, figures, caption, out_path):
