@@ -168,6 +168,53 @@ repairs are below.
        most 2 minutes, extracted rows at most 1.5 times their schematic time. ``trip`` now reads
        each mode in a transient, about 15 s a run at every corner, where its DC sweeps took up to
        2 minutes at ff_cold.
-     - The whole of ``.ci/run`` on a clean clone took 374 s on 8 cores. Of that, the macro's rows
-       took 213 s and its faults 51 s, ``trip_wc`` 20 to 35 s a corner in parallel, and the three
-       analog configurations 16 s (ladder), 13 s (Schmitt) and 86 s (sense stage).
+     - The whole of ``.ci/run`` on a clean clone took 587 s on 8 cores with the model, logic and
+       flow benches and four planted faults in place. Of that, the macro's rows took 348 s and its
+       faults 79 s.
+
+Review of the model, logic and flow
+-----------------------------------
+
+The read model, the sequencer testbench and the flow were read in the same way once they ran, with
+their first figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 35 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - M1
+     - high
+     - The first model measured the legs at a trial fuse, solved the balance, and measured again at
+       each solution until it settled. That converges on the operating point of the transistors, so
+       the model agreed within 0.01% by construction and predicted nothing.
+     - The legs are measured once, at the design point where the fuse equals its tap. The model
+       then misses by up to 1.06%, the movement of the mirror ratio and clamp difference with the
+       fuse.
+     - Row ``model_trip`` at every corner, and the model's known-answer tests in
+       ``tests/test_model.py``.
+   * - M2
+     - medium
+     - The larger clamps tried for the sense stage's crossing miss slowed the margin-high read at
+       ss_hot from 21 to 37 ns against the 40 ns row.
+     - Only the mirror was enlarged (``doc/failures.rst``). ``strobe_to_valid`` reads 23.04 ns.
+     - Row ``strobe_to_valid`` at ss_cold and ss_hot, ``sense_trip_error`` at every corner and at
+       the crossings (``make crossings``).
+   * - M3
+     - low
+     - The kit has no sky130_fd_sc_hd library at 1.62 V, 1.98 V or 125 C, so the flow can't time the
+       sequencer at the ends of the supply range.
+     - None possible with the kit. The flow uses ss at -40 C and 1.60 V (slower there than hot) and
+       ff at -40 C and 1.95 V, and the datasheet lists hold at 1.98 V as not covered.
+     - ``flow``, rows ``flow_setup_slack`` and ``flow_hold_slack``.
+   * - M4
+     - low
+     - The logic testbench's bank resolves within 40 ns, so a ``strobe`` cut to one 50 ns cycle
+       passes it.
+     - None. The core's ``strobe_to_valid`` is at most 23.04 ns at the sign-off corners, inside
+       one cycle, but a one-cycle strobe was not simulated on the core. Listed in the datasheet.
+     - ``read_pattern`` and ``strobe`` on the core with the sequencer's own two-cycle strobe.

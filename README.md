@@ -37,48 +37,37 @@ The datasheet with the read sequence, the margin-read procedure, the results and
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone, which ran `signoff run` on each
-configuration in `signoff/` in 374 s on 8 cores. The macro's rows simulate the core with the drawn
-sense stage, Schmitt trigger and ladder extracted (capacitance only) and the bias, switches, latch
-and buffers as schematics, with their estimated wire loads, and with the sequencer in d_cosim
-(Icarus) where the bench is a read. signoff labels that mixed netlist schematic in its table. The
-drawn blocks' own rows are on their extracted layouts alone. Each figure is the worst over the
-corners that its row names.
+The last run of `.ci/run` on a clean clone ran `signoff run` on each configuration in `signoff/` in
+587 s on 8 cores, and every configuration ended SIGNOFF PASS. The macro's rows simulate the core
+with the drawn sense stage, Schmitt trigger and ladder extracted (capacitance only), the bias,
+switches, latch and buffers as schematics with their estimated wire loads, and the sequencer in
+d_cosim (Icarus) where a bench reads.
 
-| Row | Bench | Limit | Result | Worst at |
-|---|---|---|---|---|
-| `read_typical` | `read_pattern` | 32 reads | 32 | tt |
-| `read_corners` | `read_pattern` | 32 reads | 32 at every corner | all five |
-| `trip_normal` | `trip` | 1500 to 2500 Ohm | 1640.9 to 2328.7 Ohm (1960.3 at tt) | ff_cold, ss_hot |
-| `trip_normal_wc` | `trip_wc` | 1500 to 2500 Ohm | 1597.2 to 2393.8 Ohm | ff_cold and ff_hot, ss_cold and ss_hot |
-| `trip_normal_mismatch` | `trip`, 30 fixed-seed samples | 1500 to 2500 Ohm | 1597.6 to 2353.6 Ohm | ff_cold, ss_hot |
-| `trip_normal_stretch` (stretch) | `trip` | 1800 to 2200 Ohm | missed at ss_cold, ss_hot, ff_cold and ff_hot | ff_cold |
-| `trip_margin_low` | `trip` | 750 to 1250 Ohm | 825.7 to 1178.7 Ohm (988.1 at tt) | ff_cold, ss_hot |
-| `trip_margin_high` | `trip` | 2625 to 4375 Ohm | 2859.8 to 4052.4 Ohm (3416.0 at tt) | ff_cold, ss_hot |
-| `strobe_to_valid` | `strobe` | at most 40 ns | 21.07 ns | ss_hot |
-| `fuse_voltage` | `fuse_stress` | at most 0.4 V | 0.302 V | ff_hot |
-| `read_current` | `read_current` | at most 1.5 mA | 0.296 mA | tt |
-| `powerdown_current` | `powerdown` | at most 5 uA | 0.37 uA | ff_hot |
-| `bias_startup` | `bias_startup` | at most 1 us | 0.317 us (the 100 us ramp is settled by its 99% point at every corner) | ss_cold |
-| `ref_sat_margin` (own row) | `trip` | at least 0.05 V | 0.217 V | ss_cold |
-| `loop_phase_margin` (own row) | `loop` | at least 45 degrees | 72.7 degrees | ff_hot |
-| `beta_loop_gain` (own row) | `loop` | at most 0.8 | 0.529 | ff_hot |
-| `sense_trip_error` (`fuse_sense`, own row) | `sense_trip`, 30 samples a corner | -4 to 4% | -3.09 to 3.68% | ss_cold |
-| `ladder_ratio_error` (`fuse_ladder`, own row) | `ladder_dc`, 30 samples a corner | -2.1 to 2.1% | -1.23 to 1.38% | ff_cold |
-| `schmitt_hysteresis_wc` (`fuse_schmitt`, own row) | `hysteresis_wc` | at least 100 mV | 117.9 mV | ff_cold and ff_hot |
-| `model_trip`, `logic_*`, `flow_*` | | | not built yet, pending | |
+| Figure | Limit | Result |
+|---|---|---|
+| Pattern read in every mode (`read_corners`) | 32 reads | 32 at every corner |
+| Normal trip (`trip_normal`) | 1500 to 2500 Ohm | 1640.5 to 2325.4 Ohm, 1957.8 at tt |
+| Normal trip at its worst-case sets (`trip_normal_wc`) | 1500 to 2500 Ohm | 1602.2 to 2379.9 Ohm |
+| Margin-low and margin-high trips | 750 to 1250, 2625 to 4375 Ohm | 824.6 to 1175.1, 2861.5 to 4050.1 Ohm |
+| Strobe to valid bit, slow corners | at most 40 ns | 23.04 ns |
+| Fuse voltage during a read | at most 0.4 V | 0.302 V |
+| Read model against the transistors (`model_trip`) | at most 10% | 1.06% |
+| Sequencer testbench and reset test | 0 failures, 0 unknown outputs | 0 and 0, 168 bits checked |
+| Sequencer through the stock OpenROAD flow | no violation, no negative slack | 0 violations, setup 37.23 ns, hold 0.185 ns |
 
-The three drawn blocks have zero DRC errors and match their schematics in LVS, and their
-configurations end SIGNOFF PASS. The macro's ends SIGNOFF OPEN, because the model, logic and flow
-rows are not built yet. They and the other open items are listed in `signoff/pending`, which CI
-prints.
+The stretch window of 1.8 to 2.2 kOhm is printed and missed at the four outer corners, as
+`signoff/pending` records. The full results table, with every row and the netlist behind it, is in
+the datasheet.
 
-Three planted faults in `tests/faults` are applied to copies of the project by the sign-off run,
-and each is caught in that CI run:
+Four planted faults in `tests/faults` are applied to copies of the project by the sign-off run,
+and each was caught in that run:
 
-- A sequencer that starts a read on the level of `read` fails `read_typical` (24 of 32 reads).
+- A sequencer that starts a read on the level of `read` fails `read_typical` (24 of 32 reads) and
+  `logic_failures` (36 failed checks).
 - Swapped margin tap switches in the core fail `trip_margin_low`. The margin-low read then trips
   above the end of its ramp, and the bench reports that end, 1309.5 Ohm.
+- The ladder's `SL` shunt wired to the reference line, which moves the read model's shunt figures,
+  fails `trip_normal` (1396.8 Ohm at tt).
 - A ladder whose `THI` port is strapped to the wrong unit's head fails LVS of `fuse_ladder`.
 
 ## Worst-case parameter sets
@@ -94,16 +83,18 @@ trip bounds and 28 to 30 for the hysteresis.
 
 | Figure (same CI run) | ss corners | ff corners | tt | Limit |
 |---|---|---|---|---|
-| Normal trip, lower set (Ohm) | 2110.5 | 1597.2 | 1860.1 | at least 1500 |
-| Normal trip, upper set (Ohm) | 2393.8 | 1803.7 | 2105.0 | at most 2500 |
+| Normal trip, lower set (Ohm) | 2116.7 | 1602.2 | 1865.9 | at least 1500 |
+| Normal trip, upper set (Ohm) | 2379.9 | 1799.1 | 2096.2 | at most 2500 |
 | Schmitt hysteresis, lower set (mV) | 148.6 | 117.9 | 131.2 | at least 100 |
 
 Lower trip sets land at -40 C and 1.98 V, upper ones at 125 C and 1.62 V, and the hysteresis sets
 at 125 C and 1.62 V. `doc/worst_case.rst` compares them with 30 fixed-seed Monte Carlo samples at
-ss_cold, ss_hot, ff_cold and ff_hot, which agree within the sampling spread, and describes the
-variables that the search leaves out and why. The slow and fast corners alone understate the
-spread: in the same CI run the normal trip reads 2328.7 Ohm at ss_hot, its 30 samples there reach
-2353.6 Ohm, and its upper worst-case set 2393.8 Ohm.
+ss_cold, ss_hot, ff_cold and ff_hot, and describes the variables that the search leaves out and
+why. Two of the three comparable sets agree with the samples' mean -+ 3 sigma within the sampling
+allowance, and the upper trip set at ss_hot lies 14.0 Ohm beyond it, on the pessimistic side. The
+slow and fast corners alone understate the spread: in the same CI run the normal trip reads
+2325.4 Ohm at ss_hot, its 30 samples there reach 2350.0 Ohm, and its upper worst-case set
+2379.9 Ohm.
 
 ## Layout
 
@@ -170,10 +161,10 @@ datasheet's plots and the three layout pictures.
 | `STROBE` | input | Opens the output latch, active high |
 | `DOUT` | output | Latched bit, 1 for a blown fuse |
 
-The sequencer, the read sequence and the margin-read procedure are described in
-`doc/margin_read.rst`. The design reviews of the plan and of the first cut are in
-`doc/design_review.rst`, and the design failures met so far, with their causes and fixes, are in
-`doc/failures.rst`.
+The sequencer, the read sequence and the read model are described in the datasheet, and the
+tester's margin-read procedure in `doc/margin_read.rst`. The design reviews of the plan and of the
+first cut are in `doc/design_review.rst`, and the design failures met so far, with their causes and
+fixes, are in `doc/failures.rst`.
 
 ## Tools
 
