@@ -27,9 +27,10 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 
 # LAYOUTS
 # Each drawn block is one Magic Tcl script, run from the project's root, which writes build/gds/CELL.gds.
+# The scripts share their drawing procedures in mag/layout_procs.tcl.
 layout: $(LAYOUTS)
 
-build/gds/%.gds: mag/%.tcl
+build/gds/%.gds: mag/%.tcl mag/layout_procs.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< </dev/null >build/gds/$*.log 2>&1 \
 	  || { tail -n 20 build/gds/$*.log; exit 1; }

@@ -1,6 +1,7 @@
 snap internal
 cellname rename (UNNAMED) fuse_ladder
 load fuse_ladder
+source mag/layout_procs.tcl
 
 # GEOMETRY
 set unit_length 3.0         ;# 1.94 kOhm at the normal tap (four units) at tt
@@ -14,23 +15,6 @@ set band_outer 4.43         ;# level 0 straps end one metal 3 space below level 
 set track_width 2.5         ;# strap tracks above the ring
 set track_space 0.5
 set via_inset 0.12
-
-proc rect {layer x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc place_centered {device name params x y} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $name {*}$params
-    select cell $name
-    set bounds [sky130::getbox]
-    set dx [expr {$x - ([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]
-    set dy [expr {$y - ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]
-    if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
-    if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
-    select clear
-}
 
 # ARRANGEMENT
 # Position 24 is the centre. The ladder core at 21 to 27 puts the centroid of the 1, 2 and 3.5 kOhm

@@ -8,7 +8,7 @@ from scipy.special import erfc, erfcinv
 
 from . import mismatch, netlist, rig
 from .ngspice import NgspiceError
-from .trip_wc import environment
+from .trip_wc import open_rig
 
 # Read modes: figure suffix, pin source of the core deck, tap net of the core
 MODES = (("margin_low", "vtap_lo", "tlo"), ("normal", "vtap_nom", "tnom"), ("margin_high", "vtap_hi", "thi"))
@@ -217,9 +217,8 @@ class ModelRig(rig.Rig):
     def __init__(self, header, cells, workdir, log=None):
         super().__init__(header, cells, workdir, log=log)
         core = rig.core_deck(header, cells)
-        self._load("blocks", probe_deck(core, "model blocks: core with probes", BLOCK_PROBES), "model_blocks.sp")
-        self._load("noise", probe_deck(core, "model noise: core with a noise input", NOISE_PROBES), "model_noise.sp")
-        self._number_circuits()
+        self.add_circuit("blocks", probe_deck(core, "model blocks: core with probes", BLOCK_PROBES), "model_blocks.sp")
+        self.add_circuit("noise", probe_deck(core, "model noise: core with a noise input", NOISE_PROBES), "model_noise.sp")
         self.pieces = sense_pieces(self.core_devices)
         self.supply = float(os.environ["SIGNOFF_VDD"])
 
@@ -299,18 +298,10 @@ class ModelRig(rig.Rig):
 
     # TRANSISTORS
 
-    def select_tap(self, source):
-        self.select("core")
-        self.session.run([f"alter {name} dc = {self.supply * (name == source):.6g}" for _, name, _ in MODES])
-
     def transistor_trip(self, source, operating, start):
         """The rig's own root search on the sense node, with the mode's tap selected."""
-        self.select("core")
-        self.apply_operating("core", operating)
         self.select_tap(source)
-        self.root_cache.clear()
-        self.last_root = start
-        return self.trip(operating, np.zeros(len(self.variables)))
+        return self.trip(operating, np.zeros(len(self.variables)), start=start)
 
     def slope(self, source, trip):
         """dV/dR of the sense node, central difference about the trip."""
@@ -445,23 +436,18 @@ def report(figures, model, transistors, noise):
 
 
 def run_bench():
-    env = environment()
     began = time.time()
-    operating = (float(env["temp"]), float(env["vdd"]))
-    with open(os.path.join(env["dir"], "ngspice.log"), "w") as log:
-        bench = ModelRig(env["header"], env["netlist"], env["dir"], log=log)
-        try:
-            bench.build_variables(include_core=False)
-            figures, model, transistors = measure(bench, operating)
-            noise = {}
-            for mode, source, _ in MODES:
-                slope = bench.slope(source, transistors[mode])
-                if not slope > 0:
-                    raise ModelError(f"{mode}: the sense node falls with the fuse resistance ({slope:g} V/Ohm)")
-                noise[f"slope_{mode}"] = slope
-                noise.update(bench.noise(mode, source, transistors[mode], slope))
-        finally:
-            bench.close()
+    with open_rig(ModelRig) as (env, bench):
+        operating = (float(env["temp"]), float(env["vdd"]))
+        bench.build_variables(include_core=False)
+        figures, model, transistors = measure(bench, operating)
+        noise = {}
+        for mode, source, _ in MODES:
+            slope = bench.slope(source, transistors[mode])
+            if not slope > 0:
+                raise ModelError(f"{mode}: the sense node falls with the fuse resistance ({slope:g} V/Ohm)")
+            noise[f"slope_{mode}"] = slope
+            noise.update(bench.noise(mode, source, transistors[mode], slope))
     report(figures, model, transistors, noise)
     print(f"* {env['corner']}: {time.time() - began:.0f} s")
 

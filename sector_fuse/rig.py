@@ -111,6 +111,8 @@ class Rig:
         self.circuits = {}
         self.state = {}
         self.trip_guess = None
+        self.last_root = None
+        self.tap = "vtap_nom"
         self.vih_cache, self.root_cache = {}, {}
 
         probe_text = schmitt_deck(header, cells)
@@ -146,6 +148,20 @@ class Rig:
 
     def select(self, name):
         self.session.run([f"setcirc {self.numbers[name]}"])
+
+    def add_circuit(self, name, text, filename):
+        """Another deck in the same process, after the core and the probe."""
+        self._load(name, text, filename)
+        self._number_circuits()
+
+    def select_tap(self, source):
+        """Reads the core against another tap: vtap_lo, vtap_nom or vtap_hi."""
+        self.select("core")
+        supply = self.state.get(("core", "operating"), (None, float(os.environ.get("SIGNOFF_VDD", 1.8))))[1]
+        self.session.run([f"alter {name} dc = {supply * (name == source):.6g}"
+                          for name in ("vtap_lo", "vtap_nom", "vtap_hi")])
+        self.tap = source
+        self.last_root = None
 
     def close(self):
         self.session.close()
@@ -254,7 +270,7 @@ class Rig:
             return
         commands = [f"option temp = {temperature:.6g}", f"alter vdda dc = {supply:.6g}"]
         if circuit == "core":
-            commands += [f"alter {name} dc = {supply:.6g}" for name in ("vsel0", "vtap_nom", "vstrobe")]
+            commands += [f"alter {name} dc = {supply:.6g}" for name in ("vsel0", self.tap, "vstrobe")]
         self.session.run(commands)
         self.state[key] = (temperature, supply)
 
@@ -343,23 +359,25 @@ class Rig:
             self.trip_guess = netlist_value(lines, "coarse")
         return self.trip_guess
 
-    def trip(self, operating, statistical):
+    def trip(self, operating, statistical, start=None):
         """Fuse resistance at which the sense node reaches the Schmitt's rising threshold."""
         rising = self.thresholds(operating, statistical)["rising"]
         _, core = self.split(statistical)
-        key = (tuple(operating), tuple(np.round(core, 12)), round(rising, 9))
+        key = (self.tap, tuple(operating), tuple(np.round(core, 12)), round(rising, 9))
         if key in self.root_cache:
             return self.root_cache[key]
         self.select("core")
         self.apply_operating("core", operating)
         self.apply_mismatch("core", core)
+        if start:
+            self.last_root = start
         result = self._root(rising)
         self.root_cache[key] = result
         return result
 
     def _root(self, target):
         """Bracketed secant on the sense node, which rises steeply and smoothly through the trip."""
-        start = self.last_root if getattr(self, "last_root", None) else self.find_trip_guess()
+        start = self.last_root or self.find_trip_guess()
         low = high = None
         resistance, value = start, self.sense(start)
         step = 0.02

@@ -6,7 +6,7 @@ import numpy as np
 
 from . import rig
 from .ngspice import NgspiceError
-from .trip_wc import environment
+from .trip_wc import open_rig
 
 RIG = os.path.join(rig.ROOT, "tb", "core_rig.spice")
 PINS = os.path.join(rig.ROOT, "tb", "timed_read.spice")
@@ -46,8 +46,7 @@ class TimedRig(rig.Rig):
 
     def __init__(self, header, cells, workdir, log=None):
         super().__init__(header, cells, workdir, log=log)
-        self._load("timed", timed_deck(header, cells), "timed_read.sp")
-        self._number_circuits()
+        self.add_circuit("timed", timed_deck(header, cells), "timed_read.sp")
         self.supply = float(os.environ.get("SIGNOFF_VDD", 1.8))
 
     def read(self, resistance):
@@ -63,42 +62,37 @@ class TimedRig(rig.Rig):
 
 
 def run_bench():
-    env = environment()
     began = time.time()
-    operating = (float(env["temp"]), float(env["vdd"]))
-    with open(os.path.join(env["dir"], "ngspice.log"), "w") as log:
-        bench = TimedRig(env["header"], env["netlist"], env["dir"], log=log)
-        try:
-            bench.build_variables(include_core=False)
-            dc_trip = bench.trip(operating, np.zeros(len(bench.variables)))
-            print("* DC trip from the operating points of the core; timed reads with the sequencer's timing")
-            print(f"r_dc_trip = {dc_trip:.6g}")
+    with open_rig(TimedRig) as (env, bench):
+        operating = (float(env["temp"]), float(env["vdd"]))
+        bench.build_variables(include_core=False)
+        dc_trip = bench.trip(operating, np.zeros(len(bench.variables)))
+        print("* DC trip from the operating points of the core; timed reads with the sequencer's timing")
+        print(f"r_dc_trip = {dc_trip:.6g}")
 
-            reads = []
-            for offset in OFFSETS:
-                resistance = dc_trip * (1 + offset)
-                bit, sense = bench.read(resistance)
-                reads.append((resistance, bit))
-                print(f"* read {resistance:.2f} Ohm ({100 * offset:+.1f}%): bit {bit}, OUT {sense:.3f} V as STROBE falls")
+        reads = []
+        for offset in OFFSETS:
+            resistance = dc_trip * (1 + offset)
+            bit, sense = bench.read(resistance)
+            reads.append((resistance, bit))
+            print(f"* read {resistance:.2f} Ohm ({100 * offset:+.1f}%): bit {bit}, OUT {sense:.3f} V as STROBE falls")
+        low, high = first_one(reads)
+        while high is None:
+            resistance = 2 * low - dc_trip
+            if resistance > dc_trip * (1 + FURTHEST):
+                raise rig.BenchError(f"no timed read up to {low:.1f} Ohm returns 1")
+            bit, sense = bench.read(resistance)
+            reads.append((resistance, bit))
+            print(f"* read {resistance:.2f} Ohm: bit {bit}, OUT {sense:.3f} V as STROBE falls")
             low, high = first_one(reads)
-            while high is None:
-                resistance = 2 * low - dc_trip
-                if resistance > dc_trip * (1 + FURTHEST):
-                    raise rig.BenchError(f"no timed read up to {low:.1f} Ohm returns 1")
-                bit, sense = bench.read(resistance)
-                reads.append((resistance, bit))
-                print(f"* read {resistance:.2f} Ohm: bit {bit}, OUT {sense:.3f} V as STROBE falls")
-                low, high = first_one(reads)
-            if low is None:
-                raise rig.BenchError(f"the lowest timed read, {high:.1f} Ohm, already returns 1")
+        if low is None:
+            raise rig.BenchError(f"the lowest timed read, {high:.1f} Ohm, already returns 1")
 
-            while high - low > RESOLUTION:
-                middle = 0.5 * (low + high)
-                bit, _ = bench.read(middle)
-                low, high = (low, middle) if bit else (middle, high)
-            timed = 0.5 * (low + high)
-        finally:
-            bench.close()
+        while high - low > RESOLUTION:
+            middle = 0.5 * (low + high)
+            bit, _ = bench.read(middle)
+            low, high = (low, middle) if bit else (middle, high)
+        timed = 0.5 * (low + high)
     print(f"r_timed_trip = {timed:.6g}")
     print(f"timed_offset = {timed - dc_trip:.4g}")
     print(f"timed_offset_pct = {100 * (timed - dc_trip) / dc_trip:.4g}")

@@ -1,6 +1,7 @@
 import os
 import sys
 import time
+from contextlib import contextmanager
 
 import numpy as np
 
@@ -15,6 +16,18 @@ def environment():
                 ("header", "netlist", "dir", "corner", "temp", "vdd")}
     except KeyError as error:
         raise SystemExit(f"this bench runs under signoff, which sets {error.args[0]}")
+
+
+@contextmanager
+def open_rig(rig_class=rig.Rig, **options):
+    """The bench's environment and its rig in one ngspice process, logged in the run folder."""
+    env = environment()
+    with open(os.path.join(env["dir"], "ngspice.log"), "w") as log:
+        bench = rig_class(env["header"], env["netlist"], env["dir"], log=log, **options)
+        try:
+            yield env, bench
+        finally:
+            bench.close()
 
 
 def report_variables(bench, variables):
@@ -62,16 +75,11 @@ def run_bench(name, figure_of, bounds=("lower", "upper"), schmitt_only=False):
 
     figure_of(bench) gives the figure as a function of the operating and statistical parameters.
     """
-    env = environment()
     began = time.time()
-    with open(os.path.join(env["dir"], "ngspice.log"), "w") as log:
-        bench = rig.Rig(env["header"], env["netlist"], env["dir"], log=log, schmitt_only=schmitt_only)
-        try:
-            variables = bench.build_variables(include_core=not schmitt_only)
-            report_variables(bench, variables)
-            run_search(variables, figure_of(bench), name, bounds=bounds)
-        finally:
-            bench.close()
+    with open_rig(schmitt_only=schmitt_only) as (env, bench):
+        variables = bench.build_variables(include_core=not schmitt_only)
+        report_variables(bench, variables)
+        run_search(variables, figure_of(bench), name, bounds=bounds)
     print(f"* {env['corner']}: {time.time() - began:.0f} s")
 
 
