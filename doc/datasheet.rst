@@ -17,11 +17,12 @@ One sense path serves the eight fuses and reads them one at a time.
 
 - The selected fuse and a tap of a res_high_po reference ladder are each held at the same clamped
   voltage (``VCLAMP`` less a threshold, 0.189 to 0.204 V on the reference leg at the normal trip
-  over the five sign-off corners, from the ``model`` bench of the CI run) by a matched pair of
-  nfet_01v8 source followers.
+  over the five sign-off corners, from the ``model`` bench of the CI run, core extracted) by a
+  matched pair of nfet_01v8 source followers.
 - A pfet_01v8_lvt mirror, whose diode sits on the reference leg, compares the two currents. A fuse
   above the tap lets the sense node ``OUT`` rise, so a blown fuse reads 1.
-- Matched 9.7 kOhm shunts on both legs keep the clamps conducting when a fuse is blown or open.
+- Matched 9.7 kOhm shunts on both legs (9698.5 Ohm at tt in the same ``model`` run) keep the
+  clamps conducting when a fuse is blown or open.
   The trip stays at the tap resistance, because the shunts cancel, and the fuse voltage stays below
   0.4 V.
 - A Schmitt trigger and a transparent latch resolve the bit onto ``DOUT``.
@@ -195,8 +196,8 @@ corners pair them.
 
 The untrimmed normal trip stays inside 2 kOhm +/-25% everywhere. It does not meet the stretch window
 of +/-10% (1.8 to 2.2 kOhm) at the outer corners, because the ladder alone moves by a factor of
-1.110 to 1.189 at the slow corners and 0.839 to 0.898 at the fast ones, and nothing in the path is
-trimmed.
+1.110 to 1.189 at the slow corners and 0.839 to 0.898 at the fast ones (the kit's unit equation for
+body and heads, hand calculation of the plan's budget), and nothing in the path is trimmed.
 
 Read model
 ----------
@@ -327,8 +328,10 @@ the latch and the input buffers stay schematics with estimated wire loads.
 
 Each block has zero DRC errors and matches its schematic in LVS in its own sign-off configuration.
 The ladder's straps and contacts cannot be seen by a capacitance-only extraction, so
-``tools/ladder_straps.py`` computes them from the drawn geometry. Every junction is at most 1 Ohm
-(0.59 to 0.91 Ohm), and they add 0.18% at the normal tap, inside the 0.3% line of the budget.
+``tools/ladder_straps.py`` computes them from the drawn geometry (``python3 tools/ladder_straps.py
+mag/fuse_ladder.tcl 485``). Every junction is at most 1 Ohm (0.59 to 0.91 Ohm), and they add 0.18%
+at the normal tap, inside the 0.3% line of the budget. The sizes are those of the drawn layouts and
+the areas are ``CELL.area_um2`` of the blocks' own configurations in the CI run.
 
 .. figure:: fuse_sense.png
 

@@ -176,7 +176,8 @@ Review of the model, logic and flow
 -----------------------------------
 
 The read model, the sequencer testbench and the flow were read in the same way once they ran, with
-their first figures.
+their first figures. Figures in this table come from the CI run of the datasheet's results table
+(core with the sense stage, ladder and Schmitt extracted) unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -200,7 +201,8 @@ their first figures.
    * - M2
      - medium
      - The larger clamps tried for the sense stage's crossing miss slowed the margin-high read at
-       ss_hot from 21 to 37 ns against the 40 ns row.
+       ss_hot from 21 to 37 ns against the 40 ns row (``signoff sim signoff/fuse_macro.toml strobe
+       --corner ss_hot`` on the trial layout, extracted).
      - Only the mirror was enlarged (``doc/failures.rst``). ``strobe_to_valid`` reads 23.04 ns.
      - Row ``strobe_to_valid`` at ss_cold and ss_hot, ``sense_trip_error`` at every corner and at
        the crossings (``make crossings``).

@@ -201,3 +201,24 @@ At ss_cold the coarse falling threshold lagged the true one by 18 mV, because th
 slow there, and fell outside the first fine window of 30 mV on each side
 (``build/signoff/worst-case/hysteresis_wc-ss_cold``). The fine window is now 60 mV on each side over
 4 us.
+
+Read model that agreed by construction (sector_fuse)
+----------------------------------------------------
+
+The first ``model`` bench measured the legs with the fuse at a trial resistance, solved the balance,
+and measured again at each solution until the trip moved by less than 10 ppm. It agreed with the
+transistors within 0.01% at every corner (``signoff sim`` of the bench at each corner, core
+extracted, before the sense stage's mirror was enlarged). With ``OUT`` held at the Schmitt
+threshold by a source, the iteration settles exactly where that source carries no current, which is
+the transistor trip, so the agreement said nothing about the model. The legs are now measured once,
+with the fuse equal to its tap, and the model misses by up to 1.06% (CI run, ss_cold, margin-low),
+from the movement of the mirror ratio and clamp difference with the fuse.
+
+Noise analysis in the pipe-mode session (sector_fuse)
+-----------------------------------------------------
+
+In the model's ngspice session, ``noise v(FUSE0) ...`` after an operating point stopped ngspice with
+"Internal Error: incomplete CKTunsetup()", and gave zero noise in a fresh circuit. The output node
+of an interactive ``noise`` command must be given in lower case. ``option sparse`` given after an
+analysis has run ends ngspice with the same error, so the bench does not set it. It checks instead
+that the noise run prints "Using SPARSE", since KLU gives wrong noise.
