@@ -393,7 +393,7 @@ Results
 -------
 
 Every figure in this table comes from one run of ``.ci/run`` on a clean clone, which ran
-``signoff run`` on each configuration in ``signoff/`` in 587 s on 8 cores. The macro's rows simulate
+``signoff run`` on each configuration in ``signoff/`` in 545 s on 8 cores. The macro's rows simulate
 the core with the sense stage, Schmitt trigger and ladder extracted (capacitance only) and the bias,
 switches, latch and input buffers as schematics with their estimated wire loads, and with the
 sequencer in d_cosim (Icarus) where a bench reads. signoff labels that mixed netlist "schematic" in

@@ -168,9 +168,9 @@ repairs are below.
        most 2 minutes, extracted rows at most 1.5 times their schematic time. ``trip`` now reads
        each mode in a transient, about 15 s a run at every corner, where its DC sweeps took up to
        2 minutes at ff_cold.
-     - The whole of ``.ci/run`` on a clean clone took 587 s on 8 cores with the model, logic and
-       flow benches and four planted faults in place. Of that, the macro's rows took 348 s and its
-       faults 79 s.
+     - The whole of ``.ci/run`` on a clean clone took 545 s on 8 cores with the model, logic and
+       flow benches and four planted faults in place. Of that, the macro's rows took 328 s and its
+       faults 64 s.
 
 Review of the model, logic and flow
 -----------------------------------

@@ -38,7 +38,7 @@ The datasheet with the read sequence, the margin-read procedure, the results and
 ## Results
 
 The last run of `.ci/run` on a clean clone ran `signoff run` on each configuration in `signoff/` in
-587 s on 8 cores, and every configuration ended SIGNOFF PASS. The macro's rows simulate the core
+545 s on 8 cores, and every configuration ended SIGNOFF PASS. The macro's rows simulate the core
 with the drawn sense stage, Schmitt trigger and ladder extracted (capacitance only), the bias,
 switches, latch and buffers as schematics with their estimated wire loads, and the sequencer in
 d_cosim (Icarus) where a bench reads.
