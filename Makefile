@@ -30,7 +30,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # The scripts share their drawing procedures in mag/layout_procs.tcl.
 layout: $(LAYOUTS)
 
-build/gds/%.gds: mag/%.tcl mag/layout_procs.tcl
+build/gds/%.gds: mag/%.tcl mag/layout_procs.tcl mag/cell_procs.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< </dev/null >build/gds/$*.log 2>&1 \
 	  || { tail -n 20 build/gds/$*.log; exit 1; }

@@ -6,10 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from .netlist import logical_lines
+from .netlist import logical_lines, read_text
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / 'spice' / 'fuse_read.spice'
+CORE_CELL = 'fuse_read'
+FLAT_COPY = 'fuse_read_loop'
+VCLAMP_NET = 'vclamp'        # core net, as the flat extraction keeps it
 SWEEP = 'dec 40 1 10g'
 
 # Read states of the core in which both loops are probed: (name, fuse 0 in Ohm, SRST high)
@@ -50,9 +53,11 @@ def element(line):
 
 
 def devices(body):
+    """MOS and poly units of a subcircuit body, with their nets in lower case."""
     found = []
     for line in body:
         name, nodes, model = element(line)
+        nodes = [node.lower() for node in nodes]
         if 'fet' in model and len(nodes) == 4:
             kind = 'nmos' if 'nfet' in model else 'pmos'
             found.append(dict(name=name, kind=kind, d=nodes[0], g=nodes[1], s=nodes[2], b=nodes[3], line=line))
@@ -61,10 +66,53 @@ def devices(body):
     return found
 
 
+def resistive_links(parts, ports):
+    """Pairs of nets joined by poly alone: one unit, or a string of units in series or in parallel.
+
+    A net inside a string touches exactly two units and nothing else, not a port nor any MOS terminal.
+    """
+    units = [p for p in parts if p['kind'] == 'res' and p['a'] != p['b']]
+    touches, held = {}, {port.lower() for port in ports}
+    for unit in units:
+        for net in (unit['a'], unit['b']):
+            touches[net] = touches.get(net, 0) + 1
+    for part in parts:
+        if part['kind'] != 'res':
+            held.update((part['d'], part['g'], part['s'], part['b']))
+
+    def inner(net):
+        return touches[net] == 2 and net not in held
+
+    links, seen = set(), set()
+    for unit in units:
+        if unit['name'] in seen:
+            continue
+        nets, frontier = set(), [unit]
+        seen.add(unit['name'])
+        while frontier:
+            current = frontier.pop()
+            for net in (current['a'], current['b']):
+                nets.add(net)
+                if not inner(net):
+                    continue
+                for other in units:
+                    if other['name'] not in seen and net in (other['a'], other['b']):
+                        seen.add(other['name'])
+                        frontier.append(other)
+        ends = sorted(net for net in nets if not inner(net))
+        links.update(frozenset((first, second)) for i, first in enumerate(ends) for second in ends[i + 1:])
+    return links
+
+
 def only(candidates, what):
-    if len(candidates) != 1:
-        raise ValueError(f'{len(candidates)} candidates for {what}, expected exactly one')
-    return candidates[0]
+    """One transistor, whose fingers (pieces on the same three nets) may come as separate devices."""
+    transistors = {}
+    for candidate in candidates:
+        transistors.setdefault((candidate['g'], frozenset((candidate['d'], candidate['s']))), []).append(candidate)
+    if len(transistors) != 1:
+        raise ValueError(f'{len(transistors)} candidates for {what}, expected exactly one')
+    fingers = next(iter(transistors.values()))
+    return dict(fingers[0], fingers=[finger['name'] for finger in fingers])
 
 
 def port(ports, name):
@@ -74,12 +122,16 @@ def port(ports, name):
     return found[0]
 
 
-def find_loops(ports, body):
-    """The replica of the VCLAMP regulator and the degenerated NMOS of the beta multiplier, by connectivity."""
-    vss, vclamp = port(ports, 'VSS'), port(ports, 'VCLAMP')
+def find_loops(ports, body, vclamp=None):
+    """The replica of the VCLAMP regulator and the degenerated NMOS of the beta multiplier, by connectivity.
+
+    vclamp names the VCLAMP net where it is no port, as in the flat core.
+    """
+    vss = port(ports, 'VSS').lower()
+    vclamp = (vclamp or port(ports, 'VCLAMP')).lower()
     parts = devices(body)
-    nmos = [p for p in parts if p['kind'] == 'nmos']
-    resistors = {frozenset((p['a'], p['b'])) for p in parts if p['kind'] == 'res'}
+    nmos = [p for p in parts if p['kind'] == 'nmos' and not p['d'] == p['g'] == p['s']]
+    resistors = resistive_links(parts, ports)
 
     # Replica: NMOS from VCLAMP to VSS whose gate hangs on a resistor from VCLAMP.
     replica = only([m for m in nmos if {m['d'], m['s']} == {vclamp, vss}
@@ -102,7 +154,8 @@ def broken_cell(name, ports, body, loops):
     """
     vss = port(ports, 'VSS')
     lines = [f'.subckt {name} ' + ' '.join(ports)]
-    cut = {loop['name']: key for key, loop in loops.items()}
+    cut = {finger: key for key, loop in loops.items() for finger in loop.get('fingers', [loop['name']])}
+    probed = set()
     for line in body:
         device = element(line)[0]
         if device in cut:
@@ -111,8 +164,10 @@ def broken_cell(name, ports, body, loops):
             driving = words[2]
             words[2] = f'loop_{key}_in'
             lines.append(' '.join(words))
-            lines.append(f'vloop_{key} {driving} loop_{key}_in dc 0 ac 0')
-            lines.append(f'iloop_{key} {vss} {driving} dc 0 ac 0')
+            if key not in probed:
+                lines.append(f'vloop_{key} {driving} loop_{key}_in dc 0 ac 0')
+                lines.append(f'iloop_{key} {vss} {driving} dc 0 ac 0')
+                probed.add(key)
         else:
             lines.append(line)
     lines.append(f'.ends {name}')
@@ -198,19 +253,22 @@ def read_columns(path, names):
 
 # DECK
 
-def deck(header, netlist, bias_copy, bias_instance, driving, vdd):
+def deck(header, netlist, copy, bias_instance, driving, vdd):
+    """The AC deck. copy is the bias cut open, put into the core's schematic in place of bias_instance's
+    cell, or with bias_instance None the whole flat core cut open, which the deck then instantiates."""
     core = []
-    for line in CORE.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == bias_instance.lower():
-            line = line.rsplit(None, 1)[0] + ' fuse_bias_loop'
-        core.append(line)
+    if bias_instance is not None:
+        for line in CORE.read_text().splitlines():
+            words = line.split()
+            if words and words[0].lower() == bias_instance.lower():
+                line = line.rsplit(None, 1)[0] + ' fuse_bias_loop'
+            core.append(line)
 
     pins = {'SEL0': 1, 'SEL1': 0, 'SEL2': 0, 'SEL3': 0, 'SEL4': 0, 'SEL5': 0, 'SEL6': 0, 'SEL7': 0,
             'TAP_LO': 0, 'TAP_NOM': 1, 'TAP_HI': 0, 'PD': 0, 'SRST': 1, 'STROBE': 1}
-    prefix = f'xdut.{bias_instance}'.lower()
+    prefix = probe_prefix(bias_instance)
     text = ['* loop: loop gain of the VCLAMP regulator and of the beta multiplier, Tian probes',
-            f'.include {header}', f'.include {netlist}', bias_copy, *core, '',
+            f'.include {header}', f'.include {netlist}', copy, *core, '',
             '* SUPPLY AND PINS',
             '* The pins are static in an AC run: each is a logic level behind 1 kOhm.',
             f'vdda vdda 0 {vdd}']
@@ -223,7 +281,8 @@ def deck(header, netlist, bias_copy, bias_instance, driving, vdd):
         text.append(f'cf{i} FUSE{i} 0 50f')
     text += ['', '* CORE',
              'xdut vdda 0 FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 FUSE5 FUSE6 FUSE7',
-             '+ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 TAP_LO TAP_NOM TAP_HI PD SRST STROBE DOUT fuse_read',
+             '+ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 TAP_LO TAP_NOM TAP_HI PD SRST STROBE DOUT '
+             + ('fuse_read' if bias_instance is not None else FLAT_COPY),
              'cl_dout DOUT 0 20f', '',
              '.control', 'set wr_singlescale', 'set wr_vecnames']
     for state, fuse, reset in STATES:
@@ -239,6 +298,10 @@ def deck(header, netlist, bias_copy, bias_instance, driving, vdd):
                      f'alter @{current}[acmag] = 0']
     text += ['quit', '.endc', '.end', '']
     return '\n'.join(text)
+
+
+def probe_prefix(bias_instance):
+    return 'xdut' if bias_instance is None else f'xdut.{bias_instance}'.lower()
 
 
 def bias_instance():
@@ -267,16 +330,32 @@ def report(key, state, frequency, gain):
           f'phase margin {margin:.1f} deg')
 
 
+def cut_loops(cells):
+    """The circuit cut open at both loops, the driving node of each cut, and the bias instance it replaces.
+
+    Where the cells hold the core drawn and extracted as one flat cell, the cut is made in a copy of
+    the whole core, on the nets that keep the schematic's names (xbias/cg is extracted as xbias_cg),
+    and there is no instance to replace.
+    """
+    by_name = {name.lower(): name for name in cells}
+    if CORE_CELL in by_name:
+        ports, body = cells[by_name[CORE_CELL]]
+        copy, driving = broken_cell(FLAT_COPY, ports, body, find_loops(ports, body, VCLAMP_NET))
+        return copy, driving, None
+    if 'fuse_bias' not in by_name:
+        raise ValueError('the cells define neither fuse_read nor fuse_bias')
+    ports, body = cells[by_name['fuse_bias']]
+    copy, driving = broken_cell('fuse_bias_loop', ports, body, find_loops(ports, body))
+    return copy, driving, bias_instance()
+
+
 def main():
     header = os.environ['SIGNOFF_HEADER']
     netlist = os.environ['SIGNOFF_NETLIST']
     work = Path(os.environ['SIGNOFF_DIR'])
     vdd = float(os.environ['SIGNOFF_VDD'])
 
-    ports, body = subcircuits(Path(netlist).read_text())['fuse_bias']
-    loops = find_loops(ports, body)
-    copy, driving = broken_cell('fuse_bias_loop', ports, body, loops)
-    instance = bias_instance()
+    copy, driving, instance = cut_loops(subcircuits(read_text(netlist)))
     (work / 'loop.spice').write_text(deck(header, netlist, copy, instance, driving, vdd))
     (work / '.spiceinit').write_text('set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n')
     for old in work.glob('*_[vi].txt'):
@@ -289,7 +368,7 @@ def main():
     if re.search(r'^\s*error', (work / 'ngspice.log').read_text(), re.IGNORECASE | re.MULTILINE):
         raise RuntimeError(f'ngspice reported an error, see {work / "ngspice.log"}')
 
-    prefix = 'xdut.' + instance.lower()
+    prefix = probe_prefix(instance)
     for state, _, _ in STATES:
         for key in ('vclamp', 'beta'):
             driven_name = f'v({prefix}.{driving[key].lower()})'

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 from dataclasses import dataclass, field
 
@@ -104,6 +105,25 @@ def parse_params(tokens):
     return params
 
 
+def read_text(path, depth=0):
+    """A netlist file with its .include lines replaced by the files they name."""
+    if depth > 8:
+        raise NetlistError(f"{path}: includes nested too deep")
+    lines = []
+    for line in open(path).read().splitlines():
+        words = line.split(None, 1)
+        if words and words[0].lower() == ".include":
+            if len(words) < 2:
+                raise NetlistError(f"{path}: .include with no file")
+            name = words[1].strip().strip("'\"")
+            if not os.path.isabs(name):
+                name = os.path.join(os.path.dirname(os.path.abspath(path)), name)
+            lines.append(read_text(name, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def parse(text):
     """Returns the subcircuits of a netlist and the instances outside any of them."""
     subckts, top, current = {}, [], None
@@ -153,8 +173,14 @@ def number(value, params):
     raise NetlistError(f"cannot read the number '{value}'")
 
 
-def flatten(subckts, top):
+def flatten(subckts, top, cores=None):
+    """Kit devices of the whole circuit, each with the leaf subcircuit that holds it.
+
+    cores maps the name of a core cell to its leaves (leaves()), for a core that comes as one flat
+    subcircuit: its devices are then given the leaf of the schematic (place_in_leaf).
+    """
     devices = []
+    cores = cores or {}
 
     def walk(instance, prefix, netmap, block, block_path, context):
         path = f"{prefix}.{instance.name}" if prefix else instance.name
@@ -194,12 +220,77 @@ def flatten(subckts, top):
         inner = dict(zip(sub.ports, nets))
         leaf = not any(not child.target.startswith(KIT_PREFIX) for child in sub.instances)
         for child in sub.instances:
+            if leaf and target in cores:
+                found = place_in_leaf(child, cores[target])
+                if found:
+                    walk(child, path, inner, found.cell, f"{path}.{found.name}", instance.params)
+                    continue
             walk(child, path, inner, target if leaf else block, path if leaf else block_path,
                  instance.params)
 
     for instance in top:
         walk(instance, "", {}, "", "", {})
     return devices
+
+
+# LEAVES OF A FLAT CORE
+
+@dataclass
+class Leaf:
+    name: str          # instance in the core's schematic, lower case
+    cell: str
+    nets: frozenset    # core nets on its ports
+
+
+@dataclass
+class Core:
+    leaves: dict       # instance name -> Leaf
+    nets: frozenset    # every net of the core's schematic
+
+
+def defines(text, name):
+    return any(line.lower().split()[:2] == [".subckt", name.lower()] for line in logical_lines(text))
+
+
+def leaves(core_text, cell):
+    """Leaf instances of a core's schematic and the core nets on their ports."""
+    subckts, _ = parse(core_text)
+    if cell not in subckts:
+        raise NetlistError(f"the core's schematic has no subcircuit {cell}")
+    core = subckts[cell]
+    found, nets = {}, {port if port != "0" else "vss" for port in core.ports}
+    for instance in core.instances:
+        local = frozenset(node if node != "0" else "vss" for node in instance.nodes)
+        nets |= local
+        if not instance.target.startswith(KIT_PREFIX):
+            found[instance.name] = Leaf(instance.name, instance.target, local)
+    if not found:
+        raise NetlistError(f"the schematic of {cell} instantiates no leaf")
+    return Core(found, frozenset(nets))
+
+
+def place_in_leaf(instance, core):
+    """The leaf of the schematic that holds one device of the flat core, or None where several could.
+
+    The extraction names an inner net of a leaf INSTANCE_NET (x1/n becomes x1_n), so a device on
+    such a net belongs to that instance. A device on core nets alone belongs to the one leaf whose
+    ports carry all of its nets. Devices that several leaves could hold (a tie-off on the rails, a
+    pull-down on a net that two leaves share) stay in the core.
+    """
+    nodes = {node if node != "0" else "vss" for node in instance.nodes}
+    owners = set()
+    for node in nodes - core.nets:
+        names = [name for name in core.leaves if node.startswith(name + "_")]
+        if names:
+            owners.add(max(names, key=len))
+    if len(owners) > 1:
+        raise NetlistError(f"{instance.name} joins inner nets of {' and '.join(sorted(owners))}")
+    if owners:
+        return core.leaves[owners.pop()]
+    if not nodes <= core.nets:
+        return None
+    holders = [leaf for leaf in core.leaves.values() if nodes <= leaf.nets]
+    return holders[0] if len(holders) == 1 else None
 
 
 # GROUPS

@@ -8,6 +8,8 @@ from .ngspice import NgspiceError, Session
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORE = os.path.join(ROOT, "spice", "fuse_read.spice")
+CORE_CELL = "fuse_read"
+RAILS = ("vss", "vdda")
 
 TEMPERATURE_RANGE = (-40.0, 125.0)
 SUPPLY_RANGE = (1.62, 1.98)
@@ -28,13 +30,26 @@ class BenchError(RuntimeError):
     pass
 
 
+def core_files(cells):
+    """The core's own file, unless the cells already hold the core, drawn and extracted.
+
+    ngspice keeps the first definition of a subcircuit and the netlist reader the last, so the
+    schematic must not follow an extracted core.
+    """
+    return [] if netlist.defines(netlist.read_text(cells), CORE_CELL) else [CORE]
+
+
+def core_includes(cells):
+    return "\n".join(f".include {path}" for path in core_files(cells))
+
+
 def core_deck(header, cells):
     fuses = "\n".join(f"rfuse{i} FUSE{i} 0 {'2k' if i == 0 else '500'}" for i in range(8))
     selects = "\n".join(f"vsel{i} SEL{i} 0 {'{vdd}' if i == 0 else '0'}" for i in range(8))
     return f"""* trip_wc core: fuse 0 read against the normal tap
 .include {header}
 .include {cells}
-.include {CORE}
+{core_includes(cells)}
 
 * SUPPLY AND PINS
 * The pins sit at the levels of the strobe window of bit 0, fed to the macro's own input buffers.
@@ -81,13 +96,27 @@ def check_nominal(header):
 
 
 def read_devices(cells, deck_text, extra=()):
-    texts = [open(cells).read()] + [open(path).read() for path in extra] + [deck_text]
+    texts = [netlist.read_text(cells)] + [open(path).read() for path in extra] + [deck_text]
     subckts, top = {}, []
     for text in texts:
         found, instances = netlist.parse(text)
         subckts.update(found)
         top.extend(instances)
-    return netlist.flatten(subckts, top)
+    # A flat core's devices get their leaves from the core's schematic, which keeps the names.
+    cores = {CORE_CELL: netlist.leaves(open(CORE).read(), CORE_CELL)} if CORE_CELL in subckts else {}
+    return netlist.flatten(subckts, top, cores)
+
+
+def unplaced_on(devices, nets, core_cell=CORE_CELL):
+    """Devices of a flat core that no leaf holds and whose channel or body touches one of the nets."""
+    found = []
+    for device in devices:
+        if device.block != core_cell or netlist.is_dummy(device):
+            continue
+        channel = (device.nets[0], device.nets[2]) if device.kind == "mos" else device.nets[:2]
+        if set(channel) & set(nets):
+            found.append(device)
+    return found
 
 
 @dataclass
@@ -121,7 +150,7 @@ class Rig:
         if not schmitt_only:
             core_text = core_deck(header, cells)
             self._load("core", core_text, "trip_core.sp")
-            self.core_devices = read_devices(cells, core_text, [CORE])
+            self.core_devices = read_devices(cells, core_text, core_files(cells))
         self._number_circuits()
 
     # SESSION
@@ -188,7 +217,16 @@ class Rig:
     def _core_variables(self):
         blocks = ("fuse_sense", "fuse_switch", "fuse_ladder")
         candidates = [device for device in self.core_devices if device.block in blocks]
-        conducting = netlist.conducting_nets(self.core_devices, ("fuse0", "vss", "vdda"))
+        conducting = netlist.conducting_nets(self.core_devices, ("fuse0",) + RAILS)
+
+        # A flat core device that no leaf could claim must not sit on the legs unseen.
+        legs = {net for device in candidates
+                for net in ((device.nets[0], device.nets[2]) if device.kind == "mos" else device.nets[:2])}
+        stray = unplaced_on(self.core_devices, legs - set(RAILS))
+        if stray:
+            raise BenchError("no leaf of the core's schematic holds " + ", ".join(
+                f"{device.path} ({device.model} on {' '.join(device.nets)})" for device in stray)
+                + ", which sits on the sense path")
 
         groups = []
         for group in netlist.mos_groups(candidates):
@@ -203,6 +241,12 @@ class Rig:
         for device in candidates:
             if device.kind == "res" and netlist.is_dummy(device):
                 self._exclude(netlist.Group(device.path, "chain", [device]), "both ends on one net: a dummy")
+        loose = [device for device in self.core_devices if device.block == CORE_CELL and netlist.is_dummy(device)]
+        for group in netlist.mos_groups(loose):
+            self._exclude(group, "a dummy on one net, which no leaf of the schematic claims")
+        for device in loose:
+            if device.kind == "res":
+                self._exclude(netlist.Group(device.path, "chain", [device]), "a dummy on one net, which no leaf of the schematic claims")
 
         # Leakage screen at the nominal set near the trip: a device that carries almost none of the
         # leg current moves the trip only through its leakage.

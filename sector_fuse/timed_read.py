@@ -21,7 +21,7 @@ STROBE_FALL = 250e-9
 def timed_deck(header, cells):
     return "\n".join([
         "* timed read: bit 0 of a normal read with the sequencer's timing",
-        f".include {header}", f".include {cells}", f".include {rig.CORE}", f".include {RIG}", f".include {PINS}",
+        f".include {header}", f".include {cells}", rig.core_includes(cells), f".include {RIG}", f".include {PINS}",
         ".end", ""])
 
 

@@ -43,30 +43,4 @@ xtap_hi thi rl tap_hi_buf VSS fuse_switch
 xschmitt VDD VSS out out_n fuse_schmitt
 xlatch VDD VSS out_n strobe_buf DOUT fuse_latch
 
-* WIRE LOADS
-* Estimates until the core is drawn: about 0.2 fF/um of metal 1 or 2 over substrate.
-* SL runs past all eight select switches (about 120 um), so it carries more than RL.
-cw_sl sl VSS 30f
-cw_rl rl VSS 12f
-cw_tlo tlo VSS 4f
-cw_tnom tnom VSS 4f
-cw_thi thi VSS 4f
-cw_vclamp vclamp VSS 16f
-cw_out out VSS 3f
-cw_out_n out_n VSS 3f
-cw_sel0 sel0_buf VSS 8f
-cw_sel1 sel1_buf VSS 8f
-cw_sel2 sel2_buf VSS 8f
-cw_sel3 sel3_buf VSS 8f
-cw_sel4 sel4_buf VSS 8f
-cw_sel5 sel5_buf VSS 8f
-cw_sel6 sel6_buf VSS 8f
-cw_sel7 sel7_buf VSS 8f
-cw_tap_lo tap_lo_buf VSS 6f
-cw_tap_nom tap_nom_buf VSS 6f
-cw_tap_hi tap_hi_buf VSS 6f
-cw_pd pd_buf VSS 12f
-cw_pd_n pd_bar VSS 12f
-cw_srst srst_buf VSS 6f
-cw_strobe strobe_buf VSS 6f
 .ends

@@ -1,3 +1,6 @@
+import importlib.util
+import os
+
 import numpy as np
 import pytest
 
@@ -185,7 +188,8 @@ def test_broken_copy_cuts_each_gate_and_keeps_the_rest():
 
 
 def test_two_replicas_are_refused():
-    twice = BIAS.replace("C1 n4 VSS 2f", "X10 VCLAMP n4 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=30")
+    twice = BIAS.replace("C1 n4 VSS 2f", "X10 VCLAMP n5 VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=30\n"
+                                         "X11 n5 VCLAMP VSS sky130_fd_pr__res_high_po w=0.69 l=107.16")
     ports, body = loop_gain.subcircuits(twice)["fuse_bias"]
     with pytest.raises(ValueError, match="2 candidates"):
         loop_gain.find_loops(ports, body)
@@ -204,3 +208,63 @@ def test_deck_puts_the_broken_copy_into_the_core():
     line = next(line for line in text.splitlines() if line.split()[:1] == [instance])
     assert line.endswith(" fuse_bias_loop")
     assert text.count("alter @v.xdut.%s.vloop_vclamp[acmag] = 1" % instance.lower()) == len(loop_gain.STATES)
+
+
+# FLAT CORE
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def flat_core():
+    spec = importlib.util.spec_from_file_location("flat_core", os.path.join(CASES, "flat_core.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    leaves = open(os.path.join(CASES, "core_leaves.spice")).read()
+    return module.flatten_core(loop_gain.CORE.read_text(), [leaves])
+
+
+def test_fingers_and_strings_of_the_drawn_bias_are_one_loop():
+    ports, body = loop_gain.subcircuits(open(os.path.join(CASES, "core_leaves.spice")).read())["fuse_bias"]
+    loops = loop_gain.find_loops(ports, body)
+    assert loops["vclamp"]["fingers"] == ["X6", "X7"] and loops["vclamp"]["g"] == "cg"
+    assert loops["beta"]["fingers"] == ["X3"] and loops["beta"]["g"] == "nb"
+    copy, _ = loop_gain.broken_cell("fuse_bias_loop", ports, body, loops)
+    assert "X7 VSS loop_vclamp_in VCLAMP VSS" in copy
+    assert copy.count("vloop_vclamp ") == 1 and copy.count("iloop_vclamp ") == 1
+
+
+def test_flat_core_is_cut_inside_the_bias():
+    copy, driving, instance = loop_gain.cut_loops(loop_gain.subcircuits(flat_core()))
+    assert instance is None
+    assert driving == {"vclamp": "xbias_cg", "beta": "xbias_nb"}
+    assert copy.startswith(".subckt fuse_read_loop VDD VSS FUSE0")
+    assert "vloop_vclamp xbias_cg loop_vclamp_in dc 0 ac 0" in copy
+    assert sum(" loop_vclamp_in VSS VSS " in line or " loop_vclamp_in vclamp VSS " in line
+               for line in copy.splitlines()) == 2
+
+    text = loop_gain.deck("header.spice", "cells.spice", copy, instance, driving, 1.8)
+    assert "fuse_bias_loop" not in text and not any(line.startswith("xbias ") for line in text.splitlines())
+    assert "TAP_LO TAP_NOM TAP_HI PD SRST STROBE DOUT fuse_read_loop" in text
+    assert "wrdata read_5k_vclamp_v.txt v(xdut.xbias_cg) v(xdut.loop_vclamp_in)" in text
+
+
+def test_flat_core_without_its_replica_fails():
+    text = flat_core().replace("xbias_cg VSS VSS sky130_fd_pr__nfet_01v8", "xbias_x VSS VSS sky130_fd_pr__nfet_01v8")
+    text = text.replace("VSS xbias_cg vclamp VSS sky130_fd_pr__nfet_01v8", "VSS xbias_x vclamp VSS sky130_fd_pr__nfet_01v8")
+    with pytest.raises(ValueError, match="0 candidates for the VCLAMP replica"):
+        loop_gain.cut_loops(loop_gain.subcircuits(text))
+
+
+def test_cells_without_core_or_bias_fail():
+    with pytest.raises(ValueError, match="neither"):
+        loop_gain.cut_loops(loop_gain.subcircuits(".subckt fuse_sense a b\n.ends\n"))
+
+
+def test_string_of_units_links_its_ends_only():
+    string = ["X0 a n1 VSS sky130_fd_pr__res_high_po_0p69 l=1",
+              "X1 n1 b VSS sky130_fd_pr__res_high_po_0p69 l=1",
+              "X2 b VSS VSS sky130_fd_pr__res_high_po_0p69 l=1"]
+    assert loop_gain.resistive_links(loop_gain.devices(string), ["VSS"]) == {frozenset(("a", "vss"))}
+    # a gate on b makes it an end of two strings
+    tapped = loop_gain.devices(string + ["X3 n2 b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1"])
+    assert loop_gain.resistive_links(tapped, ["VSS"]) == {frozenset(("a", "b")), frozenset(("b", "vss"))}

@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import os
 import sys
@@ -305,3 +306,32 @@ def test_plot_writes_a_picture(tmp_path):
     target = tmp_path / "rate.png"
     plot_error_rate.plot(*plot_error_rate.parse(bench_log()), "a run", target)
     assert target.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# FLAT CORE
+
+def test_sense_pieces_of_the_flat_core():
+    cases = os.path.join(os.path.dirname(__file__), "cases")
+    spec = importlib.util.spec_from_file_location("flat_core", os.path.join(cases, "flat_core.py"))
+    stand_in = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(stand_in)
+    core = open(rig.CORE).read()
+    text = stand_in.flatten_core(core, [open(os.path.join(cases, "core_leaves.spice")).read()])
+    subckts, _ = netlist.parse(text)
+    _, top = netlist.parse(rig.core_deck("header.spice", os.path.join(cases, "core_leaves.spice")))
+    devices = netlist.flatten(subckts, top, {"fuse_read": netlist.leaves(core, "fuse_read")})
+    pieces = model.sense_pieces(devices)
+    assert {group: [(d.nets[0], d.nets[2]) for d in found] for group, found in pieces.items()} == {
+        "diode": [("xdut.xsense_mg", "vdda")], "output": [("vdda", "xdut.out")],
+        "clamp_fuse": [("xdut.out", "xdut.sl")], "clamp_reference": [("xdut.xsense_mg", "xdut.rl")]}
+    assert all(d.block_path == "xdut.xsense" for found in pieces.values() for d in found)
+
+
+def test_decks_leave_out_the_core_file_where_the_cells_hold_the_core(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n.subckt fuse_read VDD VSS\nX0 VDD VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+    for deck in (rig.core_deck("header.spice", str(cells)), timed_read.timed_deck("header.spice", str(cells))):
+        assert rig.CORE not in deck and f".include {cells}" in deck
+    cells.write_text("* cells\n.subckt fuse_sense VDD VSS\n.ends\n")
+    for deck in (rig.core_deck("header.spice", str(cells)), timed_read.timed_deck("header.spice", str(cells))):
+        assert f".include {rig.CORE}" in deck

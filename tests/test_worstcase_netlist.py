@@ -1,9 +1,10 @@
+import importlib.util
 import math
 import os
 
 import pytest
 
-from sector_fuse import mismatch, netlist
+from sector_fuse import mismatch, netlist, rig
 
 CASE = os.path.join(os.path.dirname(__file__), "cases", "extracted_blocks.spice")
 TOP = """
@@ -75,3 +76,113 @@ def test_missing_subcircuit_fails():
 def test_unfinished_subcircuit_fails():
     with pytest.raises(netlist.NetlistError):
         netlist.parse(".subckt broken a b\nX0 a b VSS sky130_fd_pr__res_high_po_2p85 l=3\n")
+
+
+# FLAT CORE
+
+LEAVES = os.path.join(os.path.dirname(__file__), "cases", "core_leaves.spice")
+STAND_IN = os.path.join(os.path.dirname(__file__), "cases", "flat_core.py")
+DUT = """
+xdut vdda 0 FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 FUSE5 FUSE6 FUSE7
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 TAP_LO TAP_NOM TAP_HI PD SRST STROBE DOUT fuse_read
+"""
+
+
+def stand_in():
+    spec = importlib.util.spec_from_file_location("flat_core", STAND_IN)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def core_devices(flat):
+    core = open(rig.CORE).read()
+    if flat:
+        texts = [stand_in().flatten_core(core, [open(LEAVES).read()])]
+    else:
+        texts = [open(LEAVES).read(), core]
+    subckts = {}
+    for text in texts:
+        subckts.update(netlist.parse(text)[0])
+    _, top = netlist.parse(DUT)
+    return netlist.flatten(subckts, top, {"fuse_read": netlist.leaves(core, "fuse_read")})
+
+
+def test_stand_in_keeps_the_schematic_names():
+    text = stand_in().flatten_core(open(rig.CORE).read(), [open(LEAVES).read()])
+    lines = text.splitlines()
+    assert lines[0] == "* fuse_read, extracted by Magic"
+    assert lines[2].startswith(".subckt fuse_read VDD VSS FUSE0") and lines[-1] == ".ends fuse_read"
+    assert "X0 sel0_bar SEL0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35" in lines
+    assert any(line.startswith("X") and " xsense_mg xsense_mg VDD VDD " in line for line in lines)
+    assert "Cw0 sl VSS 3e-14" not in lines and any(line.startswith("Cw") and " xbias_cg VSS " in line
+                                                     for line in lines)
+
+
+def test_flat_core_gives_every_device_its_leaf():
+    hierarchical, flat = core_devices(False), core_devices(True)
+    assert [d.model for d in hierarchical] == [d.model for d in flat]
+    loose = []
+    for before, after in zip(hierarchical, flat):
+        if after.block == "fuse_read":
+            loose.append(before.path)
+            continue
+        assert (after.block, after.block_path) == (before.block, before.block_path)
+    # Rail dummies and nets that two leaves share leave a device in the core: VCLAMP and the
+    # power-down lines reach both the bias and the sense stage, pd_buf and pd_bar its own buffer too.
+    assert sorted(loose) == ["xdut.xbias.x11", "xdut.xbias.x12", "xdut.xbuf_pd.x2", "xdut.xbuf_pd.x3",
+                             "xdut.xladder.x9", "xdut.xsense.x7", "xdut.xsense.x8"]
+
+
+def test_sense_path_is_found_alike_in_both_forms():
+    def sense_path(devices):
+        return sorted((d.block, d.model, d.w) for d in devices
+                      if d.block in ("fuse_sense", "fuse_switch", "fuse_ladder") and not netlist.is_dummy(d))
+    assert sense_path(core_devices(True)) == sense_path(core_devices(False))
+    assert not rig.unplaced_on(core_devices(True), ["xdut.sl", "xdut.rl", "xdut.out"])
+
+
+def test_device_on_two_leaves_fails():
+    core = netlist.leaves(open(rig.CORE).read(), "fuse_read")
+    _, top = netlist.parse("x1 xsense_mg xbias_cg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n")
+    with pytest.raises(netlist.NetlistError, match="xbias and xsense"):
+        netlist.place_in_leaf(top[0], core)
+
+
+def test_longest_instance_name_wins():
+    core = netlist.Core({"xtap": netlist.Leaf("xtap", "a", frozenset()),
+                         "xtap_lo": netlist.Leaf("xtap_lo", "b", frozenset())}, frozenset({"vss"}))
+    _, top = netlist.parse("x1 xtap_lo_n vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n"
+                           "x2 xtap_n vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n")
+    assert [netlist.place_in_leaf(instance, core).cell for instance in top] == ["b", "a"]
+
+
+def test_stray_device_on_the_legs_is_reported():
+    devices = core_devices(True)
+    shunt = netlist.Device("xdut.x999", "res", "res_high_po_2p85", ("xdut.sl", "vss", "vss"), 2.85, 3, 1,
+                           "fuse_read", "xdut")
+    assert rig.unplaced_on(devices + [shunt], ["xdut.sl"]) == [shunt]
+
+
+def test_core_is_included_only_where_the_cells_lack_it(tmp_path):
+    flat = tmp_path / "fuse_read.spice"
+    flat.write_text(stand_in().flatten_core(open(rig.CORE).read(), [open(LEAVES).read()]))
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'* cells\n.include "{flat}"\n')
+    assert rig.core_files(str(cells)) == []
+    cells.write_text(open(LEAVES).read())
+    assert rig.core_files(str(cells)) == [rig.CORE]
+    cells.write_text('.include "absent.spice"\n')
+    with pytest.raises(OSError):
+        rig.core_files(str(cells))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(".ends fuse_sense", ""), "inside"),
+    (lambda text: text.replace("fuse_schmitt VDD VSS IN OUTB", "fuse_trigger VDD VSS IN OUTB"), "not defined"),
+    (lambda text: text.replace("X0 A G B VSS", "X0 A G VSS"), "nodes"),
+    (lambda text: text + "R1 a b 1k\n", "outside"),
+])
+def test_stand_in_refuses_garbled_leaves(change, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        stand_in().flatten_core(open(rig.CORE).read(), [change(open(LEAVES).read())])

@@ -4,14 +4,11 @@ import re
 import sys
 from pathlib import Path
 
-# KIT VALUES
-# Sheet resistance in Ohm per square and resistance per cut, from the extract section of the kit's Magic
-# technology file. Cut size, spacing and border in um, from its GDS output section.
-SHEET = {"metal1": 0.125, "metal2": 0.125, "metal3": 0.047, "metal4": 0.047}
-CUT_OHM = {"mcon": 9.3, "via1": 4.5, "via2": 3.41, "via3": 3.41}
-CUT_GRID = {"mcon": (0.17, 0.19, 0.0), "via1": (0.15, 0.17, 0.055), "via2": (0.2, 0.2, 0.04),
-            "via3": (0.2, 0.2, 0.06)}
-METALS = ("metal1", "metal2", "metal3", "metal4")
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from sector_fuse.straps import METALS as KIT_METALS, contact, cuts, solve, wire  # noqa: E402
+
+# The ladder's straps stack metal 1 to metal 4
+METALS = KIT_METALS[:4]
 
 # Head local interconnect of a res_high_po_2p85 unit as the device generator draws it; the mcon array
 # over it joins the head to its metal 1
@@ -23,27 +20,6 @@ UNIT_WEIGHT = 1e6
 
 CONSTANTS = ("pitch", "pad_half", "pad_inner", "pad_outer", "ring_outer", "band_outer", "track_width", "track_space",
              "via_inset")
-
-
-def cuts(layer, width, height):
-    """Number of cuts that the grid of layer places in a contact area of width x height um."""
-    size, space, border = CUT_GRID[layer]
-    per_axis = []
-    for length in (width, height):
-        count = math.floor((length - 2 * border + space) / (size + space) + 1e-9)
-        per_axis.append(max(count, 0))
-    total = per_axis[0] * per_axis[1]
-    if total == 0:
-        raise ValueError(f"a {width} x {height} um {layer} area holds no cut")
-    return total
-
-
-def contact(layer, width, height):
-    return CUT_OHM[layer] / cuts(layer, width, height)
-
-
-def wire(layer, length, width):
-    return SHEET[layer] * abs(length) / width
 
 
 def parse(text):
@@ -107,33 +83,6 @@ def track_centre(constants, level):
 
 def head_centre(constants):
     return (constants["pad_inner"] + constants["pad_outer"]) / 2.0
-
-
-def solve(resistors, start, stop):
-    """Resistance between two nodes of a network of (node, node, Ohm), by nodal analysis."""
-    nodes = sorted({node for a, b, _ in resistors for node in (a, b)} - {stop}, key=str)
-    index = {node: k for k, node in enumerate(nodes)}
-    size = len(nodes)
-    matrix = [[0.0] * (size + 1) for _ in range(size)]
-    for a, b, ohm in resistors:
-        for near, far in ((a, b), (b, a)):
-            if near in index:
-                matrix[index[near]][index[near]] += 1.0 / ohm
-                if far in index:
-                    matrix[index[near]][index[far]] -= 1.0 / ohm
-    matrix[index[start]][size] = 1.0
-
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda row: abs(matrix[row][column]))
-        if abs(matrix[pivot][column]) < 1e-12:
-            raise ValueError(f"no metal path from {start} to {stop}")
-        matrix[column], matrix[pivot] = matrix[pivot], matrix[column]
-        for row in range(size):
-            if row != column and matrix[row][column]:
-                factor = matrix[row][column] / matrix[column][column]
-                for k in range(column, size + 1):
-                    matrix[row][k] -= factor * matrix[column][k]
-    return matrix[index[start]][size] / matrix[index[start]][index[start]]
 
 
 def strap_ohm(constants, span, level, layers):

@@ -81,16 +81,15 @@ C {lab_pin.sym} 940 0 0 0 {name=l14 lab=NB}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=NR}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=VSS}
 T {K = 4 unit fingers} 920 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 280 0 0 {name=R1
-W=0.69
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 280 0 0 {name=R1
 L=13.32
-model=res_high_po
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 250 0 1 {name=l17 lab=NR}
 C {lab_pin.sym} 0 310 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} -20 280 0 0 {name=l19 lab=VSS}
-T {about 11 uA at tt, 8 to 15 uA over corners} -40 340 0 0 0.2 0.2 {}
+T {about 11 uA at tt, 8 to 15 uA over corners; the drawn 0.69 um model} -40 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 280 0 0 {name=M5
 L=2
 W=30
@@ -129,35 +128,123 @@ C {lab_pin.sym} 620 280 0 0 {name=l25 lab=CG}
 C {lab_pin.sym} 660 310 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 660 280 0 1 {name=l27 lab=VSS}
 T {clamp replica, L 1 and 5 um fingers, about 0.8 uA/um} 600 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 960 280 0 0 {name=R2
-W=0.69
-L=107.16
-model=res_high_po
+C {sky130_fd_pr/res_high_po_0p69.sym} 960 280 0 0 {name=R2A
+L=25.42
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 960 250 0 1 {name=l28 lab=VCLAMP}
-C {lab_pin.sym} 960 310 0 1 {name=l29 lab=CG}
+C {lab_pin.sym} 960 310 0 1 {name=l29 lab=R2N1}
 C {lab_pin.sym} 940 280 0 0 {name=l30 lab=VSS}
-T {Vgs multiplier top: adds 0.51 Vgs, which cancels the rise of Vtrip with temperature and current} 920 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 560 0 0 {name=R3
-W=0.69
-L=211.19
-model=res_high_po
+T {Vgs multiplier top, 4 units: adds 0.5 Vgs, which cancels the rise of Vtrip with temperature and current} 920 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 560 0 0 {name=R2B
+L=25.42
+model=res_high_po_0p69
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 530 0 1 {name=l31 lab=CG}
-C {lab_pin.sym} 0 590 0 1 {name=l32 lab=VSS}
+C {lab_pin.sym} 0 530 0 1 {name=l31 lab=R2N1}
+C {lab_pin.sym} 0 590 0 1 {name=l32 lab=R2N2}
 C {lab_pin.sym} -20 560 0 0 {name=l33 lab=VSS}
-T {Vgs multiplier bottom} -40 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 560 0 0 {name=C1 model=cap_mim_m3_1 W=35.5 L=35.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 320 530 0 1 {name=l34 lab=VCLAMP}
-C {lab_pin.sym} 320 590 0 1 {name=l35 lab=VSS}
-T {2.5 pF, top plate on VCLAMP: holds VCLAMP against the clamp kick} 280 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 560 0 0 {name=C2 model=cap_mim_m3_1 W=35.5 L=35.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 640 530 0 1 {name=l36 lab=VCLAMP}
-C {lab_pin.sym} 640 590 0 1 {name=l37 lab=VSS}
-T {as C1} 600 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 560 0 0 {name=M7
+T {as R2A} -40 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 320 560 0 0 {name=R2C
+L=25.42
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 320 530 0 1 {name=l34 lab=R2N2}
+C {lab_pin.sym} 320 590 0 1 {name=l35 lab=R2N3}
+C {lab_pin.sym} 300 560 0 0 {name=l36 lab=VSS}
+T {as R2A} 280 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 640 560 0 0 {name=R2D
+L=25.42
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 640 530 0 1 {name=l37 lab=R2N3}
+C {lab_pin.sym} 640 590 0 1 {name=l38 lab=CG}
+C {lab_pin.sym} 620 560 0 0 {name=l39 lab=VSS}
+T {as R2A} 600 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 960 560 0 0 {name=R3A
+L=25.42
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 960 530 0 1 {name=l40 lab=CG}
+C {lab_pin.sym} 960 590 0 1 {name=l41 lab=R3N1}
+C {lab_pin.sym} 940 560 0 0 {name=l42 lab=VSS}
+T {Vgs multiplier bottom, 8 units of the R2 unit, so the ratio holds} 920 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 840 0 0 {name=R3B
+L=25.42
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 0 810 0 1 {name=l43 lab=R3N1}
+C {lab_pin.sym} 0 870 0 1 {name=l44 lab=R3N2}
+C {lab_pin.sym} -20 840 0 0 {name=l45 lab=VSS}
+T {as R3A} -40 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 320 840 0 0 {name=R3C
+L=25.42
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 320 810 0 1 {name=l46 lab=R3N2}
+C {lab_pin.sym} 320 870 0 1 {name=l47 lab=R3N3}
+C {lab_pin.sym} 300 840 0 0 {name=l48 lab=VSS}
+T {as R3A} 280 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 640 840 0 0 {name=R3D
+L=25.42
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 640 810 0 1 {name=l49 lab=R3N3}
+C {lab_pin.sym} 640 870 0 1 {name=l50 lab=R3N4}
+C {lab_pin.sym} 620 840 0 0 {name=l51 lab=VSS}
+T {as R3A} 600 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 960 840 0 0 {name=R3E
+L=25.42
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 960 810 0 1 {name=l52 lab=R3N4}
+C {lab_pin.sym} 960 870 0 1 {name=l53 lab=R3N5}
+C {lab_pin.sym} 940 840 0 0 {name=l54 lab=VSS}
+T {as R3A} 920 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 1120 0 0 {name=R3F
+L=25.42
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 0 1090 0 1 {name=l55 lab=R3N5}
+C {lab_pin.sym} 0 1150 0 1 {name=l56 lab=R3N6}
+C {lab_pin.sym} -20 1120 0 0 {name=l57 lab=VSS}
+T {as R3A} -40 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 320 1120 0 0 {name=R3G
+L=25.42
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 320 1090 0 1 {name=l58 lab=R3N6}
+C {lab_pin.sym} 320 1150 0 1 {name=l59 lab=R3N7}
+C {lab_pin.sym} 300 1120 0 0 {name=l60 lab=VSS}
+T {as R3A} 280 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 640 1120 0 0 {name=R3H
+L=25.42
+model=res_high_po_0p69
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 640 1090 0 1 {name=l61 lab=R3N7}
+C {lab_pin.sym} 640 1150 0 1 {name=l62 lab=VSS}
+C {lab_pin.sym} 620 1120 0 0 {name=l63 lab=VSS}
+T {as R3A} 600 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1120 0 0 {name=C1 model=cap_mim_m3_1 W=35.5 L=35.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 960 1090 0 1 {name=l64 lab=VCLAMP}
+C {lab_pin.sym} 960 1150 0 1 {name=l65 lab=VSS}
+T {2.5 pF, top plate on VCLAMP: holds VCLAMP against the clamp kick} 920 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=C2 model=cap_mim_m3_1 W=35.5 L=35.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1370 0 1 {name=l66 lab=VCLAMP}
+C {lab_pin.sym} 0 1430 0 1 {name=l67 lab=VSS}
+T {as C1} -40 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 1400 0 0 {name=M7
 L=15
 W=0.42
 nf=1
@@ -171,12 +258,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 980 590 0 1 {name=l38 lab=X}
-C {lab_pin.sym} 940 560 0 0 {name=l39 lab=PD}
-C {lab_pin.sym} 980 530 0 1 {name=l40 lab=VDD}
-C {lab_pin.sym} 980 560 0 1 {name=l41 lab=VDD}
-T {long: about 1 uA pull-up, off in power-down} 920 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 840 0 0 {name=M8
+C {lab_pin.sym} 340 1430 0 1 {name=l68 lab=X}
+C {lab_pin.sym} 300 1400 0 0 {name=l69 lab=PD}
+C {lab_pin.sym} 340 1370 0 1 {name=l70 lab=VDD}
+C {lab_pin.sym} 340 1400 0 1 {name=l71 lab=VDD}
+T {long: about 1 uA pull-up, off in power-down} 280 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1400 0 0 {name=M8
 L=1
 W=1
 nf=1
@@ -190,12 +277,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 810 0 1 {name=l42 lab=X}
-C {lab_pin.sym} -20 840 0 0 {name=l43 lab=NB}
-C {lab_pin.sym} 20 870 0 1 {name=l44 lab=VSS}
-C {lab_pin.sym} 20 840 0 1 {name=l45 lab=VSS}
-T {detects bias running} -40 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 840 0 0 {name=M9
+C {lab_pin.sym} 660 1370 0 1 {name=l72 lab=X}
+C {lab_pin.sym} 620 1400 0 0 {name=l73 lab=NB}
+C {lab_pin.sym} 660 1430 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} 660 1400 0 1 {name=l75 lab=VSS}
+T {detects bias running} 600 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1400 0 0 {name=M9
 L=0.5
 W=1
 nf=1
@@ -209,12 +296,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 340 810 0 1 {name=l46 lab=PB}
-C {lab_pin.sym} 300 840 0 0 {name=l47 lab=X}
-C {lab_pin.sym} 340 870 0 1 {name=l48 lab=VSS}
-C {lab_pin.sym} 340 840 0 1 {name=l49 lab=VSS}
-T {injector} 280 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 840 0 0 {name=M10
+C {lab_pin.sym} 980 1370 0 1 {name=l76 lab=PB}
+C {lab_pin.sym} 940 1400 0 0 {name=l77 lab=X}
+C {lab_pin.sym} 980 1430 0 1 {name=l78 lab=VSS}
+C {lab_pin.sym} 980 1400 0 1 {name=l79 lab=VSS}
+T {injector} 920 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1680 0 0 {name=M10
 L=0.15
 W=1
 nf=1
@@ -228,12 +315,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 660 810 0 1 {name=l50 lab=X}
-C {lab_pin.sym} 620 840 0 0 {name=l51 lab=PD}
-C {lab_pin.sym} 660 870 0 1 {name=l52 lab=VSS}
-C {lab_pin.sym} 660 840 0 1 {name=l53 lab=VSS}
-T {disables the injector in power-down} 600 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 840 0 0 {name=M11
+C {lab_pin.sym} 20 1650 0 1 {name=l80 lab=X}
+C {lab_pin.sym} -20 1680 0 0 {name=l81 lab=PD}
+C {lab_pin.sym} 20 1710 0 1 {name=l82 lab=VSS}
+C {lab_pin.sym} 20 1680 0 1 {name=l83 lab=VSS}
+T {disables the injector in power-down} -40 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 1680 0 0 {name=M11
 L=0.35
 W=1
 nf=1
@@ -247,12 +334,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 980 870 0 1 {name=l54 lab=PB}
-C {lab_pin.sym} 940 840 0 0 {name=l55 lab=PDB}
-C {lab_pin.sym} 980 810 0 1 {name=l56 lab=VDD}
-C {lab_pin.sym} 980 840 0 1 {name=l57 lab=VDD}
-T {mirror gate to VDD, L 0.35 since L 0.15 leaks 0.2 uA at ff_hot} 920 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=M12
+C {lab_pin.sym} 340 1710 0 1 {name=l84 lab=PB}
+C {lab_pin.sym} 300 1680 0 0 {name=l85 lab=PDB}
+C {lab_pin.sym} 340 1650 0 1 {name=l86 lab=VDD}
+C {lab_pin.sym} 340 1680 0 1 {name=l87 lab=VDD}
+T {mirror gate to VDD, L 0.35 since L 0.15 leaks 0.2 uA at ff_hot} 280 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1680 0 0 {name=M12
 L=0.15
 W=1
 nf=1
@@ -266,12 +353,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1090 0 1 {name=l58 lab=NB}
-C {lab_pin.sym} -20 1120 0 0 {name=l59 lab=PD}
-C {lab_pin.sym} 20 1150 0 1 {name=l60 lab=VSS}
-C {lab_pin.sym} 20 1120 0 1 {name=l61 lab=VSS}
-T {NMOS gate to VSS} -40 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1120 0 0 {name=M13
+C {lab_pin.sym} 660 1650 0 1 {name=l88 lab=NB}
+C {lab_pin.sym} 620 1680 0 0 {name=l89 lab=PD}
+C {lab_pin.sym} 660 1710 0 1 {name=l90 lab=VSS}
+C {lab_pin.sym} 660 1680 0 1 {name=l91 lab=VSS}
+T {NMOS gate to VSS} 600 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1680 0 0 {name=M13
 L=0.15
 W=2
 nf=1
@@ -285,51 +372,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 340 1090 0 1 {name=l62 lab=VCLAMP}
-C {lab_pin.sym} 300 1120 0 0 {name=l63 lab=PD}
-C {lab_pin.sym} 340 1150 0 1 {name=l64 lab=VSS}
-C {lab_pin.sym} 340 1120 0 1 {name=l65 lab=VSS}
-T {VCLAMP to VSS} 280 1180 0 0 0.2 0.2 {}
-C {capa.sym} 640 1120 0 0 {name=C3
-m=1
-value=6f
-footprint=1206
-device="estimated wire"}
-C {lab_pin.sym} 640 1090 0 1 {name=l66 lab=PB}
-C {lab_pin.sym} 640 1150 0 1 {name=l67 lab=VSS}
-T {estimate, 2 fF per 10 um} 600 1180 0 0 0.2 0.2 {}
-C {capa.sym} 960 1120 0 0 {name=C4
-m=1
-value=4f
-footprint=1206
-device="estimated wire"}
-C {lab_pin.sym} 960 1090 0 1 {name=l68 lab=NB}
-C {lab_pin.sym} 960 1150 0 1 {name=l69 lab=VSS}
-T {estimate} 920 1180 0 0 0.2 0.2 {}
-C {capa.sym} 0 1400 0 0 {name=C5
-m=1
-value=2f
-footprint=1206
-device="estimated wire"}
-C {lab_pin.sym} 0 1370 0 1 {name=l70 lab=CG}
-C {lab_pin.sym} 0 1430 0 1 {name=l71 lab=VSS}
-T {estimate} -40 1460 0 0 0.2 0.2 {}
-C {capa.sym} 320 1400 0 0 {name=C6
-m=1
-value=2f
-footprint=1206
-device="estimated wire"}
-C {lab_pin.sym} 320 1370 0 1 {name=l72 lab=X}
-C {lab_pin.sym} 320 1430 0 1 {name=l73 lab=VSS}
-T {estimate} 280 1460 0 0 0.2 0.2 {}
-C {capa.sym} 640 1400 0 0 {name=C7
-m=1
-value=2f
-footprint=1206
-device="estimated wire"}
-C {lab_pin.sym} 640 1370 0 1 {name=l74 lab=NR}
-C {lab_pin.sym} 640 1430 0 1 {name=l75 lab=VSS}
-T {estimate} 600 1460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 1650 0 1 {name=l92 lab=VCLAMP}
+C {lab_pin.sym} 940 1680 0 0 {name=l93 lab=PD}
+C {lab_pin.sym} 980 1710 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 980 1680 0 1 {name=l95 lab=VSS}
+T {VCLAMP to VSS} 920 1740 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=PD}

@@ -271,30 +271,6 @@ C {lab_pin.sym} 300 840 0 0 {name=l54 lab=out_b}
 C {lab_pin.sym} 340 870 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 340 840 0 1 {name=l56 lab=VSS}
 T {W 1: as M13} 280 900 0 0 0.2 0.2 {}
-C {capa.sym} 640 840 0 0 {name=C1
-m=1
-value=2f
-footprint=1206
-device="estimated wire"}
-C {lab_pin.sym} 640 810 0 1 {name=l57 lab=ENB}
-C {lab_pin.sym} 640 870 0 1 {name=l58 lab=VSS}
-T {ENB route to both gates, estimate} 600 900 0 0 0.2 0.2 {}
-C {capa.sym} 960 840 0 0 {name=C2
-m=1
-value=1f
-footprint=1206
-device="estimated wire"}
-C {lab_pin.sym} 960 810 0 1 {name=l59 lab=store}
-C {lab_pin.sym} 960 870 0 1 {name=l60 lab=VSS}
-T {storage node route, estimate} 920 900 0 0 0.2 0.2 {}
-C {capa.sym} 0 1120 0 0 {name=C3
-m=1
-value=1f
-footprint=1206
-device="estimated wire"}
-C {lab_pin.sym} 0 1090 0 1 {name=l61 lab=store_b}
-C {lab_pin.sym} 0 1150 0 1 {name=l62 lab=VSS}
-T {route to the predriver, estimate} -40 1180 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=DB}

@@ -7,7 +7,6 @@ buffer = Schematic('fuse_buf', {'VDD': 'inout', 'VSS': 'inout', 'A': 'in', 'Y': 
 # FIRST STAGE
 buffer.mos('M1', 'pfet_01v8', 'YB', 'A', 'VDD', 'VDD', 2, 0.35, 1,
            'W 2 L 0.35: L 0.15 leaks 0.2 uA/um at ff_hot, 14 buffers sit in power-down')
-buffer.wire('C1', 'YB', '1f', 'route between the stages, estimate')
 buffer.mos('M2', 'nfet_01v8', 'YB', 'A', 'VSS', 'VSS', 1, 0.15, 1, 'W 1: as M1')
 
 # SECOND STAGE

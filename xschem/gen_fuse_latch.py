@@ -26,11 +26,6 @@ latch.mos('M12', 'nfet_01v8', 'out_b', 'store_b', 'VSS', 'VSS', 0.42, 0.15, 1, '
 latch.mos('M13', 'pfet_01v8', 'DOUT', 'out_b', 'VDD', 'VDD', 2, 0.15, 1, 'W 2: DOUT edge under 1 ns into 30 fF at ss_cold')
 latch.mos('M14', 'nfet_01v8', 'DOUT', 'out_b', 'VSS', 'VSS', 1, 0.15, 1, 'W 1: as M13')
 
-# WIRE LOADS
-latch.wire('C1', 'ENB', '2f', 'ENB route to both gates, estimate')
-latch.wire('C2', 'store', '1f', 'storage node route, estimate')
-latch.wire('C3', 'store_b', '1f', 'route to the predriver, estimate')
-
 latch.write('gen_fuse_latch.py')
 symbol('fuse_latch', [('VDD', 'inout', 'top'), ('VSS', 'inout', 'bottom'), ('DB', 'in', 'left'),
                       ('EN', 'in', 'left'), ('DOUT', 'out', 'right')], 80, 60)
