@@ -30,6 +30,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # The scripts share their drawing procedures in mag/layout_procs.tcl.
 layout: $(LAYOUTS)
 
+# The core is assembled from the leaves' GDS, and writes its LEF and strap records beside its GDS.
+build/gds/fuse_read.gds: $(filter-out build/gds/fuse_read.gds,$(LAYOUTS))
+
 build/gds/%.gds: mag/%.tcl mag/layout_procs.tcl mag/cell_procs.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< </dev/null >build/gds/$*.log 2>&1 \
@@ -78,7 +81,11 @@ crossing_benches_fuse_macro := trip strobe fuse_stress powerdown bias_startup lo
 crossing_benches_fuse_sense := sense_trip
 crossing_benches_fuse_ladder := ladder_dc
 crossing_benches_fuse_schmitt := hysteresis_wc
-CROSSING_CONFIGS := fuse_macro fuse_sense fuse_ladder fuse_schmitt
+crossing_benches_fuse_bias := bias_vtrip
+crossing_benches_fuse_switch := switch_ron
+crossing_benches_fuse_buf := buf_delay
+crossing_benches_fuse_latch := latch_strobe
+CROSSING_CONFIGS := fuse_macro fuse_sense fuse_ladder fuse_schmitt fuse_bias fuse_switch fuse_buf fuse_latch
 
 crossings: all
 	$(foreach config,$(CROSSING_CONFIGS),signoff sim signoff/crossings/$(config).toml $(crossing_benches_$(config)) \
@@ -90,7 +97,8 @@ crossings: all
 
 # WORST-CASE TABLE
 # Outside CI. Worst-case sets and 30 fixed-seed samples of the trip and the hysteresis at the four
-# outer corners, then doc/worst_case.rst from their logs. About 7 minutes with WC_JOBS=7.
+# outer corners, and 300 samples of the trip at ss_hot, then doc/worst_case.rst from their logs.
+# About 40 minutes with WC_JOBS=4, most of it the 300 samples.
 WC_CORNERS := ss_cold ss_hot ff_cold ff_hot
 WC_OUT := build/signoff/worst-case
 WC_JOBS ?= 3
@@ -103,17 +111,20 @@ worst-case-table: all
 	  signoff sim signoff/fuse_schmitt.toml hysteresis --corner $$corner --samples 30 -j $(WC_JOBS) --out $(WC_OUT)/hysteresis-$$corner || exit 1; \
 	  signoff sim signoff/fuse_macro.toml trip --corner $$corner --samples 30 -j $(WC_JOBS) --out $(WC_OUT)/trip-$$corner || exit 1; \
 	done
+	signoff sim signoff/fuse_macro.toml trip --corner ss_hot --samples 300 -j $(WC_JOBS) --out $(WC_OUT)/trip300-ss_hot
 	$(PYTHON) -m sector_fuse.table $(WC_OUT) $(WC_CORNERS) > build/worst_case.rst
 	mv build/worst_case.rst doc/worst_case.rst
 
 # DATASHEET RUNS AND PLOTS
 # Outside CI. The trip bench over temperature at tt, ss and ff, each at its sign-off supply and poly
 # corner, one read's waveforms at tt, and the read model at tt, each drawn into doc/ by its script
-# from the run, then the drawn blocks from their GDS. The timed read near the trip at ss_cold prints
+# from the run, then the drawn blocks and the assembled core from their GDS. The timed read near the trip at ss_cold prints
 # its figures only. About 3 minutes on two cores.
 PLOT_CORNERS := tt_m40c,tt_0c,tt_27c,tt_85c,tt_125c,ss_m40c,ss_0c,ss_27c,ss_85c,ss_125c,ff_m40c,ff_0c,ff_27c,ff_85c,ff_125c
 PLOT_CONFIG := signoff/datasheet/trip.toml
 PLOT_OUT := build/signoff/datasheet
+LAYOUT_PICTURES := fuse_read:1200 fuse_sense:900 fuse_ladder:1600 fuse_schmitt:900 fuse_bias:900 fuse_switch:500 \
+  fuse_buf:500 fuse_latch:700
 
 plots: all
 	signoff sim $(PLOT_CONFIG) trip --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(PLOT_OUT)-trip
@@ -123,9 +134,10 @@ plots: all
 	signoff sim signoff/fuse_macro.toml model --corner tt --out $(PLOT_OUT)-model
 	$(PYTHON) tools/plot_error_rate.py $(PLOT_OUT)-model/spec/model/tt/command.log doc/error_rate.png
 	signoff sim signoff/datasheet/model.toml timed_read --corner ss_cold --out $(PLOT_OUT)-timed
-	klayout -zz -r tools/layout_png.py -rd gds=build/gds/fuse_sense.gds -rd png=doc/fuse_sense.png -rd width=900
-	klayout -zz -r tools/layout_png.py -rd gds=build/gds/fuse_ladder.gds -rd png=doc/fuse_ladder.png -rd width=1600
-	klayout -zz -r tools/layout_png.py -rd gds=build/gds/fuse_schmitt.gds -rd png=doc/fuse_schmitt.png -rd width=900
+	for drawn in $(LAYOUT_PICTURES); do \
+	  klayout -zz -r tools/layout_png.py -rd gds=build/gds/$${drawn%:*}.gds -rd png=doc/$${drawn%:*}.png \
+	    -rd width=$${drawn#*:} || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -60,7 +60,9 @@ def devices(body):
         nodes = [node.lower() for node in nodes]
         if 'fet' in model and len(nodes) == 4:
             kind = 'nmos' if 'nfet' in model else 'pmos'
-            found.append(dict(name=name, kind=kind, d=nodes[0], g=nodes[1], s=nodes[2], b=nodes[3], line=line))
+            length = re.search(r"(?i)\sl\s*=\s*([^\s']+)", re.sub(r"'[^']*'", "''", line))
+            found.append(dict(name=name, kind=kind, d=nodes[0], g=nodes[1], s=nodes[2], b=nodes[3], line=line,
+                              model=model.lower(), l=length.group(1).lower() if length else ''))
         elif 'res_' in model and len(nodes) == 3:
             found.append(dict(name=name, kind='res', a=nodes[0], b=nodes[1], line=line))
     return found
@@ -105,10 +107,11 @@ def resistive_links(parts, ports):
 
 
 def only(candidates, what):
-    """One transistor, whose fingers (pieces on the same three nets) may come as separate devices."""
+    """One transistor, whose fingers (pieces of one model and length on the same nets) may come as separate devices."""
     transistors = {}
     for candidate in candidates:
-        transistors.setdefault((candidate['g'], frozenset((candidate['d'], candidate['s']))), []).append(candidate)
+        key = (candidate['model'], candidate['l'], candidate['g'], frozenset((candidate['d'], candidate['s'])))
+        transistors.setdefault(key, []).append(candidate)
     if len(transistors) != 1:
         raise ValueError(f'{len(transistors)} candidates for {what}, expected exactly one')
     fingers = next(iter(transistors.values()))
@@ -139,9 +142,10 @@ def find_loops(ports, body, vclamp=None):
                    'the VCLAMP replica')
 
     # Beta multiplier: NMOS over a resistor to VSS, gate on a diode-connected NMOS to VSS.
-    diodes = {m['d'] for m in nmos if m['d'] == m['g'] and m['s'] == vss}
-    degenerated = only([m for m in nmos if m['g'] in diodes and m['s'] != vss
-                        and frozenset((m['s'], vss)) in resistors],
+    # An extracted finger may list its source first, so both ends of the channel are tried.
+    diodes = {m['g'] for m in nmos if {m['d'], m['s']} == {m['g'], vss}}
+    degenerated = only([m for m in nmos if m['g'] in diodes and vss not in (m['d'], m['s'])
+                        and any(frozenset((end, vss)) in resistors for end in (m['d'], m['s']))],
                        'the beta multiplier NMOS')
     return {'vclamp': replica, 'beta': degenerated}
 

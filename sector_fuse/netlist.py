@@ -177,7 +177,7 @@ def flatten(subckts, top, cores=None):
     """Kit devices of the whole circuit, each with the leaf subcircuit that holds it.
 
     cores maps the name of a core cell to its leaves (leaves()), for a core that comes as one flat
-    subcircuit: its devices are then given the leaf of the schematic (place_in_leaf).
+    subcircuit: its devices are then given the leaf of the schematic (place_devices).
     """
     devices = []
     cores = cores or {}
@@ -219,9 +219,10 @@ def flatten(subckts, top, cores=None):
             raise NetlistError(f"{path} gives {len(nets)} nodes to {target}, which has {len(sub.ports)} ports")
         inner = dict(zip(sub.ports, nets))
         leaf = not any(not child.target.startswith(KIT_PREFIX) for child in sub.instances)
+        placed = place_devices(sub.instances, cores[target]) if leaf and target in cores else {}
         for child in sub.instances:
             if leaf and target in cores:
-                found = place_in_leaf(child, cores[target])
+                found = placed[child.name]
                 if found:
                     walk(child, path, inner, found.cell, f"{path}.{found.name}", instance.params)
                     continue
@@ -240,6 +241,7 @@ class Leaf:
     name: str          # instance in the core's schematic, lower case
     cell: str
     nets: frozenset    # core nets on its ports
+    models: frozenset = frozenset()    # kit subcircuits that its cell holds
 
 
 @dataclass
@@ -252,45 +254,126 @@ def defines(text, name):
     return any(line.lower().split()[:2] == [".subckt", name.lower()] for line in logical_lines(text))
 
 
-def leaves(core_text, cell):
-    """Leaf instances of a core's schematic and the core nets on their ports."""
+def schematic_text(text):
+    """A leaf netlisted by xschem as the top cell, with its .subckt and .ends uncommented."""
+    if any(line.lstrip().lower().startswith(".subckt") for line in text.splitlines()):
+        return text
+    return "\n".join(line[2:] if line.lower().startswith(("**.subckt", "**.ends")) else line
+                     for line in text.splitlines())
+
+
+def kit_models(subckts, name, depth=0):
+    if depth > 8:
+        raise NetlistError(f"{name}: subcircuits nested too deep")
+    found = set()
+    for instance in subckts[name].instances:
+        if instance.target.startswith(KIT_PREFIX):
+            found.add(instance.target)
+        elif instance.target in subckts:
+            found |= kit_models(subckts, instance.target, depth + 1)
+        else:
+            raise NetlistError(f"{name} calls {instance.target}, which is not defined")
+    return found
+
+
+def leaves(core_text, cell, cell_texts):
+    """Leaf instances of a core's schematic, the core nets on their ports and the kit models of their cells."""
     subckts, _ = parse(core_text)
     if cell not in subckts:
         raise NetlistError(f"the core's schematic has no subcircuit {cell}")
+    for text in cell_texts:
+        subckts.update(parse(schematic_text(text))[0])
     core = subckts[cell]
     found, nets = {}, {port if port != "0" else "vss" for port in core.ports}
     for instance in core.instances:
         local = frozenset(node if node != "0" else "vss" for node in instance.nodes)
         nets |= local
         if not instance.target.startswith(KIT_PREFIX):
-            found[instance.name] = Leaf(instance.name, instance.target, local)
+            if instance.target not in subckts:
+                raise NetlistError(f"no schematic of {instance.target}, which {instance.name} of {cell} calls")
+            models = frozenset(kit_models(subckts, instance.target))
+            found[instance.name] = Leaf(instance.name, instance.target, local, models)
     if not found:
         raise NetlistError(f"the schematic of {cell} instantiates no leaf")
     return Core(found, frozenset(nets))
 
 
-def place_in_leaf(instance, core):
-    """The leaf of the schematic that holds one device of the flat core, or None where several could.
-
-    The extraction names an inner net of a leaf INSTANCE_NET (x1/n becomes x1_n), so a device on
-    such a net belongs to that instance. A device on core nets alone belongs to the one leaf whose
-    ports carry all of its nets. Devices that several leaves could hold (a tie-off on the rails, a
-    pull-down on a net that two leaves share) stay in the core.
-    """
-    nodes = {node if node != "0" else "vss" for node in instance.nodes}
-    owners = set()
-    for node in nodes - core.nets:
-        names = [name for name in core.leaves if node.startswith(name + "_")]
-        if names:
-            owners.add(max(names, key=len))
-    if len(owners) > 1:
-        raise NetlistError(f"{instance.name} joins inner nets of {' and '.join(sorted(owners))}")
-    if owners:
-        return core.leaves[owners.pop()]
-    if not nodes <= core.nets:
+def inner_owner(net, core):
+    """The leaf instance whose inner net this is (x1/n extracted as x1_n), the longest name first."""
+    if net in core.nets:
         return None
-    holders = [leaf for leaf in core.leaves.values() if nodes <= leaf.nets]
-    return holders[0] if len(holders) == 1 else None
+    names = [name for name in core.leaves if net.startswith(name + "_")]
+    return max(names, key=len) if names else None
+
+
+def place_devices(instances, core):
+    """The leaf of the schematic that holds each kit device of a flat core, or None where no single leaf can.
+
+    The extraction keeps the names of the nets that netgen matched to the schematic, which are the
+    core's own nets and a leaf's inner nets as INSTANCE_NET (xbias/cg becomes xbias_cg). Other nets,
+    such as those between series poly units, get made-up names, and a drawn transistor may come finger
+    by finger. Devices joined through unnamed nets form one cluster, and a cluster belongs to one leaf.
+    A cluster on an inner net belongs to that net's instance, whose ports must then carry its core
+    nets. Any other cluster belongs to the one leaf whose ports carry all of its core nets and whose
+    cell holds every model in the cluster, so a string of poly units from SL to VSS goes to the ladder
+    and not to a select switch.
+
+    A cluster that several leaves could hold (a dummy on the rails, a pull-down on a net that two
+    leaves share) stays in the core, as does one that no leaf can hold.
+    """
+    devices = [instance for instance in instances if instance.target.startswith(KIT_PREFIX)]
+    nodes = {device.name: {node if node != "0" else "vss" for node in device.nodes} for device in devices}
+
+    def named(net):
+        return net in core.nets or inner_owner(net, core) is not None
+
+    # Clusters through unnamed nets
+    parent = {device.name: device.name for device in devices}
+
+    def root(name):
+        while parent[name] != name:
+            parent[name] = parent[parent[name]]
+            name = parent[name]
+        return name
+
+    first_on = {}
+    for device in devices:
+        for net in nodes[device.name]:
+            if named(net):
+                continue
+            if net in first_on:
+                parent[root(device.name)] = root(first_on[net])
+            else:
+                first_on[net] = device.name
+    clusters = {}
+    for device in devices:
+        clusters.setdefault(root(device.name), []).append(device)
+
+    placed = {}
+    for members in clusters.values():
+        nets = set().union(*(nodes[device.name] for device in members))
+        models = {device.target for device in members}
+        names = " ".join(sorted(device.name for device in members))
+        owners = {inner_owner(net, core) for net in nets} - {None}
+        if len(owners) > 1:
+            raise NetlistError(f"{names} joins inner nets of {' and '.join(sorted(owners))}")
+        core_nets = nets & core.nets
+        if owners:
+            leaf = core.leaves[owners.pop()]
+            if not core_nets <= leaf.nets:
+                raise NetlistError(f"{names} joins inner nets of {leaf.name} to "
+                                   f"{' '.join(sorted(core_nets - leaf.nets))}, which its ports do not carry")
+        else:
+            holders = [leaf for leaf in core.leaves.values()
+                       if core_nets and core_nets <= leaf.nets and models <= leaf.models]
+            leaf = holders[0] if len(holders) == 1 else None
+        placed.update((device.name, leaf) for device in members)
+    return placed
+
+
+def place_in_leaf(instance, core):
+    """The leaf that holds one device alone, or None where several could."""
+    return place_devices([instance], core)[instance.name]
 
 
 # GROUPS

@@ -9,6 +9,7 @@ from .ngspice import NgspiceError, Session
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORE = os.path.join(ROOT, "spice", "fuse_read.spice")
 CORE_CELL = "fuse_read"
+LEAF_SCHEMATIC = os.path.join(ROOT, "build", "xschem", "{cell}.spice")   # as signoff/fuse_read.toml lists them
 RAILS = ("vss", "vdda")
 
 TEMPERATURE_RANGE = (-40.0, 125.0)
@@ -102,9 +103,19 @@ def read_devices(cells, deck_text, extra=()):
         found, instances = netlist.parse(text)
         subckts.update(found)
         top.extend(instances)
-    # A flat core's devices get their leaves from the core's schematic, which keeps the names.
-    cores = {CORE_CELL: netlist.leaves(open(CORE).read(), CORE_CELL)} if CORE_CELL in subckts else {}
+    # A flat core's devices get their leaves from the core's schematic and those of its leaves.
+    cores = {CORE_CELL: core_leaves()} if CORE_CELL in subckts else {}
     return netlist.flatten(subckts, top, cores)
+
+
+def core_leaves():
+    text = open(CORE).read()
+    subckts, _ = netlist.parse(text)
+    if CORE_CELL not in subckts:
+        raise netlist.NetlistError(f"{CORE} defines no {CORE_CELL}")
+    cells = sorted({instance.target for instance in subckts[CORE_CELL].instances
+                    if not instance.target.startswith(netlist.KIT_PREFIX)})
+    return netlist.leaves(text, CORE_CELL, [open(LEAF_SCHEMATIC.format(cell=cell)).read() for cell in cells])
 
 
 def unplaced_on(devices, nets, core_cell=CORE_CELL):

@@ -9,6 +9,8 @@ import numpy as np
 CORNER_POINT = {"tt": (27, 1.8), "ss_cold": (-40, 1.62), "ss_hot": (125, 1.62),
                 "ff_cold": (-40, 1.98), "ff_hot": (125, 1.98)}
 SAMPLES = 30
+LARGE_SAMPLES = 300
+LARGE_CORNER = "ss_hot"
 
 
 METHOD = """\
@@ -129,10 +131,12 @@ def search(run, bench, corner, figure, bounds):
     return result
 
 
-def samples(run, bench, corner, figure, logname):
-    paths = sorted(glob.glob(os.path.join(run, "spec", bench, f"{corner}_sample_*", logname)))
-    if len(paths) != SAMPLES:
-        raise TableError(f"{run} holds {len(paths)} samples of {bench} at {corner}, not {SAMPLES}")
+def samples(run, bench, corner, figure, logname, count=SAMPLES):
+    """The samples' figures, in the order of their seeds."""
+    paths = glob.glob(os.path.join(run, "spec", bench, f"{corner}_sample_*", logname))
+    if len(paths) != count:
+        raise TableError(f"{run} holds {len(paths)} samples of {bench} at {corner}, not {count}")
+    paths.sort(key=lambda path: int(re.search(r"_sample_(\d+)", path).group(1)))
     values = np.array([one(path, figure) for path in paths])
     nominal_log = os.path.join(run, "spec", bench, corner, logname)
     nominal = one(nominal_log, figure) if os.path.exists(nominal_log) else math.nan
@@ -178,8 +182,12 @@ def main(argv):
         trip_mc[corner] = samples(os.path.join(out, f"trip-{corner}"), "trip", corner, "r_normal", "run.log")
         hysteresis_mc[corner] = samples(os.path.join(out, f"hysteresis-{corner}"), "hysteresis", corner,
                                         "hysteresis", "command.log")
+    large = samples(os.path.join(out, f"trip{LARGE_SAMPLES}-{LARGE_CORNER}"), "trip", LARGE_CORNER, "r_normal",
+                    "run.log", LARGE_SAMPLES)
 
     print(render(corners, trip, hysteresis, trip_mc, hysteresis_mc))
+    if LARGE_CORNER in corners:
+        print(render_large(trip[LARGE_CORNER], trip_mc[LARGE_CORNER], large))
 
 
 def render(corners, trip, hysteresis, trip_mc, hysteresis_mc):
@@ -300,6 +308,66 @@ def render(corners, trip, hysteresis, trip_mc, hysteresis_mc):
     add(f"which leaves {100 * (low / 1500 - 1):.1f}% above the specification's 1500 Ohm and")
     add(f"{100 * (1 - high / 2500):.1f}% below its 2500 Ohm. The hysteresis at its worst-case set is at")
     add(f"least {smallest:.1f} mV, against the project's own limit of 100 mV.")
+    add("")
+    return "\n".join(lines)
+
+
+def skewness(values):
+    centred = values - np.mean(values)
+    return float(np.mean(centred ** 3) / np.mean(centred ** 2) ** 1.5)
+
+
+def render_large(worst, small, large):
+    """The upper trip set at LARGE_CORNER against a larger sample, whose first seeds are the small one's."""
+    lines = []
+    add = lines.append
+    if len(large["values"]) < len(small["values"]) or \
+            not np.allclose(large["values"][:len(small["values"])], small["values"], rtol=0, atol=0.05):
+        raise TableError("the first samples of the large run are not the seeds of the 30-sample run")
+    entry = worst["upper"]
+    offset = worst["nominal"] - large["nominal"]
+    if math.isnan(offset):
+        offset = 0.0
+    rows = []
+    verdicts = {}
+    for name, data in ((f"{len(small['values'])} samples", small), (f"{len(large['values'])} samples", large)):
+        mean, sigma, _ = spread(data["values"])
+        edge, difference, allowance, verdict = compare(entry["value"], "upper", data, offset)
+        verdicts[name] = (verdict, sigma)
+        rows.append([name, f"{mean:.1f}", f"{sigma:.2f}", f"{edge:.1f}", f"{difference:+.1f}",
+                     f"{allowance:.1f}", verdict])
+
+    add(f"Large sample at {LARGE_CORNER}")
+    add("-" * len(lines[-1]))
+    add("")
+    add(f"{len(large['values'])} fixed-seed samples of the normal trip at {LARGE_CORNER}, from")
+    add(f"``signoff sim signoff/fuse_macro.toml trip --corner {LARGE_CORNER} --samples {len(large['values'])}``"
+        f" ({large['kind']}). Its first {len(small['values'])}")
+    add(f"seeds are those of the Monte Carlo above. The upper worst-case set, {entry['value']:.1f} Ohm, is compared")
+    add(f"with mean + 3 sigma of each, with the same offset of {offset:+.1f} Ohm.")
+    add("")
+    add(rst_table(["Sample", "Mean", "Sigma", "Mean + 3 sigma", "Difference", "Allowance", "Result"], rows))
+    add("")
+    values = large["values"]
+    add(f"The {len(values)} samples span {values.min():.1f} to {values.max():.1f} Ohm with a skewness of "
+        f"{skewness(values):+.2f}.")
+    if abs(skewness(values)) < 0.5:
+        add("The trip is close to normal in the kit's mismatch, so its linearised worst case should sit at")
+        add("mean + 3 sigma.")
+    else:
+        add("The trip is skewed in the kit's mismatch, so a linearised worst case can sit away from")
+        add("mean + 3 sigma.")
+    (small_verdict, small_sigma), (large_verdict, large_sigma) = verdicts.values()
+    if small_verdict == "differs" and large_verdict == "agrees":
+        add(f"The larger sample agrees with the worst-case set, and its sigma is {large_sigma:.2f} Ohm against")
+        add(f"{small_sigma:.2f} Ohm from the first {len(small['values'])} seeds. The difference in the 30-sample"
+            " comparison therefore")
+        add("came from those seeds, whose sigma reads low, and not from the search.")
+    elif large_verdict == "agrees":
+        add("Both samples agree with the worst-case set within their allowances.")
+    else:
+        add("The larger sample differs from the worst-case set too, so sampling error does not explain the")
+        add("difference. Its cause was not found.")
     add("")
     return "\n".join(lines)
 

@@ -87,7 +87,7 @@ def command(bench_name, name, figure_of, **options):
     """Entry point of a command bench, which must exit non-zero when a simulation fails."""
     try:
         run_bench(name, figure_of, **options)
-    except (rig.BenchError, worstcase.SearchError, rig.NgspiceError, ValueError, KeyError) as error:
+    except (rig.BenchError, worstcase.SearchError, rig.NgspiceError, OSError, ValueError, KeyError) as error:
         print(f"{bench_name}: {error}", file=sys.stderr)
         sys.exit(1)
 

@@ -148,7 +148,8 @@ def figures(records, capacitors):
     for net, table in (("sl", sl), ("rl", rl)):
         lines += [f"{net}_ohm_{port.lower()} = {ohm:.4f}" for port, ohm in table.items()]
     legs = [abs(sl[select] - rl[tap]) for select in sl if select != "SHUNT" for tap in rl if tap != "SHUNT"]
-    lines.append(f"strap_difference = {max(legs + [abs(sl['SHUNT'] - rl['SHUNT'])]):.4f}")
+    lines.append(f"strap_difference = {max(legs):.4f}")
+    lines.append(f"shunt_strap_difference = {abs(sl['SHUNT'] - rl['SHUNT']):.4f}")
 
     lines.append(f"sl_capacitance = {1e15 * net_capacitance(capacitors, 'sl'):.4g}")
     lines.append(f"rl_capacitance = {1e15 * net_capacitance(capacitors, 'rl'):.4g}")

@@ -268,3 +268,40 @@ def test_string_of_units_links_its_ends_only():
     # a gate on b makes it an end of two strings
     tapped = loop_gain.devices(string + ["X3 n2 b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1"])
     assert loop_gain.resistive_links(tapped, ["VSS"]) == {frozenset(("a", "b")), frozenset(("b", "vss"))}
+
+
+# EXTRACTED NAMING
+
+def extracted_core():
+    return open(os.path.join(CASES, "extracted_core.spice")).read()
+
+
+def test_extracted_core_is_cut_at_every_finger():
+    ports, body = loop_gain.subcircuits(extracted_core())["fuse_read"]
+    loops = loop_gain.find_loops(ports, body, loop_gain.VCLAMP_NET)
+    # R2 runs through unnamed nets, the diode lists VSS first, and one finger of the degenerated NMOS its source
+    assert loops["vclamp"]["fingers"] == ["X0", "X1"] and loops["vclamp"]["g"] == "xbias_cg"
+    assert loops["beta"]["fingers"] == ["X8", "X9"] and loops["beta"]["g"] == "xbias_nb"
+    copy, driving, instance = loop_gain.cut_loops(loop_gain.subcircuits(extracted_core()))
+    assert instance is None and driving == {"vclamp": "xbias_cg", "beta": "xbias_nb"}
+    assert "X9 xbias_nr loop_beta_in xbias_pb VSS" in copy and "X1 vclamp loop_vclamp_in VSS VSS" in copy
+
+
+def test_diode_off_vss_leaves_no_beta_multiplier():
+    text = extracted_core().replace("X10 VSS xbias_nb xbias_nb VSS", "X10 xbias_nb xbias_nb xbias_x VSS")
+    ports, body = loop_gain.subcircuits(text)["fuse_read"]
+    with pytest.raises(ValueError, match="0 candidates for the beta multiplier NMOS"):
+        loop_gain.find_loops(ports, body, loop_gain.VCLAMP_NET)
+
+
+def test_replica_pieces_of_two_lengths_are_two_transistors():
+    text = "\n".join(line.replace(" l=1", " l=2") if line.startswith("X1 ") else line
+                     for line in extracted_core().splitlines())
+    ports, body = loop_gain.subcircuits(text)["fuse_read"]
+    with pytest.raises(ValueError, match="2 candidates for the VCLAMP replica"):
+        loop_gain.find_loops(ports, body, loop_gain.VCLAMP_NET)
+
+
+def test_length_is_read_outside_quoted_expressions():
+    found = loop_gain.devices(["X1 a b c d sky130_fd_pr__nfet_01v8 ad='W l=3' w=1 L=0.5"])
+    assert found[0]["l"] == "0.5" and found[0]["model"] == "sky130_fd_pr__nfet_01v8"

@@ -319,12 +319,32 @@ def test_sense_pieces_of_the_flat_core():
     text = stand_in.flatten_core(core, [open(os.path.join(cases, "core_leaves.spice")).read()])
     subckts, _ = netlist.parse(text)
     _, top = netlist.parse(rig.core_deck("header.spice", os.path.join(cases, "core_leaves.spice")))
-    devices = netlist.flatten(subckts, top, {"fuse_read": netlist.leaves(core, "fuse_read")})
+    devices = netlist.flatten(subckts, top, {"fuse_read": core_leaves()})
     pieces = model.sense_pieces(devices)
     assert {group: [(d.nets[0], d.nets[2]) for d in found] for group, found in pieces.items()} == {
         "diode": [("xdut.xsense_mg", "vdda")], "output": [("vdda", "xdut.out")],
         "clamp_fuse": [("xdut.out", "xdut.sl")], "clamp_reference": [("xdut.xsense_mg", "xdut.rl")]}
     assert all(d.block_path == "xdut.xsense" for found in pieces.values() for d in found)
+
+
+def core_leaves():
+    cases = os.path.join(os.path.dirname(__file__), "cases")
+    return netlist.leaves(open(rig.CORE).read(), "fuse_read", [open(os.path.join(cases, "core_leaves.spice")).read()])
+
+
+def test_sense_pieces_and_ladder_of_the_extracted_core():
+    cases = os.path.join(os.path.dirname(__file__), "cases")
+    subckts, _ = netlist.parse(open(os.path.join(cases, "extracted_core.spice")).read())
+    _, top = netlist.parse(rig.core_deck("header.spice", os.path.join(cases, "extracted_core.spice")))
+    devices = netlist.flatten(subckts, top, {"fuse_read": core_leaves()})
+    pieces = model.sense_pieces(devices)
+    assert {group: sorted(d.path for d in found) for group, found in pieces.items()} == {
+        "diode": ["xdut.x18", "xdut.x19"], "output": ["xdut.x20", "xdut.x21"],
+        "clamp_fuse": ["xdut.x24", "xdut.x25"], "clamp_reference": ["xdut.x22", "xdut.x23"]}
+    # the ladder's units on unnamed chain nets are the ones whose noise .noise must show
+    ladder = [d for d in devices if d.block == "fuse_ladder" and d.kind == "res" and not netlist.is_dummy(d)]
+    assert len(ladder) == 15
+    assert model.poly_vector(ladder[0], "rbody") == "onoise_total_r.xdut.x37.x0.rbody"
 
 
 def test_decks_leave_out_the_core_file_where_the_cells_hold_the_core(tmp_path):

@@ -112,3 +112,4 @@ def test_strap_difference_takes_the_worst_either_way():
         assert difference == pytest.approx(wiring.wire("metal4", 80, 2.0), rel=1e-3)
     lines = wiring.figures(legs(50, 50), capacitors)
     assert "out_control_coupling = 0.4" in lines
+    assert "shunt_strap_difference = 0.0000" in lines

@@ -105,7 +105,11 @@ def core_devices(flat):
     for text in texts:
         subckts.update(netlist.parse(text)[0])
     _, top = netlist.parse(DUT)
-    return netlist.flatten(subckts, top, {"fuse_read": netlist.leaves(core, "fuse_read")})
+    return netlist.flatten(subckts, top, {"fuse_read": schematic_leaves()})
+
+
+def schematic_leaves():
+    return netlist.leaves(open(rig.CORE).read(), "fuse_read", [open(LEAVES).read()])
 
 
 def test_stand_in_keeps_the_schematic_names():
@@ -130,8 +134,9 @@ def test_flat_core_gives_every_device_its_leaf():
         assert (after.block, after.block_path) == (before.block, before.block_path)
     # Rail dummies and nets that two leaves share leave a device in the core: VCLAMP and the
     # power-down lines reach both the bias and the sense stage, pd_buf and pd_bar its own buffer too.
+    # The ladder's dummy is the only poly unit of its model on VSS alone, so the ladder keeps it.
     assert sorted(loose) == ["xdut.xbias.x11", "xdut.xbias.x12", "xdut.xbuf_pd.x2", "xdut.xbuf_pd.x3",
-                             "xdut.xladder.x9", "xdut.xsense.x7", "xdut.xsense.x8"]
+                             "xdut.xsense.x7", "xdut.xsense.x8"]
 
 
 def test_sense_path_is_found_alike_in_both_forms():
@@ -143,15 +148,15 @@ def test_sense_path_is_found_alike_in_both_forms():
 
 
 def test_device_on_two_leaves_fails():
-    core = netlist.leaves(open(rig.CORE).read(), "fuse_read")
+    core = schematic_leaves()
     _, top = netlist.parse("x1 xsense_mg xbias_cg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n")
     with pytest.raises(netlist.NetlistError, match="xbias and xsense"):
         netlist.place_in_leaf(top[0], core)
 
 
 def test_longest_instance_name_wins():
-    core = netlist.Core({"xtap": netlist.Leaf("xtap", "a", frozenset()),
-                         "xtap_lo": netlist.Leaf("xtap_lo", "b", frozenset())}, frozenset({"vss"}))
+    core = netlist.Core({"xtap": netlist.Leaf("xtap", "a", frozenset({"vss"})),
+                         "xtap_lo": netlist.Leaf("xtap_lo", "b", frozenset({"vss"}))}, frozenset({"vss"}))
     _, top = netlist.parse("x1 xtap_lo_n vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n"
                            "x2 xtap_n vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n")
     assert [netlist.place_in_leaf(instance, core).cell for instance in top] == ["b", "a"]
@@ -186,3 +191,81 @@ def test_core_is_included_only_where_the_cells_lack_it(tmp_path):
 def test_stand_in_refuses_garbled_leaves(change, message):
     with pytest.raises(netlist.NetlistError, match=message):
         stand_in().flatten_core(open(rig.CORE).read(), [change(open(LEAVES).read())])
+
+
+# EXTRACTED NAMING
+# Only nets matched to the schematic keep their names: chain nodes are net_*, and fingers come apart.
+
+EXTRACTED = os.path.join(os.path.dirname(__file__), "cases", "extracted_core.spice")
+STRAY_POLY = """X90 sl net_900_10_2_5 VSS sky130_fd_pr__res_high_po_0p69 l=5
+X91 net_900_10_2_5 VSS VSS sky130_fd_pr__res_high_po_0p69 l=5
+"""
+
+
+def extracted_devices(added=""):
+    text = open(EXTRACTED).read().replace(".ends fuse_read", added + ".ends fuse_read")
+    subckts, _ = netlist.parse(text)
+    _, top = netlist.parse(DUT)
+    return netlist.flatten(subckts, top, {"fuse_read": schematic_leaves()})
+
+
+def test_clusters_through_unnamed_nets_find_their_leaves():
+    placed = {int(device.path[len("xdut.x"):]): device.block_path for device in extracted_devices()}
+    expected = {"xdut.xbias": [*range(0, 15), 16], "xdut.xsense": [*range(18, 29)], "xdut.xsel0": [31, 32],
+                "xdut.xsel1": [33], "xdut.xtap_nom": [34, 35], "xdut.xtap_lo": [36],
+                "xdut.xladder": [*range(37, 53)], "xdut.xbuf_pd": [54], "xdut.xschmitt": [55, 56],
+                # VCLAMP's pull-down and the pd_buf driver sit on nets of two leaves, the rest are rail dummies
+                "xdut": [15, 29, 30, 53]}
+    assert placed == {number: path for path, numbers in expected.items() for number in numbers}
+
+
+def test_fingers_of_the_extracted_core_are_one_variable():
+    groups = {(g.devices[0].nets[1], frozenset(g.devices[0].nets[::2])): g for g in netlist.mos_groups(
+        [d for d in extracted_devices() if d.block == "fuse_sense"])}
+    clamp = groups[("xdut.vclamp", frozenset(("xdut.out", "xdut.sl")))]
+    assert sorted(d.path for d in clamp.devices) == ["xdut.x24", "xdut.x25"]
+    assert mismatch.mos_variable(clamp).sigma == pytest.approx(3.356e-3 / math.sqrt(10))
+    diode = groups[("xdut.xsense_mg", frozenset(("xdut.xsense_mg", "vdda")))]
+    assert len(diode.devices) == 2 and len(groups) == 7
+
+
+def test_ladder_chains_end_on_named_nets():
+    found = [d for d in extracted_devices() if d.block in ("fuse_sense", "fuse_switch", "fuse_ladder")]
+    chains = netlist.resistor_chains(found, netlist.conducting_nets(found, ("fuse0", "vss", "vdda")))
+    ends = sorted((tuple(netlist.chain_ends(chain)), len(chain.devices)) for chain in chains)
+    assert ends == [(("vss", "xdut.rl"), 4), (("vss", "xdut.sl"), 4), (("vss", "xdut.tlo"), 3),
+                    (("xdut.thi", "xdut.tnom"), 2), (("xdut.tlo", "xdut.tnom"), 2)]
+    assert not rig.unplaced_on(extracted_devices(), ["xdut.sl", "xdut.rl", "xdut.out", "xdut.tlo"])
+
+
+def test_poly_string_that_no_leaf_holds_is_reported_on_the_legs():
+    # The ladder holds no 0p69 unit and the bias does not reach SL, so the string stays in the core.
+    devices = extracted_devices(STRAY_POLY)
+    assert [d.block for d in devices if d.path in ("xdut.x90", "xdut.x91")] == ["fuse_read", "fuse_read"]
+    assert [device.path for device in rig.unplaced_on(devices, ["xdut.sl"])] == ["xdut.x90"]
+
+
+@pytest.mark.parametrize("added, message", [
+    ("X90 xsense_mg net_1_1 VSS sky130_fd_pr__res_high_po_2p85 l=3\n"
+     "X91 net_1_1 xbias_cg VSS sky130_fd_pr__res_high_po_2p85 l=3\n", "inner nets of xbias and xsense"),
+    ("X90 xbias_cg sel0_buf tlo VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n", "its ports do not carry"),
+])
+def test_cluster_that_spans_leaves_fails(added, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        extracted_devices(added)
+
+
+def test_leaf_without_its_schematic_fails(tmp_path, monkeypatch):
+    with pytest.raises(netlist.NetlistError, match="no schematic of fuse_buf"):
+        netlist.leaves(open(rig.CORE).read(), "fuse_read", [])
+    monkeypatch.setattr(rig, "LEAF_SCHEMATIC", str(tmp_path / "{cell}.spice"))
+    with pytest.raises(OSError):
+        rig.core_leaves()
+
+
+def test_xschem_leaf_netlist_is_read():
+    text = ("** sch_path: fuse_switch.sch\n**.subckt fuse_switch A B G VSS\n*.iopin A\n"
+            "XM1 A G B VSS sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6 ad='int((nf+1)/2) * W/nf * 0.29'\n"
+            "**.ends\n.end\n")
+    subckts, _ = netlist.parse(netlist.schematic_text(text))
+    assert netlist.kit_models(subckts, "fuse_switch") == {"sky130_fd_pr__nfet_01v8"}

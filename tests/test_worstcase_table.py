@@ -63,3 +63,37 @@ def test_garbled_or_absent_figure_fails(tmp_path):
     write(log, "simulations = 77\n")
     with pytest.raises(table.TableError, match="0 values"):
         table.one(str(log), "r_normal")
+
+
+def normal_set(count, mean, sigma, seed=5):
+    values = np.random.default_rng(seed).standard_normal(count)
+    return mean + sigma * (values - values.mean()) / values.std(ddof=1)
+
+
+def test_large_sample_explains_a_low_small_sigma():
+    large = normal_set(300, 2326.0, 18.0)
+    small = large[:30].copy()
+    small = 2323.0 + 14.0 * (small - small.mean()) / small.std(ddof=1)
+    large[:30] = small
+    worst = {"nominal": 2324.0, "upper": {"value": 2326.0 + 3 * float(np.std(large, ddof=1))}}
+    text = table.render_large(worst, {"values": small, "nominal": 2324.0}, {"values": large, "nominal": 2324.0,
+                                                                              "kind": "extracted"})
+    assert "differs" in text.split("30 samples")[1].split("\n")[0]
+    assert "agrees" in text.split("300 samples  ")[1].split("\n")[0]
+    assert "sigma reads low" in text
+
+
+def test_large_sample_that_also_differs_leaves_the_cause_open():
+    large = normal_set(300, 2326.0, 18.0)
+    worst = {"nominal": 2324.0, "upper": {"value": 2500.0}}
+    text = table.render_large(worst, {"values": large[:30], "nominal": 2324.0},
+                              {"values": large, "nominal": 2324.0, "kind": "extracted"})
+    assert "cause was not found" in text
+
+
+def test_large_sample_of_other_seeds_fails():
+    large = normal_set(300, 2326.0, 18.0)
+    with pytest.raises(table.TableError, match="seeds"):
+        table.render_large({"nominal": 2324.0, "upper": {"value": 2380.0}},
+                           {"values": large[:30] + 1.0, "nominal": 2324.0},
+                           {"values": large, "nominal": 2324.0, "kind": "extracted"})

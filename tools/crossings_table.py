@@ -16,12 +16,15 @@ low resistance and capacitance, ``ff_rchigh_*`` with high). Each block's shortes
 at each of them, outside CI, by ``make crossings`` (``signoff sim`` on the configurations in
 ``signoff/crossings/``):
 
-- ``fuse_bias``: ``bias_startup``, ``loop`` and ``powerdown``
+- ``fuse_bias``: ``bias_startup``, ``loop`` and ``powerdown`` in the core
 - ``fuse_sense``, ``fuse_ladder``, ``fuse_switch`` and ``fuse_schmitt`` in the core: ``trip`` and
   ``fuse_stress``
-- ``fuse_latch`` and ``fuse_buf``: ``strobe``
-- the drawn blocks alone: ``sense_trip``, ``ladder_dc`` and ``hysteresis_wc``, the first two on 30
-  fixed-seed mismatch samples as in sign-off
+- ``fuse_latch`` and ``fuse_buf``: ``strobe`` in the core
+- each drawn leaf alone: ``sense_trip``, ``ladder_dc``, ``hysteresis_wc``, ``bias_vtrip``,
+  ``switch_ron``, ``buf_delay`` and ``latch_strobe``, the first two on 30 fixed-seed mismatch samples
+  as in sign-off
+
+The core benches simulate ``fuse_read`` as one extracted cell.
 
 Every figure is judged against the row of the sign-off configuration, and a miss is listed as it
 came out. This page is written by ``tools/crossings_table.py`` from those runs.
