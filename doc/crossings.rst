@@ -9,12 +9,15 @@ low resistance and capacitance, ``ff_rchigh_*`` with high). Each block's shortes
 at each of them, outside CI, by ``make crossings`` (``signoff sim`` on the configurations in
 ``signoff/crossings/``):
 
-- ``fuse_bias``: ``bias_startup``, ``loop`` and ``powerdown``
+- ``fuse_bias``: ``bias_startup``, ``loop`` and ``powerdown`` in the core
 - ``fuse_sense``, ``fuse_ladder``, ``fuse_switch`` and ``fuse_schmitt`` in the core: ``trip`` and
   ``fuse_stress``
-- ``fuse_latch`` and ``fuse_buf``: ``strobe``
-- the drawn blocks alone: ``sense_trip``, ``ladder_dc`` and ``hysteresis_wc``, the first two on 30
-  fixed-seed mismatch samples as in sign-off
+- ``fuse_latch`` and ``fuse_buf``: ``strobe`` in the core
+- each drawn leaf alone: ``sense_trip``, ``ladder_dc``, ``hysteresis_wc``, ``bias_vtrip``,
+  ``switch_ron``, ``buf_delay`` and ``latch_strobe``, the first two on 30 fixed-seed mismatch samples
+  as in sign-off
+
+The core benches simulate ``fuse_read`` as one extracted cell.
 
 Every figure is judged against the row of the sign-off configuration, and a miss is listed as it
 came out. This page is written by ``tools/crossings_table.py`` from those runs.
@@ -22,7 +25,7 @@ came out. This page is written by ``tools/crossings_table.py`` from those runs.
 signoff/crossings/fuse_macro.toml
 ---------------------------------
 
-Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic: ``fuse_bias``, ``fuse_buf``, ``fuse_latch``, ``fuse_switch``, ``sky130_fd_sc_hd__buf_2``.
+Netlists extracted: ``fuse_read``; schematic: ``sky130_fd_sc_hd__buf_2``.
 
 .. list-table::
    :header-rows: 1
@@ -38,56 +41,56 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
    * - ``beta_loop_gain``
      - ff_hot_1v62
      - 1
-     - 0.5329 
-     - 0.5329 
+     - 0.5307 
+     - 0.5307 
      - at most 0.8
-     - schematic
+     - configured
      - met
    * - ``beta_loop_gain``
      - ff_rchigh_cold
      - 1
-     - 0.488 
-     - 0.488 
+     - 0.4859 
+     - 0.4859 
      - at most 0.8
-     - schematic
+     - configured
      - met
    * - ``beta_loop_gain``
      - ff_rchigh_hot
      - 1
-     - 0.496 
-     - 0.496 
+     - 0.4939 
+     - 0.4939 
      - at most 0.8
-     - schematic
+     - configured
      - met
    * - ``beta_loop_gain``
      - ss_cold_1v98
      - 1
-     - 0.4806 
-     - 0.4806 
+     - 0.4811 
+     - 0.4811 
      - at most 0.8
-     - schematic
+     - configured
      - met
    * - ``beta_loop_gain``
      - ss_rclow_cold
      - 1
-     - 0.5326 
-     - 0.5326 
+     - 0.5339 
+     - 0.5339 
      - at most 0.8
-     - schematic
+     - configured
      - met
    * - ``beta_loop_gain``
      - ss_rclow_hot
      - 1
-     - 0.5434 
-     - 0.5434 
+     - 0.544 
+     - 0.544 
      - at most 0.8
-     - schematic
+     - configured
      - met
    * - ``bias_startup``
      - ff_hot_1v62
      - 3
      - 0 us
-     - 0.1218 us
+     - 0.187 us
      - at most 1
      - schematic
      - met
@@ -95,7 +98,7 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
      - ff_rchigh_cold
      - 3
      - 0 us
-     - 0.2463 us
+     - 0.2718 us
      - at most 1
      - schematic
      - met
@@ -103,7 +106,7 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
      - ff_rchigh_hot
      - 3
      - 0 us
-     - 0.1661 us
+     - 0.2185 us
      - at most 1
      - schematic
      - met
@@ -111,7 +114,7 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
      - ss_cold_1v98
      - 3
      - 0 us
-     - 0.2595 us
+     - 0.2972 us
      - at most 1
      - schematic
      - met
@@ -119,7 +122,7 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
      - ss_rclow_cold
      - 3
      - 0 us
-     - 0.1889 us
+     - 0.2691 us
      - at most 1
      - schematic
      - met
@@ -127,271 +130,271 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
      - ss_rclow_hot
      - 3
      - 0 us
-     - 0.1357 us
+     - 0.2143 us
      - at most 1
      - schematic
      - met
    * - ``fuse_voltage``
      - ff_hot_1v62
      - 8
-     - 0.06609 V
-     - 0.2951 V
+     - 0.0656 V
+     - 0.2899 V
      - at most 0.4
      - schematic
      - met
    * - ``fuse_voltage``
      - ff_rchigh_cold
      - 8
-     - 0.06351 V
-     - 0.2861 V
+     - 0.06271 V
+     - 0.2822 V
      - at most 0.4
      - schematic
      - met
    * - ``fuse_voltage``
      - ff_rchigh_hot
      - 8
-     - 0.06087 V
-     - 0.2837 V
+     - 0.06318 V
+     - 0.279 V
      - at most 0.4
      - schematic
      - met
    * - ``fuse_voltage``
      - ss_cold_1v98
      - 8
-     - 0.06661 V
-     - 0.298 V
+     - 0.06567 V
+     - 0.294 V
      - at most 0.4
      - schematic
      - met
    * - ``fuse_voltage``
      - ss_rclow_cold
      - 8
-     - 0.07788 V
-     - 0.3025 V
+     - 0.07751 V
+     - 0.2962 V
      - at most 0.4
      - schematic
      - met
    * - ``fuse_voltage``
      - ss_rclow_hot
      - 8
-     - 0.06874 V
-     - 0.308 V
+     - 0.06833 V
+     - 0.3023 V
      - at most 0.4
      - schematic
      - met
    * - ``loop_phase_margin``
      - ff_hot_1v62
-     - 2
-     - 73.66 deg
-     - 74.24 deg
+     - 3
+     - 72.88 deg
+     - 73.44 deg
      - at least 45
-     - schematic
+     - configured
      - met
    * - ``loop_phase_margin``
      - ff_rchigh_cold
      - 3
-     - 77.03 deg
-     - 77.5 deg
+     - 76.2 deg
+     - 76.65 deg
      - at least 45
-     - schematic
+     - configured
      - met
    * - ``loop_phase_margin``
      - ff_rchigh_hot
      - 3
-     - 75.65 deg
-     - 76.11 deg
+     - 74.83 deg
+     - 75.27 deg
      - at least 45
-     - schematic
+     - configured
      - met
    * - ``loop_phase_margin``
      - ss_cold_1v98
      - 3
-     - 77.25 deg
-     - 77.7 deg
+     - 76.79 deg
+     - 77.22 deg
      - at least 45
-     - schematic
+     - configured
      - met
    * - ``loop_phase_margin``
      - ss_rclow_cold
      - 3
-     - 75.66 deg
-     - 76.25 deg
+     - 75.37 deg
+     - 75.92 deg
      - at least 45
-     - schematic
+     - configured
      - met
    * - ``loop_phase_margin``
      - ss_rclow_hot
      - 3
-     - 73.96 deg
-     - 74.52 deg
+     - 73.48 deg
+     - 74.02 deg
      - at least 45
-     - schematic
+     - configured
      - met
    * - ``powerdown_current``
      - ff_hot_1v62
      - 1
-     - 0.2851 uA
-     - 0.2851 uA
+     - 0.2874 uA
+     - 0.2874 uA
      - at most 5
      - schematic
      - met
    * - ``powerdown_current``
      - ff_rchigh_cold
      - 1
-     - 0.0002428 uA
-     - 0.0002428 uA
+     - 0.0002892 uA
+     - 0.0002892 uA
      - at most 5
      - schematic
      - met
    * - ``powerdown_current``
      - ff_rchigh_hot
      - 1
-     - 0.366 uA
-     - 0.366 uA
+     - 0.3685 uA
+     - 0.3685 uA
      - at most 5
      - schematic
      - met
    * - ``powerdown_current``
      - ss_cold_1v98
      - 1
-     - 0.0002287 uA
-     - 0.0002287 uA
+     - 0.0002751 uA
+     - 0.0002751 uA
      - at most 5
      - schematic
      - met
    * - ``powerdown_current``
      - ss_rclow_cold
      - 1
-     - 0.0001544 uA
-     - 0.0001544 uA
+     - 0.0001925 uA
+     - 0.0001925 uA
      - at most 5
      - schematic
      - met
    * - ``powerdown_current``
      - ss_rclow_hot
      - 1
-     - 0.01412 uA
-     - 0.01412 uA
+     - 0.01471 uA
+     - 0.01471 uA
      - at most 5
      - schematic
      - met
    * - ``ref_sat_margin``
      - ff_hot_1v62
      - 3
-     - 0.4092 V
-     - 0.5738 V
+     - 0.4192 V
+     - 0.5827 V
      - at least 0.05
      - schematic
      - met
    * - ``ref_sat_margin``
      - ff_rchigh_cold
      - 3
-     - 0.7121 V
-     - 0.8382 V
+     - 0.7211 V
+     - 0.8462 V
      - at least 0.05
      - schematic
      - met
    * - ``ref_sat_margin``
      - ff_rchigh_hot
      - 3
-     - 0.8661 V
-     - 1.021 V
+     - 0.8757 V
+     - 1.029 V
      - at least 0.05
      - schematic
      - met
    * - ``ref_sat_margin``
      - ss_cold_1v98
      - 3
-     - 0.5603 V
-     - 0.6797 V
+     - 0.5694 V
+     - 0.6879 V
      - at least 0.05
      - schematic
      - met
    * - ``ref_sat_margin``
      - ss_rclow_cold
      - 3
-     - 0.1405 V
-     - 0.2669 V
+     - 0.1508 V
+     - 0.2763 V
      - at least 0.05
      - schematic
      - met
    * - ``ref_sat_margin``
      - ss_rclow_hot
      - 3
-     - 0.2485 V
-     - 0.4091 V
+     - 0.2594 V
+     - 0.4187 V
      - at least 0.05
      - schematic
      - met
    * - ``strobe_to_valid``
      - ff_hot_1v62
      - 3
-     - 0.574 ns
-     - 10.29 ns
+     - 0.926 ns
+     - 10.79 ns
      - at most 40
      - schematic
      - met
    * - ``strobe_to_valid``
      - ff_rchigh_cold
      - 3
-     - 0.381 ns
-     - 16.52 ns
+     - 0.599 ns
+     - 17.14 ns
      - at most 40
      - schematic
      - met
    * - ``strobe_to_valid``
      - ff_rchigh_hot
      - 3
-     - 0.426 ns
-     - 20.96 ns
+     - 0.659 ns
+     - 21.74 ns
      - at most 40
      - schematic
      - met
    * - ``strobe_to_valid``
      - ss_cold_1v98
-     - 3
-     - 0.544 ns
-     - 17.5 ns
+     - 4
+     - 0.925 ns
+     - 18.3 ns
      - at most 40
      - schematic
      - met
    * - ``strobe_to_valid``
      - ss_rclow_cold
-     - 3
-     - 0.894 ns
-     - 9.755 ns
+     - 4
+     - 1.623 ns
+     - 10.41 ns
      - at most 40
      - schematic
      - met
    * - ``strobe_to_valid``
      - ss_rclow_hot
      - 4
-     - 0.859 ns
-     - 11 ns
+     - 1.47 ns
+     - 11.51 ns
      - at most 40
      - schematic
      - met
    * - ``trip_margin_high``
      - ff_hot_1v62
      - 1
-     - 3056 Ohm
-     - 3056 Ohm
+     - 3055 Ohm
+     - 3055 Ohm
      - 2625 to 4375
      - schematic
      - met
    * - ``trip_margin_high``
      - ff_rchigh_cold
      - 1
-     - 3775 Ohm
-     - 3775 Ohm
+     - 3774 Ohm
+     - 3774 Ohm
      - 2625 to 4375
      - schematic
      - met
    * - ``trip_margin_high``
      - ff_rchigh_hot
      - 1
-     - 3955 Ohm
-     - 3955 Ohm
+     - 3953 Ohm
+     - 3953 Ohm
      - 2625 to 4375
      - schematic
      - met
@@ -414,16 +417,16 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
    * - ``trip_margin_high``
      - ss_rclow_hot
      - 1
-     - 3075 Ohm
-     - 3075 Ohm
+     - 3074 Ohm
+     - 3074 Ohm
      - 2625 to 4375
      - schematic
      - met
    * - ``trip_margin_low``
      - ff_hot_1v62
      - 1
-     - 892 Ohm
-     - 892 Ohm
+     - 891.5 Ohm
+     - 891.5 Ohm
      - 750 to 1250
      - schematic
      - met
@@ -454,24 +457,24 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
    * - ``trip_margin_low``
      - ss_rclow_cold
      - 1
-     - 850.9 Ohm
-     - 850.9 Ohm
+     - 850.3 Ohm
+     - 850.3 Ohm
      - 750 to 1250
      - schematic
      - met
    * - ``trip_margin_low``
      - ss_rclow_hot
      - 1
-     - 899.3 Ohm
-     - 899.3 Ohm
+     - 898.5 Ohm
+     - 898.5 Ohm
      - 750 to 1250
      - schematic
      - met
    * - ``trip_normal``
      - ff_hot_1v62
      - 1
-     - 1759 Ohm
-     - 1759 Ohm
+     - 1758 Ohm
+     - 1758 Ohm
      - 1500 to 2500
      - schematic
      - met
@@ -486,8 +489,8 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
    * - ``trip_normal``
      - ff_rchigh_hot
      - 1
-     - 2273 Ohm
-     - 2273 Ohm
+     - 2272 Ohm
+     - 2272 Ohm
      - 1500 to 2500
      - schematic
      - met
@@ -502,8 +505,8 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
    * - ``trip_normal``
      - ss_rclow_cold
      - 1
-     - 1680 Ohm
-     - 1680 Ohm
+     - 1679 Ohm
+     - 1679 Ohm
      - 1500 to 2500
      - schematic
      - met
@@ -518,8 +521,8 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
    * - ``trip_normal_stretch``
      - ff_hot_1v62
      - 1
-     - 1759 Ohm
-     - 1759 Ohm
+     - 1758 Ohm
+     - 1758 Ohm
      - 1800 to 2200
      - schematic
      - stretch, missed
@@ -534,8 +537,8 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
    * - ``trip_normal_stretch``
      - ff_rchigh_hot
      - 1
-     - 2273 Ohm
-     - 2273 Ohm
+     - 2272 Ohm
+     - 2272 Ohm
      - 1800 to 2200
      - schematic
      - stretch, missed
@@ -550,8 +553,8 @@ Netlists extracted: ``fuse_ladder``, ``fuse_schmitt``, ``fuse_sense``; schematic
    * - ``trip_normal_stretch``
      - ss_rclow_cold
      - 1
-     - 1680 Ohm
-     - 1680 Ohm
+     - 1679 Ohm
+     - 1679 Ohm
      - 1800 to 2200
      - schematic
      - stretch, missed
@@ -756,5 +759,265 @@ Netlists extracted: ``fuse_schmitt``.
      - 148.5 mV
      - 148.5 mV
      - at least 100
+     - layout
+     - met
+
+signoff/crossings/fuse_bias.toml
+--------------------------------
+
+Netlists extracted: ``fuse_bias``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Values
+     - Least
+     - Greatest
+     - Limit
+     - Netlist
+     - Status
+   * - ``bias_vtrip``
+     - ff_hot_1v62
+     - 1
+     - 0.1884 V
+     - 0.1884 V
+     - 0.15 to 0.25
+     - layout
+     - met
+   * - ``bias_vtrip``
+     - ff_rchigh_cold
+     - 1
+     - 0.1908 V
+     - 0.1908 V
+     - 0.15 to 0.25
+     - layout
+     - met
+   * - ``bias_vtrip``
+     - ff_rchigh_hot
+     - 1
+     - 0.1707 V
+     - 0.1707 V
+     - 0.15 to 0.25
+     - layout
+     - met
+   * - ``bias_vtrip``
+     - ss_cold_1v98
+     - 1
+     - 0.2005 V
+     - 0.2005 V
+     - 0.15 to 0.25
+     - layout
+     - met
+   * - ``bias_vtrip``
+     - ss_rclow_cold
+     - 1
+     - 0.2108 V
+     - 0.2108 V
+     - 0.15 to 0.25
+     - layout
+     - met
+   * - ``bias_vtrip``
+     - ss_rclow_hot
+     - 1
+     - 0.1985 V
+     - 0.1985 V
+     - 0.15 to 0.25
+     - layout
+     - met
+
+signoff/crossings/fuse_switch.toml
+----------------------------------
+
+Netlists extracted: ``fuse_switch``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Values
+     - Least
+     - Greatest
+     - Limit
+     - Netlist
+     - Status
+   * - ``switch_ron``
+     - ff_hot_1v62
+     - 1
+     - 47.89 Ohm
+     - 47.89 Ohm
+     - at most 60
+     - layout
+     - met
+   * - ``switch_ron``
+     - ff_rchigh_cold
+     - 1
+     - 17.97 Ohm
+     - 17.97 Ohm
+     - at most 60
+     - layout
+     - met
+   * - ``switch_ron``
+     - ff_rchigh_hot
+     - 1
+     - 37.91 Ohm
+     - 37.91 Ohm
+     - at most 60
+     - layout
+     - met
+   * - ``switch_ron``
+     - ss_cold_1v98
+     - 1
+     - 23.68 Ohm
+     - 23.68 Ohm
+     - at most 60
+     - layout
+     - met
+   * - ``switch_ron``
+     - ss_rclow_cold
+     - 1
+     - 32.14 Ohm
+     - 32.14 Ohm
+     - at most 60
+     - layout
+     - met
+   * - ``switch_ron``
+     - ss_rclow_hot
+     - 1
+     - 48.05 Ohm
+     - 48.05 Ohm
+     - at most 60
+     - layout
+     - met
+
+signoff/crossings/fuse_buf.toml
+-------------------------------
+
+Netlists extracted: ``fuse_buf``, ``sky130_fd_sc_hd__buf_2``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Values
+     - Least
+     - Greatest
+     - Limit
+     - Netlist
+     - Status
+   * - ``buf_delay``
+     - ff_hot_1v62
+     - 1
+     - 0.3939 ns
+     - 0.3939 ns
+     - at most 2
+     - layout
+     - met
+   * - ``buf_delay``
+     - ff_rchigh_cold
+     - 1
+     - 0.2613 ns
+     - 0.2613 ns
+     - at most 2
+     - layout
+     - met
+   * - ``buf_delay``
+     - ff_rchigh_hot
+     - 1
+     - 0.2821 ns
+     - 0.2821 ns
+     - at most 2
+     - layout
+     - met
+   * - ``buf_delay``
+     - ss_cold_1v98
+     - 1
+     - 0.3217 ns
+     - 0.3217 ns
+     - at most 2
+     - layout
+     - met
+   * - ``buf_delay``
+     - ss_rclow_cold
+     - 1
+     - 0.5534 ns
+     - 0.5534 ns
+     - at most 2
+     - layout
+     - met
+   * - ``buf_delay``
+     - ss_rclow_hot
+     - 1
+     - 0.4985 ns
+     - 0.4985 ns
+     - at most 2
+     - layout
+     - met
+
+signoff/crossings/fuse_latch.toml
+---------------------------------
+
+Netlists extracted: ``fuse_latch``, ``sky130_fd_sc_hd__buf_2``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Values
+     - Least
+     - Greatest
+     - Limit
+     - Netlist
+     - Status
+   * - ``latch_strobe``
+     - ff_hot_1v62
+     - 1
+     - 0.436 ns
+     - 0.436 ns
+     - at most 3
+     - layout
+     - met
+   * - ``latch_strobe``
+     - ff_rchigh_cold
+     - 1
+     - 0.3109 ns
+     - 0.3109 ns
+     - at most 3
+     - layout
+     - met
+   * - ``latch_strobe``
+     - ff_rchigh_hot
+     - 1
+     - 0.3261 ns
+     - 0.3261 ns
+     - at most 3
+     - layout
+     - met
+   * - ``latch_strobe``
+     - ss_cold_1v98
+     - 1
+     - 0.4731 ns
+     - 0.4731 ns
+     - at most 3
+     - layout
+     - met
+   * - ``latch_strobe``
+     - ss_rclow_cold
+     - 1
+     - 0.7696 ns
+     - 0.7696 ns
+     - at most 3
+     - layout
+     - met
+   * - ``latch_strobe``
+     - ss_rclow_hot
+     - 1
+     - 0.7063 ns
+     - 0.7063 ns
+     - at most 3
      - layout
      - met

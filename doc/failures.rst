@@ -222,3 +222,63 @@ In the model's ngspice session, ``noise v(FUSE0) ...`` after an operating point 
 of an interactive ``noise`` command must be given in lower case. ``option sparse`` given after an
 analysis has run ends ngspice with the same error, so the bench does not set it. It checks instead
 that the noise run prints "Using SPARSE", since KLU gives wrong noise.
+
+Leaf layouts misplaced under micron units (fuse_buf, fuse_latch, fuse_switch)
+-----------------------------------------------------------------------------
+
+With ``units microns`` set, ``place_centered`` in ``mag/layout_procs.tcl`` moved every device off by
+its own bounding-box offset, because it reads the box in the current units and moves in microns. The
+row cells leave Magic's units at their default. The assembly procedures ``read_leaf`` and ``place``
+read the leaves' boxes in microns, so ``mag/fuse_read.tcl`` sets ``units microns`` and places no
+device of its own.
+
+Row cells at their side edges (fuse_buf, fuse_latch)
+----------------------------------------------------
+
+The first buffer and latch ran their n-tap and p-tap strips to the side edges. The n-tap then broke
+the n-well enclosure (diff/tap.10) and the contact rules (licon.7, li.5), and the implants grew the
+cell's GDS box by 0.125 um on each side, so cells that abut would break implant spacing. The taps
+now stop 0.32 um from the side edges, and fuse_buf is 4.6 um wide so that every implant stays
+0.19 um inside it.
+
+Hand-painted MIM plates (fuse_bias)
+-----------------------------------
+
+The kit's MIM generator limits W and L to 30 um, so the two 35.5 um plates of 2.5 pF are painted,
+and extract as cap_mim_m3_1 of 35.5 x 35.5 um. A capm plate must keep 1.34 um from any other metal 3
+(capm.11), which two separate bottom plates and a VCLAMP riser beside them did not. Both capacitors
+share one bottom plate on VSS, and the top plate drops to VCLAMP through a metal 3 island 1.5 um
+left of the plate.
+
+Assembly: joined n-wells, notched pads and the MIM rule again (fuse_read)
+-------------------------------------------------------------------------
+
+The first assembly gave 9 n-well spacing errors, 50 metal 3 spacing errors and 8 MIM spacing errors
+(``signoff run signoff/fuse_read.toml --only drc,lvs``), and an LVS match.
+
+- The input buffers sit 0.5 um apart, under their switches' pitch. Their n-wells were 0.5 um apart,
+  where nwell.2a asks for 1.27 um or a merge, so the script joins them across each gap.
+- A 0.3 um metal 3 wire ending on a 0.42 um via pad left a notch on each side, which Magic counts
+  as metal 3 spacing. The short signal wires are now as wide as their pads.
+- The VCLAMP strap started at the centre of the bias's metal 3 island and, with its end extension,
+  came 1.3 um from the MIM plate (capm.11 and capm.2b). It now ends on the island's outer edge.
+
+Command benches on the flat extracted core (sector_fuse)
+--------------------------------------------------------
+
+Once ``fuse_read`` was extracted as one cell, ``trip_wc``, ``loop`` and ``model`` stopped. A stand-in
+that named every inner net INSTANCE_NET had passed, but the real extraction names only the nets that
+netgen matches to the schematic, so the nodes between series poly units (the ladder's chain, the
+bias's R2 and R3 strings) come out as ``net_7_94_29_95`` and drawn transistors come out finger by
+finger, with source and drain in either order.
+
+- ``trip_wc`` found no leaf for the ladder's units and stopped at its guard on the legs.
+- ``loop`` found no beta-multiplier NMOS, because the extracted diode lists ``VSS`` first.
+- ``model`` read no noise from the ladder's units and stopped at its check that poly makes noise.
+
+Devices joined through unnamed nets are now placed together, by the inner nets, ports and models of
+the leaf that can hold the whole cluster (``place_devices`` in ``sector_fuse/netlist.py``), fingers
+of one transistor share one variable, and the loop's devices are found in either orientation. The
+search keeps its 100 variables and 76 to 77 simulations a corner. Earlier, the redrawn bias had
+already stopped ``loop`` with "0 candidates for the VCLAMP replica", since it took only a single
+resistor between the replica gate and ``VCLAMP``, and R2 had become a string of four units.

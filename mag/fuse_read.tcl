@@ -60,7 +60,7 @@ array set leaf_port {
     sense_vdd_upper {-33.17 19.0}  sense_vdd_lower {-27.67 6.4}  sense_vss {-9.55 -10.52}
     ladder_sl {-76.59 -10.23}  ladder_rl {-73.26 -10.23}  ladder_tnom {-9.99 -10.23}
     ladder_vss {-3.33 -10.23}  ladder_tlo {3.33 -10.23}  ladder_thi {9.99 5.9}
-    bias_vclamp {1.2 36.5}  bias_pd {55.8 40.1}  bias_pdb {56.6 40.1}  bias_vdd {1.4 40.0}
+    bias_vclamp {1.2 36.5}  bias_pd {55.8 40.1}  bias_pdb {56.6 40.1}
     bias_vss {70.8 40.3}
     schmitt_in {1.6 2.06}  schmitt_outb {5.7 1.46}  schmitt_vdd {8.1 7.16}  schmitt_vss {-0.85 -3.66}
     latch_db {0.8 4.15}  latch_en {3.2 3.55}  latch_dout {9.57 4.15}  latch_vdd {4.5 7.96}
@@ -183,14 +183,15 @@ port_label VSS metal4 $xv 0.2
 rect metal2 2.5 15.85 95.15 16.3
 via_stack $xv 16.075 3.0 0.32 metal2 metal4
 
-# Bias: its guard ring on the upper side, down the right side to the row rail
+# Bias guard ring down to the row rail
 lassign [pin xbias bias_vss] x y
 via_stack $x $y 1.0 0.6 metal1 metal4
 wire metal4 1.0 $x $y $x 0.5
 via_stack $x 0.3 1.0 0.34 metal1 metal4
 
-# Sense stage, Schmitt and latch: one metal 2 and metal 1 run from the sense stage's VSS joint under
-# the Schmitt and latch to the bias's guard ring
+# Sense stage, Schmitt and latch
+# One metal 2 and metal 1 run joins the sense stage's VSS rail, the Schmitt and the latch to the bias's
+# guard ring.
 lassign [pin xsense sense_vss] xs ys
 lassign [pin xschmitt schmitt_vss] x0 y0
 rect metal2 [expr {$xs - 0.2}] [expr {$y0 - 0.16}] $x0 [expr {$y0 + 0.16}]
@@ -230,7 +231,7 @@ via_stack $xc $yc 1.6 0.4 metal2 metal3
 
 # OUT
 # The sense node runs on metal 4 from the sense stage's OUT spine to the Schmitt input, under a metal 5
-# plate on VSS. No control line comes near it.
+# plate on VSS.
 lassign [pin xsense sense_out] xo yo
 lassign [pin xschmitt schmitt_in] xi yi
 via_stack $xo $yo 0.32 0.32 metal3 metal4
