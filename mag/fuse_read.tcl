@@ -315,6 +315,18 @@ via_stack $xdout 36.9 0.4 0.34 metal2 metal4
 wire metal4 0.6 $xdout 36.9 $xdout 0.3
 port_label DOUT metal4 $xdout 0.2
 
+# PROBED NETS
+# The benches probe these inner nets. Netgen names them from the schematic, but a layout that no longer
+# matches keeps only the names labelled here.
+net_label out metal4 48.0 $yo
+net_label out_n metal3 63.0 46.64
+net_label vclamp metal3 78.2 50.0
+net_label rl metal5 60.0 $trunk_y
+net_label sl metal5 20.0 $trunk_y
+lassign [at xsense -1.6 10.0] x y
+rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+net_label xsense_mg metal3 $x $y
+
 # OUTPUT
 record_close
 select top cell

@@ -23,9 +23,13 @@ proc place_centered {device name params x y} {
 }
 
 proc port_label {name layer x y} {
+    net_label $name $layer $x $y
+    port make
+}
+
+proc net_label {name layer x y} {
     box values [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
     label $name c $layer
-    port make
 }
 
 # ASSEMBLY
