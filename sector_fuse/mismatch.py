@@ -10,6 +10,8 @@ VTH_COEFFICIENT = {
     "pfet_01v8": 5.856e-3,
     "pfet_01v8_lvt": 10.89e-3,
     "pfet_01v8_hvt": 5.5e-3,
+    "nfet_g5v0d10v5": 8.2e-3,
+    "pfet_g5v0d10v5": 12.0e-3,
 }
 BODY_COEFFICIENT = 2.06e-2
 HEAD_COEFFICIENT = 6.3e-2

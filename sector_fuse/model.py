@@ -8,7 +8,7 @@ from scipy.special import erfc, erfcinv
 
 from . import mismatch, netlist, rig
 from .ngspice import NgspiceError
-from .trip_wc import open_rig
+from .trip_wc import core_of, open_rig
 
 # Read modes: figure suffix, pin source of the core deck, tap net of the core
 MODES = (("margin_low", "vtap_lo", "tlo"), ("normal", "vtap_nom", "tnom"), ("margin_high", "vtap_hi", "thi"))
@@ -37,6 +37,15 @@ GUARD_RATE = 1e-9          # errors per read at the edge of the guard band
 
 NOISE_NOTE = ("noise is an estimate from .noise at the DC trip: ngspice has no periodic noise analysis "
               "and its devices are silent in transient")
+HV_NOISE_NOTE = ("the channel noise of the two on HV switches (select and tap, nfet_g5v0d10v5) is taken out of the "
+                 ".noise result and replaced by 4kT/Ron from each switch's measured on-resistance, because the kit's "
+                 "fully-on nfet_g5v0d10v5 gives negative or low thermal noise")
+HV_SWITCH = "nfet_g5v0d10v5"
+
+# Plain resistors of the bank in series with each on switch, whose thermal noise carries the switch's
+# transfer to OUT: the trunk piece beside bit 0 and the RL strap.
+SELECT_WIRE = "xdut.rsl_0"
+TAP_WIRE = "xdut.rrl_strap"
 
 
 class ModelError(RuntimeError):
@@ -214,9 +223,9 @@ NOISE_PROBES = [
 class ModelRig(rig.Rig):
     """The trip rig, with the core twice more: once with probes on the blocks, once for .noise."""
 
-    def __init__(self, header, cells, workdir, log=None):
-        super().__init__(header, cells, workdir, log=log)
-        core = rig.core_deck(header, cells)
+    def __init__(self, header, cells, workdir, log=None, core=rig.READ):
+        super().__init__(header, cells, workdir, log=log, core=core)
+        core = rig.core_deck(header, cells, self.core)
         self.add_circuit("blocks", probe_deck(core, "model blocks: core with probes", BLOCK_PROBES), "model_blocks.sp")
         self.add_circuit("noise", probe_deck(core, "model noise: core with a noise input", NOISE_PROBES), "model_noise.sp")
         self.pieces = sense_pieces(self.core_devices)
@@ -225,7 +234,7 @@ class ModelRig(rig.Rig):
     # PINS
 
     def pins(self, select=True, tap=None, powered=True):
-        levels = {f"vsel{index}": self.supply * (select and index == 0) for index in range(8)}
+        levels = {f"vsel{index}": self.supply * (select and index == 0) for index in range(self.core.bits)}
         levels.update({source: self.supply * (source == tap) for _, source, _ in MODES})
         levels.update(vpd=0.0 if powered else self.supply, vsrst=0.0, vstrobe=self.supply)
         return [f"alter {name} dc = {value:.6g}" for name, value in levels.items()]
@@ -321,15 +330,26 @@ class ModelRig(rig.Rig):
                   if device.block == "fuse_ladder" and device.kind == "res" and not netlist.is_dummy(device)]
         parts = [poly_vector(device, part) for device in ladder for part in ("rbody", "rhead")]
         fuse_vector = f"onoise_total_r{FUSE}"
+        switches = self.on_switches({name: net for name, _, net in MODES}[mode])
+        probes = list(dict.fromkeys([f"v({FUSE})"] + (switch_probes(switches) if switches else [])))
         self.session.run(self.pins(tap=source) + [f"alter rfuse0 = {trip:.9g}", "destroy all", "op"])
-        operating = self.session.values([f"print v({FUSE})"], [f"v({FUSE})"])
+        operating = self.session.values([f"print {probe}" for probe in probes], probes)
         lines = self.session.run([f"noise v({OUT}) inoise_fuse {SWEEP} 1"])
         if not any("using sparse" in line.lower() for line in lines):
             raise ModelError(".noise did not run on the sparse solver, and KLU gives wrong noise")
         totals = self.session.values([f"print {name}" for name in [fuse_vector] + parts], [fuse_vector] + parts)
+        extra = [name for switch in switches for name in (switch["channel"], switch["wire"])]
         self.session.run(["setplot previous", "set wr_singlescale", "set wr_vecnames",
-                          f"wrdata {path} onoise_spectrum inoise_spectrum"])
-        frequency, spectra = read_spectrum(path, ["onoise_spectrum", "inoise_spectrum"])
+                          f"wrdata {path} onoise_spectrum inoise_spectrum {' '.join(extra)}"])
+        frequency, spectra = read_spectrum(path, ["onoise_spectrum", "inoise_spectrum"] + extra)
+        result = {}
+        if switches:
+            ohms = switch_ohms(switches, operating, trip, self.tap_ohms[switches[1]["tap"]])
+            result[f"v_noise_kit_{mode}"] = band_rms(frequency, spectra["onoise_spectrum"])
+            spectra["onoise_spectrum"] = replace_switch_noise(spectra["onoise_spectrum"], [
+                (spectra[switch["channel"]], spectra[switch["wire"]], ohms[switch["wire"]], ohms[switch["channel"]])
+                for switch in switches])
+            result.update({f"r_on_noise_{switch['name']}_{mode}": ohms[switch["channel"]] for switch in switches})
 
         try:
             poly_ratio = poly_noise_ratio([totals[name] for name in parts], totals[fuse_vector])
@@ -342,8 +362,47 @@ class ModelRig(rig.Rig):
                              f"{slope:.4g} from the operating points, so the noise run is not at the trip")
 
         v_noise = band_rms(frequency, spectra["onoise_spectrum"])
-        return {f"v_noise_{mode}": v_noise, f"sigma_r_{mode}": v_noise / slope,
-                f"poly_noise_{mode}": poly_ratio, f"slope_noise_{mode}": noise_slope}
+        result.update({f"v_noise_{mode}": v_noise, f"sigma_r_{mode}": v_noise / slope,
+                       f"poly_noise_{mode}": poly_ratio, f"slope_noise_{mode}": noise_slope})
+        return result
+
+    def on_switches(self, tap_net):
+        """The on HV switches of the legs, found by their channel nets, with the plain wire beside each."""
+        wanted = {"select": ({FUSE, "xdut.sl_0"}, SELECT_WIRE), "tap": ({f"xdut.{tap_net}", "xdut.rl_tap"}, TAP_WIRE)}
+        hv = [device for device in self.core_devices if device.kind == "mos" and device.model == HV_SWITCH]
+        if not hv:
+            return []
+        found = []
+        for name, (channel, wire) in wanted.items():
+            devices = [device for device in hv if {device.nets[0], device.nets[2]} == channel]
+            if len(devices) != 1:
+                raise ModelError(f"expected one {HV_SWITCH} {name} switch between {' and '.join(sorted(channel))}, "
+                                 f"found {len(devices)}")
+            found.append({"name": name, "channel": switch_vector(devices[0]), "wire": f"onoise_r.{wire}",
+                          "element": wire})
+        found[0]["upper"], found[0]["lower"] = "xdut.sl_0", FUSE
+        found[1]["upper"], found[1]["lower"], found[1]["tap"] = "xdut.rl_tap", f"xdut.{tap_net}", f"xdut.{tap_net}"
+        return found
+
+
+def switch_probes(switches):
+    nodes = [f"v({switch[end]})" for switch in switches for end in ("upper", "lower")]
+    return sorted(set(nodes)) + [f"@r.{switch['element']}[resistance]" for switch in switches]
+
+
+def switch_ohms(switches, operating, trip, tap_ohms):
+    """On-resistance of each switch at the noise run's operating point, and the resistance of each wire.
+
+    The select switch carries the fuse current, and the tap switch the current of the ladder below its
+    tap, whose resistance the ladder figure gives at this corner.
+    """
+    select, tap = switches
+    ohms = {switch["wire"]: operating[f"@r.{switch['element']}[resistance]"] for switch in switches}
+    currents = {"select": operating[f"v({FUSE})"] / trip, "tap": operating[f"v({tap['lower']})"] / tap_ohms}
+    for switch in (select, tap):
+        drop = operating[f"v({switch['upper']})"] - operating[f"v({switch['lower']})"]
+        ohms[switch["channel"]] = drop / currents[switch["name"]]
+    return ohms
 
 
 def poly_noise_ratio(ladder, fuse):
@@ -369,6 +428,33 @@ def slope_from_noise(output, referred, v_fuse, trip):
     return output / referred * v_fuse / trip ** 2
 
 
+def replace_switch_noise(output, switches):
+    """Output noise density with the channel noise of each on switch replaced by 4kT/Ron.
+
+    Each switch is (channel, wire, wire_ohms, switch_ohms): the density at OUT of the switch's own
+    channel noise as .noise gave it, and that of a plain resistor in series with the switch. A series
+    resistor carries the same transfer to OUT as the switch, so its noise scaled by switch_ohms over
+    wire_ohms is the switch's thermal noise at its measured on-resistance.
+    """
+    power = np.asarray(output, dtype=float) ** 2
+    for channel, wire, wire_ohms, switch_ohms in switches:
+        channel, wire = np.asarray(channel, dtype=float), np.asarray(wire, dtype=float)
+        if channel.shape != power.shape or wire.shape != power.shape:
+            raise ModelError("switch noise spectra do not match the output spectrum")
+        if not (np.all(np.isfinite(channel)) and np.all(np.isfinite(wire))):
+            raise ModelError("a switch or wire noise spectrum is not finite, so the switch's noise can't be taken out")
+        if not (wire_ohms > 0 and switch_ohms > 0):
+            raise ModelError(f"switch {switch_ohms!r} Ohm and wire {wire_ohms!r} Ohm must both be positive")
+        power = power - channel ** 2 + wire ** 2 * switch_ohms / wire_ohms
+    if np.any(power <= 0):
+        raise ModelError("the output noise is not positive once the switch noise is replaced")
+    return np.sqrt(power)
+
+
+def switch_vector(device):
+    return f"onoise.m.{device.path}.m{netlist.KIT_PREFIX}{device.model}.id"
+
+
 def poly_vector(device, part):
     inner = "x0." if netlist.RESISTOR_MODEL.match(device.model).group(1) else ""
     return f"onoise_total_r.{device.path}.{inner}{part}"
@@ -381,6 +467,7 @@ def measure(bench, operating):
     figures = {"v_schmitt_rising": bench.schmitt_rising()}
     threshold = figures["v_schmitt_rising"]
     figures.update(bench.ladder())
+    bench.tap_ohms = {f"xdut.{net}": figures[f"r_tap_{mode}"] for mode, _, net in MODES}
     figures.update(bench.shunts(threshold))
 
     # The legs are measured once, at the design point where the fuse equals its tap, and the balance
@@ -418,6 +505,14 @@ def report(figures, model, transistors, noise):
         print(f"* {mode}: trip shift in Ohm from {shifts}")
 
     print(f"* {NOISE_NOTE}")
+    replaced = sorted(name for name in noise if name.startswith("r_on_noise_"))
+    if replaced:
+        print(f"* {HV_NOISE_NOTE}")
+        for name in replaced:
+            print(f"{name} = {noise[name]:.6g}")
+        print("* noise of OUT with the kit's own switch noise, uV rms")
+        for mode, _, _ in MODES:
+            print(f"v_noise_kit_{mode} = {1e6 * noise[f'v_noise_kit_{mode}']:.6g}")
     print(f"* noise of OUT from {BAND[0]:g} Hz to {BAND[1] / 1e6:g} MHz, referred to the fuse through dV/dR")
     for mode, _, _ in MODES:
         sigma = noise[f"sigma_r_{mode}"]
@@ -435,9 +530,9 @@ def report(figures, model, transistors, noise):
             print(f"* rate {mode} {resistance:.6f} {rate:.4e}")
 
 
-def run_bench():
+def run_bench(core=rig.READ):
     began = time.time()
-    with open_rig(ModelRig) as (env, bench):
+    with open_rig(ModelRig, core=core) as (env, bench):
         operating = (float(env["temp"]), float(env["vdd"]))
         bench.build_variables(include_core=False)
         figures, model, transistors = measure(bench, operating)
@@ -454,7 +549,7 @@ def run_bench():
 
 def main():
     try:
-        run_bench()
+        run_bench(core_of(sys.argv[1:]))
     except (ModelError, rig.BenchError, NgspiceError, netlist.NetlistError, OSError, KeyError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 KIT_PREFIX = "sky130_fd_pr__"
 MOS_MODELS = (
     "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt",
+    "nfet_g5v0d10v5", "pfet_g5v0d10v5",
 )
 RESISTOR_MODEL = re.compile(r"^res_high_po(?:_(\d+)p(\d+))?$")
 TERMINAL_COUNT = {"mos": 4, "res": 3}
@@ -173,11 +174,13 @@ def number(value, params):
     raise NetlistError(f"cannot read the number '{value}'")
 
 
-def flatten(subckts, top, cores=None):
+def flatten(subckts, top, cores=None, holders=()):
     """Kit devices of the whole circuit, each with the leaf subcircuit that holds it.
 
     cores maps the name of a core cell to its leaves (leaves()), for a core that comes as one flat
-    subcircuit: its devices are then given the leaf of the schematic (place_devices).
+    subcircuit: its devices are then given the leaf of the schematic (place_devices). holders names
+    cells that hold their own devices as a block although they contain other cells (fuse_bit holds
+    its input buffers).
     """
     devices = []
     cores = cores or {}
@@ -226,8 +229,8 @@ def flatten(subckts, top, cores=None):
                 if found:
                     walk(child, path, inner, found.cell, f"{path}.{found.name}", instance.params)
                     continue
-            walk(child, path, inner, target if leaf else block, path if leaf else block_path,
-                 instance.params)
+            own = leaf or target in holders
+            walk(child, path, inner, target if own else block, path if own else block_path, instance.params)
 
     for instance in top:
         walk(instance, "", {}, "", "", {})

@@ -9,6 +9,8 @@ from .ngspice import NgspiceError, Session
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORE = os.path.join(ROOT, "spice", "fuse_read.spice")
 CORE_CELL = "fuse_read"
+BANK = os.path.join(ROOT, "spice", "fuse_bank32.spice")
+BANK_CELL = "fuse_bank32"
 LEAF_SCHEMATIC = os.path.join(ROOT, "build", "xschem", "{cell}.spice")   # as signoff/fuse_read.toml lists them
 RAILS = ("vss", "vdda")
 
@@ -31,46 +33,69 @@ class BenchError(RuntimeError):
     pass
 
 
-def core_files(cells):
+@dataclass(frozen=True)
+class Core:
+    """A macro on the shared sense path, as the command benches read fuse 0 in it."""
+    cell: str
+    path: str
+    bits: int
+    blocks: tuple           # leaves whose devices carry the leg currents
+    supplies: str = ""      # more sources of the deck
+    before_fuses: tuple = ()    # ports between VSS and FUSE0
+    after_selects: tuple = ()   # ports between the last SEL and TAP_LO
+
+
+READ = Core(CORE_CELL, CORE, 8, ("fuse_sense", "fuse_switch", "fuse_ladder"))
+
+# Fuse 0 is the farthest bit from the bank's SL feed. The program lines and the detector stay low.
+BANK32 = Core(
+    BANK_CELL, BANK, 32, ("fuse_sense", "fuse_switch_hv", "fuse_bit", "fuse_ladder"),
+    supplies="vvpp vpp 0 {vpp}",
+    before_fuses=("vpp",),
+    after_selects=tuple(["0"] * 32) + ("0", "VPP_OK"))
+
+
+def core_files(cells, core=READ):
     """The core's own file, unless the cells already hold the core, drawn and extracted.
 
     ngspice keeps the first definition of a subcircuit and the netlist reader the last, so the
     schematic must not follow an extracted core.
     """
-    return [] if netlist.defines(netlist.read_text(cells), CORE_CELL) else [CORE]
+    return [] if netlist.defines(netlist.read_text(cells), core.cell) else [core.path]
 
 
-def core_includes(cells):
-    return "\n".join(f".include {path}" for path in core_files(cells))
+def core_includes(cells, core=READ):
+    return "\n".join(f".include {path}" for path in core_files(cells, core))
 
 
-def core_deck(header, cells):
-    fuses = "\n".join(f"rfuse{i} FUSE{i} 0 {'2k' if i == 0 else '500'}" for i in range(8))
-    selects = "\n".join(f"vsel{i} SEL{i} 0 {'{vdd}' if i == 0 else '0'}" for i in range(8))
-    return f"""* trip_wc core: fuse 0 read against the normal tap
-.include {header}
-.include {cells}
-{core_includes(cells)}
+def core_deck(header, cells, core=READ):
+    fuses = "\n".join(f"rfuse{i} FUSE{i} 0 {'2k' if i == 0 else '500'}" for i in range(core.bits))
+    selects = "\n".join(f"vsel{i} SEL{i} 0 {'{vdd}' if i == 0 else '0'}" for i in range(core.bits))
+    ports = " ".join(["vdda", "0", *core.before_fuses] + [f"FUSE{i}" for i in range(core.bits)]
+                     + [f"SEL{i}" for i in range(core.bits)] + list(core.after_selects)
+                     + ["TAP_LO", "TAP_NOM", "TAP_HI", "PD", "SRST", "STROBE", "DOUT", core.cell])
+    lines = ["* trip_wc core: fuse 0 read against the normal tap",
+             f".include {header}", f".include {cells}", core_includes(cells, core), "",
+             "* SUPPLY AND PINS",
+             "* The pins sit at the levels of the strobe window of bit 0, fed to the macro's own input buffers.",
+             "vdda vdda 0 {vdd}"]
+    lines += [core.supplies] if core.supplies else []
+    lines += [selects, "vtap_lo TAP_LO 0 0", "vtap_nom TAP_NOM 0 {vdd}", "vtap_hi TAP_HI 0 0", "vpd PD 0 0",
+              "vsrst SRST 0 0", "vstrobe STROBE 0 {vdd}", "", "* FUSES", fuses, ""]
+    lines += wrap(f"xdut {ports}")
+    lines += ["cdout DOUT 0 5f", ".end", ""]
+    return "\n".join(lines)
 
-* SUPPLY AND PINS
-* The pins sit at the levels of the strobe window of bit 0, fed to the macro's own input buffers.
-vdda vdda 0 {{vdd}}
-{selects}
-vtap_lo TAP_LO 0 0
-vtap_nom TAP_NOM 0 {{vdd}}
-vtap_hi TAP_HI 0 0
-vpd PD 0 0
-vsrst SRST 0 0
-vstrobe STROBE 0 {{vdd}}
 
-* FUSES
-{fuses}
-
-xdut vdda 0 FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 FUSE5 FUSE6 FUSE7
-+ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 TAP_LO TAP_NOM TAP_HI PD SRST STROBE DOUT fuse_read
-cdout DOUT 0 5f
-.end
-"""
+def wrap(line, width=100):
+    words, out, current = line.split(), [], ""
+    for word in words:
+        if current and len(current) + 1 + len(word) > width:
+            out.append(current)
+            current = "+ " + word
+        else:
+            current = f"{current} {word}" if current else word
+    return out + [current]
 
 
 def schmitt_deck(header, cells):
@@ -96,7 +121,7 @@ def check_nominal(header):
         raise BenchError(f"{header} does not set MC_MM_SWITCH=0: the search needs the nominal models")
 
 
-def read_devices(cells, deck_text, extra=()):
+def read_devices(cells, deck_text, extra=(), holders=()):
     texts = [netlist.read_text(cells)] + [open(path).read() for path in extra] + [deck_text]
     subckts, top = {}, []
     for text in texts:
@@ -105,7 +130,7 @@ def read_devices(cells, deck_text, extra=()):
         top.extend(instances)
     # A flat core's devices get their leaves from the core's schematic and those of its leaves.
     cores = {CORE_CELL: core_leaves()} if CORE_CELL in subckts else {}
-    return netlist.flatten(subckts, top, cores)
+    return netlist.flatten(subckts, top, cores, holders)
 
 
 def core_leaves():
@@ -141,10 +166,11 @@ class Exclusion:
 class Rig:
     """One ngspice process holding the core and the Schmitt probe, and the mismatch variables."""
 
-    def __init__(self, header, cells, workdir, log=None, schmitt_only=False, require_nominal=True):
+    def __init__(self, header, cells, workdir, log=None, schmitt_only=False, require_nominal=True, core=READ):
         if require_nominal:
             check_nominal(header)
         self.header, self.cells, self.workdir = header, cells, workdir
+        self.core = core
         self.schmitt_only = schmitt_only
         self.session = Session(workdir, log=log)
         self.excluded = []
@@ -159,9 +185,9 @@ class Rig:
         self._load("probe", probe_text, "schmitt_probe.sp")
         self.probe_devices = read_devices(cells, probe_text)
         if not schmitt_only:
-            core_text = core_deck(header, cells)
+            core_text = core_deck(header, cells, core)
             self._load("core", core_text, "trip_core.sp")
-            self.core_devices = read_devices(cells, core_text, core_files(cells))
+            self.core_devices = read_devices(cells, core_text, core_files(cells, core), core.blocks)
         self._number_circuits()
 
     # SESSION
@@ -226,7 +252,7 @@ class Rig:
         self.excluded.append(Exclusion(group.name, group.block, netlist.describe(group), reason))
 
     def _core_variables(self):
-        blocks = ("fuse_sense", "fuse_switch", "fuse_ladder")
+        blocks = self.core.blocks
         candidates = [device for device in self.core_devices if device.block in blocks]
         conducting = netlist.conducting_nets(self.core_devices, ("fuse0",) + RAILS)
 

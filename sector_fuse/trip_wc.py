@@ -70,13 +70,13 @@ def run_search(variables, evaluate, name, bounds=("lower", "upper")):
     return figure
 
 
-def run_bench(name, figure_of, bounds=("lower", "upper"), schmitt_only=False):
+def run_bench(name, figure_of, bounds=("lower", "upper"), schmitt_only=False, core=rig.READ):
     """One worst-case bench: the rig in one ngspice process, its variables, the search and its report.
 
     figure_of(bench) gives the figure as a function of the operating and statistical parameters.
     """
     began = time.time()
-    with open_rig(schmitt_only=schmitt_only) as (env, bench):
+    with open_rig(schmitt_only=schmitt_only, core=core) as (env, bench):
         variables = bench.build_variables(include_core=not schmitt_only)
         report_variables(bench, variables)
         run_search(variables, figure_of(bench), name, bounds=bounds)
@@ -92,5 +92,13 @@ def command(bench_name, name, figure_of, **options):
         sys.exit(1)
 
 
+def core_of(arguments):
+    """The 8-bit core by default, the 32-bit bank with --bank."""
+    unknown = [argument for argument in arguments if argument != "--bank"]
+    if unknown:
+        raise SystemExit(f"unknown arguments: {' '.join(unknown)}")
+    return rig.BANK32 if arguments else rig.READ
+
+
 if __name__ == "__main__":
-    command("trip_wc", "r_normal", lambda bench: bench.trip)
+    command("trip_wc", "r_normal", lambda bench: bench.trip, core=core_of(sys.argv[1:]))

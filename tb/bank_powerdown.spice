@@ -1,0 +1,95 @@
+* powerdown: core supply current once a read has ended and power-down has settled
+.include ../spice/fuse_bank32.spice
+.include bank_rig.spice
+.include seq_rig.spice
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddl vddl 0 {vdd}
+
+* FUSES
+rfuse0 FUSE0 0 500
+rfuse1 FUSE1 0 5k
+rfuse2 FUSE2 0 500
+rfuse3 FUSE3 0 5k
+rfuse4 FUSE4 0 500
+rfuse5 FUSE5 0 5k
+rfuse6 FUSE6 0 500
+rfuse7 FUSE7 0 5k
+rfuse8 FUSE8 0 500
+rfuse9 FUSE9 0 5k
+rfuse10 FUSE10 0 500
+rfuse11 FUSE11 0 5k
+rfuse12 FUSE12 0 500
+rfuse13 FUSE13 0 5k
+rfuse14 FUSE14 0 500
+rfuse15 FUSE15 0 5k
+rfuse16 FUSE16 0 500
+rfuse17 FUSE17 0 5k
+rfuse18 FUSE18 0 500
+rfuse19 FUSE19 0 5k
+rfuse20 FUSE20 0 500
+rfuse21 FUSE21 0 5k
+rfuse22 FUSE22 0 500
+rfuse23 FUSE23 0 5k
+rfuse24 FUSE24 0 500
+rfuse25 FUSE25 0 5k
+rfuse26 FUSE26 0 500
+rfuse27 FUSE27 0 5k
+rfuse28 FUSE28 0 500
+rfuse29 FUSE29 0 5k
+rfuse30 FUSE30 0 500
+rfuse31 FUSE31 0 5k
+
+* UNREAD BITS
+* The 8-bit sequencer drives SEL0 to SEL7, the end of the array farthest from the SL feed (2 to
+* 1.125 Ohm of trunk), and the other selects are held low.
+vl_sel8 l_sel8 0 0
+vl_sel9 l_sel9 0 0
+vl_sel10 l_sel10 0 0
+vl_sel11 l_sel11 0 0
+vl_sel12 l_sel12 0 0
+vl_sel13 l_sel13 0 0
+vl_sel14 l_sel14 0 0
+vl_sel15 l_sel15 0 0
+vl_sel16 l_sel16 0 0
+vl_sel17 l_sel17 0 0
+vl_sel18 l_sel18 0 0
+vl_sel19 l_sel19 0 0
+vl_sel20 l_sel20 0 0
+vl_sel21 l_sel21 0 0
+vl_sel22 l_sel22 0 0
+vl_sel23 l_sel23 0 0
+vl_sel24 l_sel24 0 0
+vl_sel25 l_sel25 0 0
+vl_sel26 l_sel26 0 0
+vl_sel27 l_sel27 0 0
+vl_sel28 l_sel28 0 0
+vl_sel29 l_sel29 0 0
+vl_sel30 l_sel30 0 0
+vl_sel31 l_sel31 0 0
+
+* TESTER
+vclk clk 0 pulse(0 {vdd} 25n 200p 200p 24.8n 50n)
+vrst rst_n 0 pwl(0 0 100n 0 100.2n {vdd})
+vmode1 mode1 0 0
+vmode0 mode0 0 0
+vread read 0 0
+
+* The read ends near 3.8 us and raises PD. The current is averaged over the last microsecond, and the
+* figure takes VDD and VPP together, since the off program drivers leak from VPP.
+.tran 1n 6u
+.control
+set num_threads=1
+save vdda#branch vvpp#branch
+run
+meas tran i_vdd_mean avg vdda#branch from=5u to=6u
+meas tran i_vpp_mean avg vvpp#branch from=5u to=6u
+let i_pd_vdd = -1e6 * i_vdd_mean
+let i_pd_vpp = -1e6 * i_vpp_mean
+let i_pd = i_pd_vdd + i_pd_vpp
+print i_pd_vdd
+print i_pd_vpp
+print i_pd
+.endc
+.end
