@@ -97,8 +97,8 @@ crossings: all
 
 # WORST-CASE TABLE
 # Outside CI. Worst-case sets and 30 fixed-seed samples of the trip and the hysteresis at the four
-# outer corners, and 300 samples of the trip at ss_hot, then doc/worst_case.rst from their logs.
-# About 40 minutes with WC_JOBS=4, most of it the 300 samples.
+# outer corners, and 300 samples of the trip at ss_hot and ff_cold, where its extremes lie, then
+# doc/worst_case.rst from their logs. About 70 minutes with WC_JOBS=4, most of it the 300 samples.
 WC_CORNERS := ss_cold ss_hot ff_cold ff_hot
 WC_OUT := build/signoff/worst-case
 WC_JOBS ?= 3
@@ -111,7 +111,9 @@ worst-case-table: all
 	  signoff sim signoff/fuse_schmitt.toml hysteresis --corner $$corner --samples 30 -j $(WC_JOBS) --out $(WC_OUT)/hysteresis-$$corner || exit 1; \
 	  signoff sim signoff/fuse_macro.toml trip --corner $$corner --samples 30 -j $(WC_JOBS) --out $(WC_OUT)/trip-$$corner || exit 1; \
 	done
-	signoff sim signoff/fuse_macro.toml trip --corner ss_hot --samples 300 -j $(WC_JOBS) --out $(WC_OUT)/trip300-ss_hot
+	for corner in ss_hot ff_cold; do \
+	  signoff sim signoff/fuse_macro.toml trip --corner $$corner --samples 300 -j $(WC_JOBS) --out $(WC_OUT)/trip300-$$corner || exit 1; \
+	done
 	$(PYTHON) -m sector_fuse.table $(WC_OUT) $(WC_CORNERS) > build/worst_case.rst
 	mv build/worst_case.rst doc/worst_case.rst
 

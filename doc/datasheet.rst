@@ -16,7 +16,7 @@ Function
 One sense path serves the eight fuses and reads them one at a time.
 
 - The selected fuse and a tap of a res_high_po reference ladder are each held at the same clamped
-  voltage (``VCLAMP`` less a threshold, 0.189 to 0.204 V on the reference leg at the normal trip
+  voltage (``VCLAMP`` less a threshold, 0.185 to 0.200 V on the reference leg at the normal trip
   over the five sign-off corners, from the ``model`` bench of the CI run, core extracted) by a
   matched pair of nfet_01v8 source followers.
 - A pfet_01v8_lvt mirror, whose diode sits on the reference leg, compares the two currents. A fuse
@@ -122,12 +122,12 @@ on rising resistance.
 .. figure:: read_waveform.png
 
    The first read after reset at tt, bits 1 (5 kOhm) and 2 (500 Ohm), from ``make plots``
-   (``signoff sim signoff/datasheet/trip.toml read_wave --corner tt``, sense stage, ladder and
-   Schmitt extracted, the rest schematic).
+   (``signoff sim signoff/datasheet/trip.toml read_wave --corner tt``, core extracted, the kit's
+   buffers that drive it at transistor level and the sequencer in Icarus).
 
-In that run ``DOUT`` settles 5.88 ns after ``STROBE`` rises on the blown fuse and 0.56 ns after it
+In that run ``DOUT`` settles 6.25 ns after ``STROBE`` rises on the blown fuse and 0.92 ns after it
 on the intact one, which the reset has already held low. The slowest case at the sign-off corners
-is 23.04 ns at ss_hot (row ``strobe_to_valid``, in the CI run of the results table), against the
+is 24.03 ns at ss_hot (row ``strobe_to_valid``, in the CI run of the results table), against the
 100 ns for which the latch is open.
 
 Margin read
@@ -164,16 +164,16 @@ sequencer waits 2 us before the first bit.
      - Result
      - Limit
    * - Power-down current, ff_hot (``powerdown``)
-     - 0.366 uA
+     - 0.369 uA
      - at most 5 uA
    * - Settling after ``PD`` falls or a 10 ns supply ramp (``bias_startup``)
-     - 0.317 us at ss_cold
+     - 0.399 us at ss_cold
      - at most 1 us
    * - Settling after a 100 us supply ramp, from its 99% point (``bias_startup``)
      - 0 at every corner (settled by then)
      - at most 1 us
    * - Read current, tt, 500 Ohm fuse (``read_current``)
-     - 0.295 mA
+     - 0.291 mA
      - at most 1.5 mA
 
 These figures come from the CI run of the results table below, with the core extracted as
@@ -191,8 +191,7 @@ corners pair them.
 .. figure:: trip_temperature.png
 
    Normal and margin trips on rising fuse resistance against temperature, from ``make plots``
-   (``signoff sim signoff/datasheet/trip.toml trip`` at 15 corners, sense stage, ladder and Schmitt
-   extracted, the rest schematic).
+   (``signoff sim signoff/datasheet/trip.toml trip`` at 15 corners, core extracted).
 
 The untrimmed normal trip stays inside 2 kOhm +/-25% everywhere. It does not meet the stretch window
 of +/-10% (1.8 to 2.2 kOhm) at the outer corners, because the ladder alone moves by a factor of
@@ -240,35 +239,35 @@ the same run:
      - Worst ``trip_error``
      - Resistance noise, normal (Ohm rms)
    * - tt
-     - 1952.3 / 1956.8
-     - 980.3 / 985.5
-     - 3407.8 / 3411.5
-     - 0.53%
-     - 0.48
+     - 1952.0 / 1956.3
+     - 980.1 / 985.2
+     - 3407.3 / 3410.6
+     - 0.52%
+     - 0.46
    * - ss_cold
-     - 2195.8 / 2210.1
-     - 1102.5 / 1114.3
-     - 3840.6 / 3860.3
-     - 1.06%
-     - 0.49
+     - 2195.7 / 2209.9
+     - 1102.2 / 1113.9
+     - 3840.5 / 3860.1
+     - 1.05%
+     - 0.50
    * - ss_hot
-     - 2316.2 / 2324.0
-     - 1165.1 / 1174.6
-     - 4039.8 / 4046.5
-     - 0.81%
-     - 0.72
+     - 2315.7 / 2323.2
+     - 1164.7 / 1173.9
+     - 4039.1 / 4045.2
+     - 0.78%
+     - 0.73
    * - ff_cold
-     - 1638.2 / 1639.6
-     - 822.1 / 824.3
-     - 2859.3 / 2859.3
-     - 0.28%
+     - 1638.0 / 1639.1
+     - 821.9 / 824.1
+     - 2858.8 / 2858.4
+     - 0.26%
      - 0.34
    * - ff_hot
-     - 1731.0 / 1724.0
-     - 869.9 / 867.4
-     - 3014.9 / 3000.5
-     - 0.48%
-     - 0.48
+     - 1730.6 / 1723.1
+     - 869.6 / 866.9
+     - 3014.1 / 2998.9
+     - 0.51%
+     - 0.49
 
 The mirror ratio and the clamp difference are the largest terms. At ss_cold the mirror's output,
 held at the Schmitt threshold, carries 0.9% less than its diode, and the fuse leg's clamp source
@@ -289,20 +288,22 @@ dV/dR of the operating points. A read errs only when the fuse lies within a few 
 
    Predicted read-error rate per read against the fuse's distance from the model trip at tt, from
    ``make plots`` (``signoff sim signoff/fuse_macro.toml model --corner tt``, model with noise from
-   ``.noise``, sense stage, ladder and Schmitt extracted).
+   ``.noise``, core extracted).
 
 A timed read with the sequencer's own timing trips a little above the DC trip, because the sense
-node has only the strobe window to rise. At ss_cold the first timed read that returns 1 lies 4.5 Ohm
-(0.21%) above the DC trip (``signoff sim signoff/datasheet/model.toml timed_read --corner ss_cold``,
-from ``make plots``, extracted sense stage, ladder and Schmitt). The model and the rows use the DC
+node has only the strobe window to rise. At ss_cold the first timed read that returns 1 lies 5.5 Ohm
+(0.25%) above the DC trip (``signoff sim signoff/datasheet/model.toml timed_read --corner ss_cold``,
+from ``make plots``, core extracted). The model and the rows use the DC
 trip, and the difference is far inside every margin.
 
 Layout
 ------
 
-The sense stage, the Schmitt trigger and the reference ladder are drawn by Magic Tcl scripts in
-``mag/`` and simulated from their extracted layouts (capacitance only). The bias block, the switches,
-the latch and the input buffers stay schematics with estimated wire loads.
+Every leaf is drawn by one Magic Tcl script in ``mag/``, and ``mag/fuse_read.tcl`` places the leaves
+from their GDS and draws each net between them as a hand-placed strap, with no router. Sign-off
+simulates ``fuse_read`` from its extracted layout as one cell (capacitance only), and Magic writes
+its LEF, which sign-off checks. The sizes are those of the drawn layouts, and the areas are
+``CELL.area_um2`` of each block's own configuration in the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -311,6 +312,10 @@ the latch and the input buffers stay schematics with estimated wire loads.
      - Size (um)
      - Area (um2)
      - Matching
+   * - ``fuse_read``
+     - 164.24 x 80.30
+     - 13188
+     - the assembled core, below
    * - ``fuse_sense``
      - 72.20 x 40.10
      - 2895
@@ -321,17 +326,149 @@ the latch and the input buffers stay schematics with estimated wire loads.
      - 2868
      - 49 units in one row, the centroids of the 1, 2 and 3.5 kOhm sections on the centre, the two
        shunts interleaved, a dummy at each end
+   * - ``fuse_bias``
+     - 80.00 x 41.00
+     - 3280
+     - M1 and M2 as five unit fingers in one row (M2 M2 M1 M2 M2) with end dummies, M3 and M4 as
+       M3 M4 M4 M3 with dummies, R2 and R3 as twelve equal units interleaved b a b, R1 between
+       dummies, both MIM capacitors over the devices on one bottom plate, a guard ring
    * - ``fuse_schmitt``
      - 11.48 x 11.26
      - 129
      - none needed
+   * - ``fuse_latch``
+     - 9.80 x 8.20
+     - 80
+     - none needed
+   * - ``fuse_buf``
+     - 4.60 x 8.20
+     - 38
+     - none needed
+   * - ``fuse_switch``
+     - 4.55 x 7.10
+     - 32
+     - none needed
 
 Each block has zero DRC errors and matches its schematic in LVS in its own sign-off configuration.
-The ladder's straps and contacts cannot be seen by a capacitance-only extraction, so
-``tools/ladder_straps.py`` computes them from the drawn geometry (``python3 tools/ladder_straps.py
-mag/fuse_ladder.tcl 485``). Every junction is at most 1 Ohm (0.59 to 0.91 Ohm), and they add 0.18%
-at the normal tap, inside the 0.3% line of the budget. The sizes are those of the drawn layouts and
-the areas are ``CELL.area_um2`` of the blocks' own configurations in the CI run.
+
+Floorplan
+~~~~~~~~~
+
+The core is built in bands from its bottom edge up.
+
+- The fourteen input buffers stand along the bottom edge, and every pin of the core lies on that
+  edge: the control pins at the buffers' inputs, each ``FUSE`` pin beside the ``SEL`` pin of its
+  bit, ``DOUT``, ``VSS`` and ``VDD``.
+- Each select and tap switch stands above its own buffer. The ``SL`` and ``RL`` trunks run over the
+  switches on metal 5.
+- The ladder lies above the switches, its tap ports right above their tap switches.
+- The sense stage and the bias sit above the ladder. The sense stage is mirrored, so that ``SL``
+  and ``RL`` leave it towards their own switches, and the bias's capacitors lie over its own
+  devices, away from the control lines.
+- The Schmitt trigger and the latch fill the empty corner under the sense stage's mirror, beside
+  ``OUT``. ``OUT`` runs on metal 4 from the sense stage to the Schmitt under a metal 5 plate on
+  ``VSS``.
+- The outputs of the ``PD``, ``SRST`` and ``STROBE`` buffers rise in a column between the select
+  and tap switches, cross the ladder on metal 4 and spread under the sense stage and the bias.
+
+The core takes 0.0132 mm2 of its 0.015 mm2 budget.
+
+.. figure:: fuse_read.png
+
+   ``fuse_read``: buffers and switches along the bottom, the ladder across the middle, the sense
+   stage (upper left, with the Schmitt and latch under it) and the bias (upper right).
+
+Straps
+~~~~~~
+
+Only capacitance is extracted, so the resistance of the straps is computed from the drawn geometry.
+``mag/fuse_read.tcl`` records every strap of ``SL``, ``RL`` and the three taps, and the bench
+``wiring`` of ``signoff/fuse_read.toml`` (``sector_fuse/wiring.py``) solves each net as a network of
+wires and via arrays, with the kit's sheet and cut resistances. The same bench reads the extracted
+capacitance. In the CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit (own row)
+   * - ``SL`` from the sense stage to the eight select switches
+     - 3.04 to 3.37 Ohm
+     -
+   * - ``RL`` from the sense stage to the three tap switches
+     - 3.31 to 3.51 Ohm
+     -
+   * - Largest difference between the two legs (``sl_rl_strap_difference``)
+     - 0.476 Ohm, 0.024% of the normal trip
+     - at most 1 Ohm
+   * - Difference between the ``SL`` and ``RL`` shunt straps
+     - 2.33 Ohm, in series with 9.7 kOhm
+     -
+   * - Extracted wiring capacitance of ``SL`` (``sl_capacitance``)
+     - 84.2 fF
+     - at most 250 fF
+   * - Largest extracted coupling from a control net onto ``OUT`` (``out_control_coupling``)
+     - 0.266 fF, from the buffered ``SRST``
+     - at most 0.5 fF
+
+The legs differ only by the trunk length to the switch in use, because both leave the sense stage
+through identical stacks and every switch lands on its trunk through the same stack. The shunt
+straps are not matched: a shunt carries about a fifth of its leg's current through 9.7 kOhm, so
+their difference moves the trip by about 0.005%.
+
+Inside the ladder the straps and contacts are computed by ``tools/ladder_straps.py`` (``python3
+tools/ladder_straps.py mag/fuse_ladder.tcl 485``). Every junction is at most 1 Ohm (0.59 to
+0.91 Ohm), and they add 0.18% at the normal tap, inside the 0.3% line of the budget.
+
+Rows of the drawn leaves
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each leaf's own configuration holds one row on the leaf alone, extracted, at every corner. The limits
+are the project's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Reason for the limit
+     - Result in the CI run
+   * - ``bias_vtrip`` (``fuse_bias``): fuse voltage at the normal trip that ``VCLAMP`` sets, through a
+       clamp of the sense stage's size carrying the leg current of the 1.94 kOhm tap and its shunt
+     - 0.15 to 0.25 V
+     - High enough to keep the clamps out of weak inversion, low enough to hold the fuse voltage
+       under 0.4 V
+     - 0.175 (ss_hot) to 0.207 V (ff_cold)
+   * - ``switch_ron`` (``fuse_switch``): on-resistance with the gate at ``VDD`` and 220 uA through it
+       near 0.2 V
+     - at most 60 Ohm
+     - Keeps the switch's drop inside the headroom line at margin-low
+     - 48.05 Ohm (ss_hot)
+   * - ``buf_delay`` (``fuse_buf``): ``A`` to ``Y`` into a switch gate and 20 fF
+     - at most 2 ns
+     - A small share of the 50 ns select and strobe cycles
+     - 0.553 ns (ss_cold)
+   * - ``latch_strobe`` (``fuse_latch``): ``EN`` rising to ``DOUT`` with the input settled
+     - at most 3 ns
+     - A small share of the 40 ns strobe to valid bit
+     - 0.770 ns (ss_cold)
+   * - ``sense_trip_error`` (``fuse_sense``): trip against a fixed reference, 30 samples a corner
+     - -4 to 4%
+     - The sense stage's share of the trip budget
+     - -2.49 to 2.32%
+   * - ``ladder_ratio_error`` (``fuse_ladder``): tap ratios, 30 samples a corner
+     - -2.1 to 2.1%
+     - 3 x 0.71% of two taps' 0.5% sigma
+     - -1.23 to 1.38%
+   * - ``schmitt_hysteresis_wc`` (``fuse_schmitt``): hysteresis at its own worst-case set
+     - at least 100 mV
+     - Rides out ripple on the slow sense node in the strobe window
+     - 117.9 mV (ff corners)
+   * - ``core_trip_normal`` (``fuse_read``): normal trip of the core alone
+     - 1500 to 2500 Ohm
+     - The specification's normal trip
+     - 1640.0 to 2325.0 Ohm
 
 .. figure:: fuse_sense.png
 
@@ -342,18 +479,36 @@ the areas are ``CELL.area_um2`` of the blocks' own configurations in the CI run.
    ``fuse_ladder``: the seven ladder units in the centre, the shunt units outward, the straps on
    metal 1 to metal 4.
 
+.. figure:: fuse_bias.png
+
+   ``fuse_bias``: the two MIM capacitors over the beta multiplier, the clamp replica and the
+   resistor strings.
+
 .. figure:: fuse_schmitt.png
 
    ``fuse_schmitt``.
+
+.. figure:: fuse_latch.png
+
+   ``fuse_latch``.
+
+.. figure:: fuse_buf.png
+
+   ``fuse_buf``.
+
+.. figure:: fuse_switch.png
+
+   ``fuse_switch``.
 
 Verification
 ------------
 
 CI runs ``make test`` on a clean clone: the unit tests, the pending list, and ``signoff run`` on
-``signoff/fuse_macro.toml`` and on the three drawn blocks' configurations. The macro's rows run the
-whole core in ngspice at tt, ss_cold, ss_hot, ff_cold and ff_hot (slow corners with high poly
-resistance and capacitance at 1.62 V, fast ones with low at 1.98 V), with the sense stage, ladder
-and Schmitt extracted and the sequencer in d_cosim (Icarus) where a bench reads.
+``signoff/fuse_macro.toml``, on the assembled core's configuration ``signoff/fuse_read.toml`` and on
+the seven leaves' own configurations. The macro's rows run the whole core in ngspice at tt, ss_cold,
+ss_hot, ff_cold and ff_hot (slow corners with high poly resistance and capacitance at 1.62 V, fast
+ones with low at 1.98 V), with the core extracted from its layout as one cell and the sequencer in
+d_cosim (Icarus) where a bench reads.
 
 - ``read_pattern`` reads an alternating 500 Ohm and 5 kOhm pattern in all four mode codes, and
   counts a bit only when ``DOUT``, the tap line asserted at the core and ``trim`` all agree.
@@ -372,8 +527,9 @@ and Schmitt extracted and the sequencer in d_cosim (Icarus) where a bench reads.
 - ``flow`` takes ``fuse_seq`` through the stock OpenROAD flow (sky130hd) at 20 MHz with a 5%
   derate, timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries.
 
-Four planted faults are applied to copies of the project by the sign-off run, and each must fail a
-row or a check:
+Five planted faults are applied to copies of the project by the sign-off run, and each must fail a
+row or a check. The two circuit faults are slips in the assembly script, because the core is
+simulated from its layout:
 
 .. list-table::
    :header-rows: 1
@@ -382,24 +538,26 @@ row or a check:
      - Caught by
    * - A sequencer that starts a read on the level of ``read``
      - ``read_typical`` and ``logic_failures``
-   * - The margin-low and margin-high tap switches wired to each other's taps
+   * - The margin-low and margin-high slices of buffer and switch placed in each other's slots, so
+       each tap switch lands under the other's ladder tap
      - ``trip_margin_low``
-   * - The ladder's ``SL`` shunt wired to the reference line, which moves the model's shunt figures
+   * - The ladder's ``SL`` shunt strapped onto the ``RL`` line, which moves the model's shunt figures
      - ``trip_normal``
    * - The ladder's ``THI`` port strapped to the wrong unit's head
      - LVS of ``fuse_ladder``
+   * - The fuse pins labelled from the wrong end of the select row
+     - LVS of ``fuse_read``
 
 Results
 -------
 
 Every figure in this table comes from one run of ``.ci/run`` on a clean clone, which ran
-``signoff run`` on each configuration in ``signoff/`` in 545 s on 8 cores. The macro's rows simulate
-the core with the sense stage, Schmitt trigger and ladder extracted (capacitance only) and the bias,
-switches, latch and input buffers as schematics with their estimated wire loads, and with the
-sequencer in d_cosim (Icarus) where a bench reads. signoff labels that mixed netlist "schematic" in
-its own table, so the column below says which blocks were extracted. Each figure is the worst over
-the corners that its row names, and rows marked own are the project's rows beside the
-specification's.
+``signoff run`` on each configuration in ``signoff/`` in CI_SECONDS s on 8 cores. The macro's rows
+simulate the whole core ``fuse_read`` extracted from its layout as one cell (capacitance only), with
+the sequencer in d_cosim (Icarus) where a bench reads and the kit's sky130_fd_sc_hd__buf_2 at
+transistor level as the logic's driver. signoff's own table calls that netlist "schematic", because
+a configuration of kind models names no layout of its own. Each figure is the worst over the corners
+that its row names, and rows marked own are the project's rows beside the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -418,17 +576,17 @@ specification's.
    * - ``trip_normal``
      - ``trip``
      - 1500 to 2500 Ohm
-     - 1640.5 (ff_cold) to 2325.4 Ohm (ss_hot), 1957.8 at tt
+     - 1639.9 (ff_cold) to 2324.8 Ohm (ss_hot), 1957.7 at tt
      - core extracted
    * - ``trip_normal_wc``
      - ``trip_wc``
      - 1500 to 2500 Ohm
-     - 1602.2 (ff corners) to 2379.9 Ohm (ss corners)
+     - 1601.5 (ff corners) to 2379.4 Ohm (ss corners)
      - core extracted
    * - ``trip_normal_mismatch``
      - ``trip``, 30 fixed-seed samples
      - 1500 to 2500 Ohm
-     - 1614.4 (ff_cold) to 2350.0 Ohm (ss_hot)
+     - 1610.7 (ff_cold) to 2369.4 Ohm (ss_hot)
      - core extracted
    * - ``trip_normal_stretch`` (stretch)
      - ``trip``
@@ -438,42 +596,42 @@ specification's.
    * - ``trip_margin_low``
      - ``trip``
      - 750 to 1250 Ohm
-     - 824.6 (ff_cold) to 1175.1 Ohm (ss_hot), 985.9 at tt
+     - 824.6 (ff_cold) to 1174.6 Ohm (ss_hot)
      - core extracted
    * - ``trip_margin_high``
      - ``trip``
      - 2625 to 4375 Ohm
-     - 2861.5 (ff_cold) to 4050.1 Ohm (ss_hot), 3414.4 at tt
+     - 2860.4 (ff_cold) to 4049.2 Ohm (ss_hot)
      - core extracted
    * - ``strobe_to_valid``
      - ``strobe``
      - at most 40 ns
-     - 23.04 ns (ss_hot, margin-high read of 5 kOhm)
+     - 24.03 ns (ss_hot, margin-high read of 5 kOhm)
      - core extracted
    * - ``fuse_voltage``
      - ``fuse_stress``
      - at most 0.4 V
-     - 0.302 V (ff_hot)
+     - 0.297 V (ff_hot)
      - core extracted
    * - ``read_current``
      - ``read_current``
      - at most 1.5 mA
-     - 0.295 mA (tt)
+     - 0.291 mA (tt)
      - core extracted
    * - ``powerdown_current``
      - ``powerdown``
      - at most 5 uA
-     - 0.366 uA (ff_hot)
+     - 0.369 uA (ff_hot)
      - core extracted
    * - ``bias_startup``
      - ``bias_startup``
      - at most 1 us
-     - 0.317 us (ss_cold); the 100 us ramp is settled by its 99% point at every corner
+     - 0.399 us (ss_cold); the 100 us ramp is settled by its 99% point at every corner
      - core extracted
    * - ``model_trip``
      - ``model``
      - at most 10%
-     - 1.06% (ss_cold, margin-low), 0.65% on the normal trip
+     - 1.05% (ss_cold, margin-low), 0.64% on the normal trip
      - model against core extracted
    * - ``logic_failures``, ``logic_reads_checked``, ``logic_reset``
      - ``logic``
@@ -488,18 +646,38 @@ specification's.
    * - ``ref_sat_margin`` (own)
      - ``trip``
      - at least 0.05 V
-     - 0.214 V (ss_cold)
+     - 0.224 V (ss_cold)
      - core extracted
    * - ``loop_phase_margin`` (own)
      - ``loop``
      - at least 45 degrees
-     - 72.7 degrees (ff_hot)
+     - 71.9 degrees (ff_hot)
      - core extracted
    * - ``beta_loop_gain`` (own)
      - ``loop``
      - at most 0.8
-     - 0.529 (ff_hot)
+     - 0.527 (ff_hot)
      - core extracted
+   * - ``core_trip_normal`` (own, ``fuse_read``)
+     - ``trip``
+     - 1500 to 2500 Ohm
+     - 1640.0 (ff_cold) to 2325.0 Ohm (ss_hot)
+     - core extracted
+   * - ``sl_rl_strap_difference`` (own, ``fuse_read``)
+     - ``wiring``
+     - at most 1 Ohm
+     - 0.476 Ohm
+     - drawn geometry
+   * - ``sl_capacitance`` (own, ``fuse_read``)
+     - ``wiring``
+     - at most 250 fF
+     - 84.2 fF
+     - extracted
+   * - ``out_control_coupling`` (own, ``fuse_read``)
+     - ``wiring``
+     - at most 0.5 fF
+     - 0.266 fF
+     - extracted
    * - ``sense_trip_error`` (own, ``fuse_sense``)
      - ``sense_trip``, 30 samples a corner
      - -4 to 4%
@@ -515,12 +693,33 @@ specification's.
      - at least 100 mV
      - 117.9 mV (ff corners)
      - extracted
+   * - ``bias_vtrip`` (own, ``fuse_bias``)
+     - ``bias_vtrip``
+     - 0.15 to 0.25 V
+     - 0.175 (ss_hot) to 0.207 V (ff_cold)
+     - extracted
+   * - ``switch_ron`` (own, ``fuse_switch``)
+     - ``switch_ron``
+     - at most 60 Ohm
+     - 48.05 Ohm (ss_hot)
+     - extracted
+   * - ``buf_delay`` (own, ``fuse_buf``)
+     - ``buf_delay``
+     - at most 2 ns
+     - 0.553 ns (ss_cold)
+     - extracted
+   * - ``latch_strobe`` (own, ``fuse_latch``)
+     - ``latch_strobe``
+     - at most 3 ns
+     - 0.770 ns (ss_cold)
+     - extracted
 
-All four configurations ended SIGNOFF PASS in that run, the three drawn blocks with zero DRC errors
-and an LVS match, and each planted fault was caught: the level-sensitive read by ``read_typical``
-(24 of 32 reads) and by ``logic_failures`` (36 failed checks), the swapped margin taps by
-``trip_margin_low`` (1309.5 Ohm, the end of its ramp), the shunt on the reference leg by
-``trip_normal`` (1396.8 Ohm at tt) and the wrong ``THI`` strap by LVS of ``fuse_ladder``.
+All eight configurations ended SIGNOFF PASS in that run, every drawn block and the core with zero
+DRC errors and an LVS match, the core's LEF passed sign-off's check, and each planted fault was
+caught: the level-sensitive read by ``read_typical`` (24 of 32 reads) and by ``logic_failures`` (36
+failed checks), the swapped tap slices by ``trip_margin_low`` (1309.5 Ohm, the end of its ramp), the
+shunt on the reference line by ``trip_normal`` (1396.8 Ohm at tt), the wrong ``THI`` strap by LVS of
+``fuse_ladder`` and the reversed fuse pins by LVS of ``fuse_read``.
 
 Worst-case parameter sets
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -540,14 +739,14 @@ CI run gave:
      - tt
      - Limit
    * - Normal trip, lower set (Ohm)
-     - 2116.7
-     - 1602.2
-     - 1865.9
+     - 2116.0
+     - 1601.5
+     - TT_LOWER
      - at least 1500
    * - Normal trip, upper set (Ohm)
-     - 2379.9
-     - 1799.1
-     - 2096.2
+     - 2379.4
+     - 1798.2
+     - TT_UPPER
      - at most 2500
    * - Schmitt hysteresis, lower set (mV)
      - 148.6
@@ -556,9 +755,9 @@ CI run gave:
      - at least 100
 
 Lower trip sets land at -40 C and 1.98 V and upper ones at 125 C and 1.62 V. ``doc/worst_case.rst``
-compares them with 30 fixed-seed samples (``make worst-case-table``). The lower set at ff_cold
-agrees with the samples' mean - 3 sigma, and the upper set at ss_hot lies 14.0 Ohm beyond mean +
-3 sigma, on the pessimistic side, against an allowance of 12.7 Ohm.
+(``make worst-case-table``) compares them with 30 fixed-seed samples at the four outer corners and
+with 300 samples at ss_hot and ff_cold. WC_SENTENCE
+
 
 Open items
 ----------

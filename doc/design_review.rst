@@ -176,8 +176,8 @@ Review of the model, logic and flow
 -----------------------------------
 
 The read model, the sequencer testbench and the flow were read in the same way once they ran, with
-their first figures. Figures in this table come from the CI run of the datasheet's results table
-(core with the sense stage, ladder and Schmitt extracted) unless the row names another run.
+their first figures. Figures in this table come from the CI run that signed them off (545 s on
+8 cores, core with the sense stage, ladder and Schmitt extracted) unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -220,3 +220,56 @@ their first figures. Figures in this table come from the CI run of the datasheet
      - None. The core's ``strobe_to_valid`` is at most 23.04 ns at the sign-off corners, inside
        one cycle, but a one-cycle strobe was not simulated on the core. Listed in the datasheet.
      - ``read_pattern`` and ``strobe`` on the core with the sequencer's own two-cycle strobe.
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off 8-bit macro was read as a design review would, with its layouts, benches, worst-case
+table and results. Findings V1 to V3 were repaired by drawing the rest of the macro. Figures in this
+table come from the CI run of the datasheet's results table (the whole core extracted) unless the
+row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 35 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - V1
+     - medium
+     - Only the sense stage, Schmitt and ladder were drawn. The bias with its 5.1 pF of MIM, the
+       eleven switches, the latch and the fourteen buffers were simulated from schematics, and every
+       net between the blocks from an estimate, so the macro could not be placed and no row had
+       seen its real wiring.
+     - The four remaining leaves are drawn, each with its own analog configuration and row, and
+       ``mag/fuse_read.tcl`` assembles the core from their GDS with hand-placed straps and a LEF.
+       The estimated wire loads are gone, and the macro's configuration simulates the whole core
+       extracted. Every locked row holds there: normal trip 1639.9 to 2324.8 Ohm, strobe to valid
+       24.03 ns, fuse voltage 0.297 V. The core takes 13188 um2, ``SL`` 84.2 fF.
+     - Every row of ``signoff/fuse_macro.toml`` on the extracted core; ``signoff/fuse_read.toml``
+       (DRC, LVS, LEF, ``core_trip_normal``, the ``wiring`` rows and the reversed fuse pins fault);
+       the leaves' own configurations; ``make crossings``.
+   * - V2
+     - low
+     - At ss_hot the upper worst-case trip set lay 14.0 Ohm beyond the 30-sample mean + 3 sigma,
+       against an allowance of 12.7 Ohm, and the table gave no cause.
+     - 300 fixed-seed samples at ss_hot of that same netlist (``signoff sim
+       signoff/fuse_macro.toml trip --corner ss_hot --samples 300`` on the signed-off macro, sense
+       stage, ladder and Schmitt extracted) have a mean + 3 sigma of 2381.1 Ohm, with a sigma of
+       18.15 Ohm against 14.64 Ohm from their first 30 seeds, and a skewness of -0.16. The worst-case
+       set, 2379.9 Ohm, agrees with them, so the 30 seeds' low sigma caused the difference, not the
+       search. On the assembled core the 30 samples agree at ss_hot, and the lower set at ff_cold
+       lies 14.9 Ohm inside its 30-sample edge against an allowance of 14.7 Ohm. FF_COLD_SENTENCE
+     - ``make worst-case-table``, which now adds 300 samples at ss_hot and ff_cold to
+       ``doc/worst_case.rst``.
+   * - V3
+     - low
+     - The README's results table left out the specification's read current, power-down current
+       and start-up rows, and the loop rows.
+     - The README's table gives every row of the specification and every row of the project's
+       own, each with its bench, its result in the CI run and its netlist.
+     - Reading the README.
+

@@ -10,7 +10,7 @@ CORNER_POINT = {"tt": (27, 1.8), "ss_cold": (-40, 1.62), "ss_hot": (125, 1.62),
                 "ff_cold": (-40, 1.98), "ff_hot": (125, 1.98)}
 SAMPLES = 30
 LARGE_SAMPLES = 300
-LARGE_CORNER = "ss_hot"
+LARGE_BOUNDS = {"ss_hot": "upper", "ff_cold": "lower"}   # the corners that set the trip's extremes
 
 
 METHOD = """\
@@ -182,12 +182,12 @@ def main(argv):
         trip_mc[corner] = samples(os.path.join(out, f"trip-{corner}"), "trip", corner, "r_normal", "run.log")
         hysteresis_mc[corner] = samples(os.path.join(out, f"hysteresis-{corner}"), "hysteresis", corner,
                                         "hysteresis", "command.log")
-    large = samples(os.path.join(out, f"trip{LARGE_SAMPLES}-{LARGE_CORNER}"), "trip", LARGE_CORNER, "r_normal",
-                    "run.log", LARGE_SAMPLES)
+    large = {corner: samples(os.path.join(out, f"trip{LARGE_SAMPLES}-{corner}"), "trip", corner, "r_normal",
+                             "run.log", LARGE_SAMPLES) for corner in LARGE_BOUNDS if corner in corners}
 
     print(render(corners, trip, hysteresis, trip_mc, hysteresis_mc))
-    if LARGE_CORNER in corners:
-        print(render_large(trip[LARGE_CORNER], trip_mc[LARGE_CORNER], large))
+    for corner, data in large.items():
+        print(render_large(corner, LARGE_BOUNDS[corner], trip[corner], trip_mc[corner], data))
 
 
 def render(corners, trip, hysteresis, trip_mc, hysteresis_mc):
@@ -317,52 +317,52 @@ def skewness(values):
     return float(np.mean(centred ** 3) / np.mean(centred ** 2) ** 1.5)
 
 
-def render_large(worst, small, large):
-    """The upper trip set at LARGE_CORNER against a larger sample, whose first seeds are the small one's."""
+def render_large(corner, bound, worst, small, large):
+    """A trip set against a larger sample at its corner, whose first seeds are the small sample's."""
     lines = []
     add = lines.append
     if len(large["values"]) < len(small["values"]) or \
             not np.allclose(large["values"][:len(small["values"])], small["values"], rtol=0, atol=0.05):
-        raise TableError("the first samples of the large run are not the seeds of the 30-sample run")
-    entry = worst["upper"]
+        raise TableError(f"the first samples of the large run at {corner} are not the seeds of the 30-sample run")
+    entry = worst[bound]
     offset = worst["nominal"] - large["nominal"]
     if math.isnan(offset):
         offset = 0.0
-    rows = []
-    verdicts = {}
+    sign = "-" if bound == "lower" else "+"
+    rows, verdicts = [], []
     for name, data in ((f"{len(small['values'])} samples", small), (f"{len(large['values'])} samples", large)):
         mean, sigma, _ = spread(data["values"])
-        edge, difference, allowance, verdict = compare(entry["value"], "upper", data, offset)
-        verdicts[name] = (verdict, sigma)
+        edge, difference, allowance, verdict = compare(entry["value"], bound, data, offset)
+        verdicts.append((verdict, sigma))
         rows.append([name, f"{mean:.1f}", f"{sigma:.2f}", f"{edge:.1f}", f"{difference:+.1f}",
                      f"{allowance:.1f}", verdict])
 
-    add(f"Large sample at {LARGE_CORNER}")
+    add(f"Large sample at {corner}")
     add("-" * len(lines[-1]))
     add("")
-    add(f"{len(large['values'])} fixed-seed samples of the normal trip at {LARGE_CORNER}, from")
-    add(f"``signoff sim signoff/fuse_macro.toml trip --corner {LARGE_CORNER} --samples {len(large['values'])}``"
+    add(f"{len(large['values'])} fixed-seed samples of the normal trip at {corner}, from")
+    add(f"``signoff sim signoff/fuse_macro.toml trip --corner {corner} --samples {len(large['values'])}``"
         f" ({large['kind']}). Its first {len(small['values'])}")
-    add(f"seeds are those of the Monte Carlo above. The upper worst-case set, {entry['value']:.1f} Ohm, is compared")
-    add(f"with mean + 3 sigma of each, with the same offset of {offset:+.1f} Ohm.")
+    add(f"seeds are those of the Monte Carlo above. The {bound} worst-case set, {entry['value']:.1f} Ohm, is")
+    add(f"compared with mean {sign} 3 sigma of each, with the same offset of {offset:+.1f} Ohm.")
     add("")
-    add(rst_table(["Sample", "Mean", "Sigma", "Mean + 3 sigma", "Difference", "Allowance", "Result"], rows))
+    add(rst_table(["Sample", "Mean", "Sigma", f"Mean {sign} 3 sigma", "Difference", "Allowance", "Result"], rows))
     add("")
     values = large["values"]
     add(f"The {len(values)} samples span {values.min():.1f} to {values.max():.1f} Ohm with a skewness of "
         f"{skewness(values):+.2f}.")
     if abs(skewness(values)) < 0.5:
         add("The trip is close to normal in the kit's mismatch, so its linearised worst case should sit at")
-        add("mean + 3 sigma.")
+        add(f"mean {sign} 3 sigma.")
     else:
         add("The trip is skewed in the kit's mismatch, so a linearised worst case can sit away from")
-        add("mean + 3 sigma.")
-    (small_verdict, small_sigma), (large_verdict, large_sigma) = verdicts.values()
+        add(f"mean {sign} 3 sigma.")
+    (small_verdict, small_sigma), (large_verdict, large_sigma) = verdicts
     if small_verdict == "differs" and large_verdict == "agrees":
         add(f"The larger sample agrees with the worst-case set, and its sigma is {large_sigma:.2f} Ohm against")
         add(f"{small_sigma:.2f} Ohm from the first {len(small['values'])} seeds. The difference in the 30-sample"
-            " comparison therefore")
-        add("came from those seeds, whose sigma reads low, and not from the search.")
+            " comparison")
+        add("therefore came from the spread of those seeds, and not from the search.")
     elif large_verdict == "agrees":
         add("Both samples agree with the worst-case set within their allowances.")
     else:

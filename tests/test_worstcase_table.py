@@ -76,17 +76,17 @@ def test_large_sample_explains_a_low_small_sigma():
     small = 2323.0 + 14.0 * (small - small.mean()) / small.std(ddof=1)
     large[:30] = small
     worst = {"nominal": 2324.0, "upper": {"value": 2326.0 + 3 * float(np.std(large, ddof=1))}}
-    text = table.render_large(worst, {"values": small, "nominal": 2324.0}, {"values": large, "nominal": 2324.0,
-                                                                              "kind": "extracted"})
+    text = table.render_large("ss_hot", "upper", worst, {"values": small, "nominal": 2324.0},
+                              {"values": large, "nominal": 2324.0, "kind": "extracted"})
     assert "differs" in text.split("30 samples")[1].split("\n")[0]
     assert "agrees" in text.split("300 samples  ")[1].split("\n")[0]
-    assert "sigma reads low" in text
+    assert "spread of those seeds" in text
 
 
 def test_large_sample_that_also_differs_leaves_the_cause_open():
     large = normal_set(300, 2326.0, 18.0)
     worst = {"nominal": 2324.0, "upper": {"value": 2500.0}}
-    text = table.render_large(worst, {"values": large[:30], "nominal": 2324.0},
+    text = table.render_large("ss_hot", "upper", worst, {"values": large[:30], "nominal": 2324.0},
                               {"values": large, "nominal": 2324.0, "kind": "extracted"})
     assert "cause was not found" in text
 
@@ -94,6 +94,15 @@ def test_large_sample_that_also_differs_leaves_the_cause_open():
 def test_large_sample_of_other_seeds_fails():
     large = normal_set(300, 2326.0, 18.0)
     with pytest.raises(table.TableError, match="seeds"):
-        table.render_large({"nominal": 2324.0, "upper": {"value": 2380.0}},
+        table.render_large("ss_hot", "upper", {"nominal": 2324.0, "upper": {"value": 2380.0}},
                            {"values": large[:30] + 1.0, "nominal": 2324.0},
                            {"values": large, "nominal": 2324.0, "kind": "extracted"})
+
+
+def test_large_sample_of_a_lower_bound_uses_its_own_side():
+    large = normal_set(300, 1640.0, 17.0)
+    worst = {"nominal": 1640.0, "lower": {"value": 1640.0 - 3 * 17.0}}
+    text = table.render_large("ff_cold", "lower", worst, {"values": large[:30], "nominal": 1640.0},
+                              {"values": large, "nominal": 1640.0, "kind": "extracted"})
+    assert "Mean - 3 sigma" in text
+    assert "agrees" in text.split("300 samples  ")[1].split("\n")[0]

@@ -28,9 +28,10 @@ transparent latch resolve the bit, and a SystemVerilog sequencer steps through t
 
 Every control pin of the core has a two-inverter input buffer (`fuse_buf`). The leaf cells are
 xschem schematics in `xschem/`, each typed out by its own generator (`gen_fuse_*.py`) on a shared
-writer (`schematic.py`). The sense stage, the Schmitt trigger and the reference ladder are drawn by
-one Magic Tcl script each in `mag/`, and sign-off simulates them from their extracted layouts. The
-core `spice/fuse_read.spice` is hand-written SPICE, and the sequencer is `rtl/fuse_seq.sv`.
+writer (`schematic.py`), and each is drawn by one Magic Tcl script in `mag/`. The core
+`spice/fuse_read.spice` is hand-written SPICE. `mag/fuse_read.tcl` assembles it from the leaves'
+GDS with hand-placed straps and writes its LEF, and sign-off simulates the whole core from that
+layout, extracted. The sequencer is `rtl/fuse_seq.sv`.
 
 The datasheet with the read sequence, the margin-read procedure, the results and the read model is
 [doc/datasheet.rst](doc/datasheet.rst).
@@ -38,37 +39,62 @@ The datasheet with the read sequence, the margin-read procedure, the results and
 ## Results
 
 The last run of `.ci/run` on a clean clone ran `signoff run` on each configuration in `signoff/` in
-545 s on 8 cores, and every configuration ended SIGNOFF PASS. The macro's rows simulate the core
-with the drawn sense stage, Schmitt trigger and ladder extracted (capacitance only), the bias,
-switches, latch and buffers as schematics with their estimated wire loads, and the sequencer in
-d_cosim (Icarus) where a bench reads.
+CI_SECONDS s on 8 cores, and every configuration ended SIGNOFF PASS. Every figure below comes from that
+run. The macro's rows simulate the whole core `fuse_read` extracted from its layout as one cell
+(capacitance only), with the sequencer in d_cosim (Icarus) where a bench reads and the kit's
+sky130_fd_sc_hd__buf_2 at transistor level as the logic's driver. signoff's own table calls that
+netlist "schematic", because a configuration of kind models names no layout of its own. The drawn
+leaves' rows come from their own configurations, each on the extracted leaf alone.
 
-| Figure | Limit | Result |
-|---|---|---|
-| Pattern read in every mode (`read_corners`) | 32 reads | 32 at every corner |
-| Normal trip (`trip_normal`) | 1500 to 2500 Ohm | 1640.5 to 2325.4 Ohm, 1957.8 at tt |
-| Normal trip at its worst-case sets (`trip_normal_wc`) | 1500 to 2500 Ohm | 1602.2 to 2379.9 Ohm |
-| Margin-low and margin-high trips | 750 to 1250, 2625 to 4375 Ohm | 824.6 to 1175.1, 2861.5 to 4050.1 Ohm |
-| Strobe to valid bit, slow corners | at most 40 ns | 23.04 ns |
-| Fuse voltage during a read | at most 0.4 V | 0.302 V |
-| Read model against the transistors (`model_trip`) | at most 10% | 1.06% |
-| Sequencer testbench and reset test | 0 failures, 0 unknown outputs | 0 and 0, 168 bits checked |
-| Sequencer through the stock OpenROAD flow | no violation, no negative slack | 0 violations, setup 37.23 ns, hold 0.185 ns |
+| Row | Bench | Limit | Result | Netlist |
+|---|---|---|---|---|
+| `read_typical`, `read_corners` | `read_pattern` | 32 reads | 32 at every corner | core extracted |
+| `trip_normal` | `trip` | 1500 to 2500 Ohm | 1639.9 (ff_cold) to 2324.8 Ohm (ss_hot) | core extracted |
+| `trip_normal_wc` | `trip_wc` | 1500 to 2500 Ohm | 1601.5 (ff corners) to 2379.4 Ohm (ss corners) | core extracted |
+| `trip_normal_mismatch` | `trip`, 30 samples | 1500 to 2500 Ohm | 1610.7 (ff_cold) to 2369.4 Ohm (ss_hot) | core extracted |
+| `trip_normal_stretch` (stretch) | `trip` | 1800 to 2200 Ohm | missed at ss_cold, ss_hot, ff_cold and ff_hot | core extracted |
+| `trip_margin_low` | `trip` | 750 to 1250 Ohm | 824.6 (ff_cold) to 1174.6 Ohm (ss_hot) | core extracted |
+| `trip_margin_high` | `trip` | 2625 to 4375 Ohm | 2860.4 (ff_cold) to 4049.2 Ohm (ss_hot) | core extracted |
+| `strobe_to_valid` | `strobe` | at most 40 ns | 24.03 ns (ss_hot) | core extracted |
+| `fuse_voltage` | `fuse_stress` | at most 0.4 V | 0.297 V (ff_hot) | core extracted |
+| `read_current` | `read_current` | at most 1.5 mA | 0.291 mA (tt) | core extracted |
+| `powerdown_current` | `powerdown` | at most 5 uA | 0.369 uA (ff_hot) | core extracted |
+| `bias_startup` | `bias_startup` | at most 1 us | 0.399 us (ss_cold) | core extracted |
+| `model_trip` | `model` | at most 10% | 1.05% (ss_cold) | model against core extracted |
+| `logic_failures`, `logic_reads_checked`, `logic_reset` | `logic` | 0, at least 24, 0 | 0 failures, 168 bits, 0 unknown outputs | RTL in Icarus |
+| `flow_violations`, `flow_setup_slack`, `flow_hold_slack` | `flow` | 0, at least 0 ns, at least 0 ns | 0, 37.23 ns, 0.185 ns | stock flow, sky130hd |
+| `ref_sat_margin` (own) | `trip` | at least 0.05 V | 0.224 V (ss_cold) | core extracted |
+| `loop_phase_margin` (own) | `loop` | at least 45 degrees | 71.9 degrees (ff_hot) | core extracted |
+| `beta_loop_gain` (own) | `loop` | at most 0.8 | 0.527 (ff_hot) | core extracted |
+| `core_trip_normal` (own, `fuse_read`) | `trip` | 1500 to 2500 Ohm | 1640.0 to 2325.0 Ohm | core extracted |
+| `sl_rl_strap_difference` (own, `fuse_read`) | `wiring` | at most 1 Ohm | 0.476 Ohm | drawn geometry |
+| `sl_capacitance` (own, `fuse_read`) | `wiring` | at most 250 fF | 84.2 fF | core extracted |
+| `out_control_coupling` (own, `fuse_read`) | `wiring` | at most 0.5 fF | 0.266 fF (`srst_buf`) | core extracted |
+| `sense_trip_error` (own, `fuse_sense`) | `sense_trip`, 30 samples | -4 to 4% | -2.49 to 2.32% | extracted |
+| `ladder_ratio_error` (own, `fuse_ladder`) | `ladder_dc`, 30 samples | -2.1 to 2.1% | -1.23 to 1.38% | extracted |
+| `schmitt_hysteresis_wc` (own, `fuse_schmitt`) | `hysteresis_wc` | at least 100 mV | 117.9 mV (ff corners) | extracted |
+| `bias_vtrip` (own, `fuse_bias`) | `bias_vtrip` | 0.15 to 0.25 V | 0.175 (ss_hot) to 0.207 V (ff_cold) | extracted |
+| `switch_ron` (own, `fuse_switch`) | `switch_ron` | at most 60 Ohm | 48.05 Ohm (ss_hot) | extracted |
+| `buf_delay` (own, `fuse_buf`) | `buf_delay` | at most 2 ns | 0.553 ns (ss_cold) | extracted |
+| `latch_strobe` (own, `fuse_latch`) | `latch_strobe` | at most 3 ns | 0.770 ns (ss_cold) | extracted |
 
 The stretch window of 1.8 to 2.2 kOhm is printed and missed at the four outer corners, as
-`signoff/pending` records. The full results table, with every row and the netlist behind it, is in
-the datasheet.
+`signoff/pending` records, because the untrimmed ladder alone moves by 1.110 to 1.189 at the slow
+corners and 0.839 to 0.898 at the fast ones. The datasheet gives the limits of the project's own
+rows with their reasons.
 
-Four planted faults in `tests/faults` are applied to copies of the project by the sign-off run,
+Five planted faults in `tests/faults` are applied to copies of the project by the sign-off run,
 and each was caught in that run:
 
 - A sequencer that starts a read on the level of `read` fails `read_typical` (24 of 32 reads) and
   `logic_failures` (36 failed checks).
-- Swapped margin tap switches in the core fail `trip_margin_low`. The margin-low read then trips
-  above the end of its ramp, and the bench reports that end, 1309.5 Ohm.
-- The ladder's `SL` shunt wired to the reference line, which moves the read model's shunt figures,
-  fails `trip_normal` (1396.8 Ohm at tt).
+- The margin-low and margin-high slices placed in each other's slots by the assembly script, so
+  each tap switch lands under the other's ladder tap, fail `trip_margin_low`. The margin-low read
+  then trips above the end of its ramp, and the bench reports that end, 1309.5 Ohm.
+- The ladder's `SL` shunt strapped onto the `RL` line by the assembly script, which moves the read
+  model's shunt figures, fails `trip_normal` (1396.8 Ohm at tt).
 - A ladder whose `THI` port is strapped to the wrong unit's head fails LVS of `fuse_ladder`.
+- Fuse pins labelled from the wrong end of the select row fail LVS of `fuse_read`.
 
 ## Worst-case parameter sets
 
@@ -77,54 +103,78 @@ Circuit Sizing using Adaptive Worst-Case Parameter Sets, sections 2 and 3). For 
 bound, the search in `sector_fuse` takes temperature and supply to the ends that the sign of their
 gradient gives, then places the kit's mismatch on the beta = 3 ellipsoid from a linearisation over
 every threshold and every poly body and head, and repeats until the set turns less than 5 degrees.
-It finds the devices in the sign-off netlist by connectivity, so it runs on the extracted blocks.
-All points of one search run in one ngspice process, in 76 to 77 simulations a corner for the two
-trip bounds and 28 to 30 for the hysteresis.
+It finds the devices of the extracted core by connectivity, so it runs on the flat cell that
+sign-off simulates. All points of one search run in one ngspice process, in 76 to 77 simulations a
+corner for the two trip bounds and 27 to 29 for the hysteresis.
 
 | Figure (same CI run) | ss corners | ff corners | tt | Limit |
 |---|---|---|---|---|
-| Normal trip, lower set (Ohm) | 2116.7 | 1602.2 | 1865.9 | at least 1500 |
-| Normal trip, upper set (Ohm) | 2379.9 | 1799.1 | 2096.2 | at most 2500 |
+| Normal trip, lower set (Ohm) | 2116.0 | 1601.5 | TT_LOWER | at least 1500 |
+| Normal trip, upper set (Ohm) | 2379.4 | 1798.2 | TT_UPPER | at most 2500 |
 | Schmitt hysteresis, lower set (mV) | 148.6 | 117.9 | 131.2 | at least 100 |
 
 Lower trip sets land at -40 C and 1.98 V, upper ones at 125 C and 1.62 V, and the hysteresis sets
-at 125 C and 1.62 V. `doc/worst_case.rst` compares them with 30 fixed-seed Monte Carlo samples at
-ss_cold, ss_hot, ff_cold and ff_hot, and describes the variables that the search leaves out and
-why. Two of the three comparable sets agree with the samples' mean -+ 3 sigma within the sampling
-allowance, and the upper trip set at ss_hot lies 14.0 Ohm beyond it, on the pessimistic side. The
-slow and fast corners alone understate the spread: in the same CI run the normal trip reads
-2325.4 Ohm at ss_hot, its 30 samples there reach 2350.0 Ohm, and its upper worst-case set
-2379.9 Ohm.
+at 125 C and 1.62 V. `doc/worst_case.rst` (`make worst-case-table`) compares them with 30
+fixed-seed Monte Carlo samples at ss_cold, ss_hot, ff_cold and ff_hot, and with 300 samples at
+ss_hot and ff_cold, where the trip's extremes lie. WC_SENTENCE The slow and fast corners alone
+understate the spread: the normal trip reads 2324.8 Ohm at ss_hot, its 30 samples there reach
+2369.4 Ohm, and its upper worst-case set 2379.4 Ohm.
 
 ## Layout
 
+Every leaf is drawn by one Magic Tcl script in `mag/`, and `mag/fuse_read.tcl` places them from
+their GDS and draws each net between them as a hand-placed strap. The areas are `CELL.area_um2`
+of each configuration in the CI run.
+
 | Block | Size (um) | Area (um2) | Matching drawn |
 |---|---|---|---|
+| `fuse_read` | 164.24 x 80.30 | 13188 | the assembled core, below |
 | `fuse_sense` | 72.20 x 40.10 | 2895 | Mirror pair in two rows of fourteen fingers (AABBBBAAAABB over BBAAAABBBBAA, twelve active and an end dummy at each end), clamp pair ABBA over BAAB, end dummies tied off |
 | `fuse_ladder` | 164.24 x 17.46 | 2868 | 49 units in one row: the seven ladder units in the centre with the centroids of the 1, 2 and 3.5 kOhm sections on it, the two shunts interleaved S Q Q S outward, a dummy at each end |
+| `fuse_bias` | 80.00 x 41.00 | 3280 | M2 M2 M1 M2 M2 in one row with end dummies, M3 and M4 as M3 M4 M4 M3 with dummies, R2 and R3 as twelve equal units interleaved b a b, R1 between dummies, both MIM capacitors over the devices on one bottom plate, a guard ring |
 | `fuse_schmitt` | 11.48 x 11.26 | 129 | none needed |
+| `fuse_latch` | 9.80 x 8.20 | 80 | none needed |
+| `fuse_buf` | 4.60 x 8.20 | 38 | none needed |
+| `fuse_switch` | 4.55 x 7.10 | 32 | none needed |
 
-The three blocks take 0.0059 mm2 (`CELL.area_um2` from `signoff run` on each block's analog
-configuration). Only capacitance is extracted, so the ladder's strap and contact resistance is
-computed from the drawn geometry by `tools/ladder_straps.py`. The common-centroid order gives the
+The core is built in bands from the bottom edge up. The fourteen input buffers stand along the
+bottom edge with every pin there, each select and tap switch above its own buffer, and the fuse pins
+between the select pins. The ladder lies above the switches, and the sense stage, mirrored so that
+`SL` and `RL` leave it towards their own switches, and the bias sit above the ladder. The Schmitt
+trigger and the latch fill the empty corner under the sense stage's mirror, beside `OUT`. The core
+takes 0.0132 mm2 of its 0.015 mm2 budget.
+
+Only capacitance is extracted, so the resistance of the straps is computed from the drawn geometry.
+`SL` and `RL` leave the sense stage through identical stacks, cross the ladder on metal 5 and run
+along one metal 5 track to their switches, and every switch lands on its trunk through the same
+stack. From the sense stage, `SL` measures 3.04 to 3.37 Ohm to the eight select switches and `RL`
+3.31 to 3.51 Ohm to the three tap switches (bench `wiring`, `sector_fuse/wiring.py`), so the legs
+differ by at most 0.476 Ohm, 0.024% of the normal trip. The shunt straps differ by 2.33 Ohm in
+series with 9.7 kOhm, which moves the trip by about 0.005%. The sense node `OUT` runs on metal 4
+under a metal 5 plate on `VSS` to the Schmitt, and its largest extracted coupling to a control line
+is 0.266 fF, to the buffered `SRST`. `SL` carries 84.2 fF of extracted wiring.
+
+Inside the ladder, the straps and contacts are computed by `tools/ladder_straps.py`. The common-centroid order gives the
 straps spans of two to four units, so each strap has its own set of metals. Two straps cross each
 other over the heads on separate metals, and the third passes over both on a track beyond the
 guard ring, with metal 1 to metal 4 stacked. Every junction is at most 1 Ohm: the two bridges
 measure 0.59 Ohm and the four straps 0.71 to 0.91 Ohm. Together they add 3.55 Ohm (0.18%) at the
 normal tap, inside its 0.3% line, and -0.012% and -0.035% to the two tap ratios.
 
-![fuse_sense](doc/fuse_sense.png)
-![fuse_ladder](doc/fuse_ladder.png)
-![fuse_schmitt](doc/fuse_schmitt.png)
+![fuse_read](doc/fuse_read.png)
+
+The leaves' pictures are in `doc/` (`fuse_sense.png`, `fuse_ladder.png`, `fuse_bias.png`,
+`fuse_schmitt.png`, `fuse_latch.png`, `fuse_buf.png`, `fuse_switch.png`).
 
 ## Crossings
 
 Each block's shortest bench was run once outside CI at the crossings of the specification's
 ranges: slow and cold at 1.98 V, fast and hot at 1.62 V, and passives against transistors at both
-temperature ends. `doc/crossings.rst` lists every figure (`make crossings`, with the sense stage,
-Schmitt and ladder extracted). Every row holds there, the normal trip spanning 1680 to 2273 Ohm,
-and the sense stage's own row -2.62 to 2.65% over 30 samples at each crossing. Only the stretch
-window is missed, as at the sign-off corners.
+temperature ends. `doc/crossings.rst` lists every figure (`make crossings`, with the core extracted
+and each drawn leaf alone). Every row holds there, the normal trip spanning 1679.1 to 2271.9 Ohm,
+the sense stage's own row -2.62 to 2.65% over 30 samples at each crossing, the clamp voltage of the
+bias 0.171 to 0.211 V and the switch at most 48.05 Ohm. Only the stretch window is missed, as at the
+sign-off corners.
 
 ## Use
 
@@ -143,10 +193,10 @@ make test
 ```
 
 Three longer runs stay outside CI and rewrite their pages or plots in `doc/`: `make crossings`
-(about 7 minutes on 8 cores), `make worst-case-table` (about 7 minutes) and `make plots` (about
-3 minutes on two cores), which reruns the trip bench at five temperatures at tt, ss and ff, one
-read's waveforms at tt, the read model at tt and the timed read at ss_cold, and redraws the
-datasheet's plots and the three layout pictures.
+(about 20 minutes on 4 cores), `make worst-case-table` (about 70 minutes with WC_JOBS=4, most of it
+the 300-sample runs) and `make plots` (about 3 minutes on two cores), which reruns the trip bench at
+five temperatures at tt, ss and ff, one read's waveforms at tt, the read model at tt and the timed
+read at ss_cold, and redraws the datasheet's plots and the layout pictures.
 
 ## Ports of fuse_read
 
@@ -162,9 +212,9 @@ datasheet's plots and the three layout pictures.
 | `DOUT` | output | Latched bit, 1 for a blown fuse |
 
 The sequencer, the read sequence and the read model are described in the datasheet, and the
-tester's margin-read procedure in `doc/margin_read.rst`. The design reviews of the plan and of the
-first cut are in `doc/design_review.rst`, and the design failures met so far, with their causes and
-fixes, are in `doc/failures.rst`.
+tester's margin-read procedure in `doc/margin_read.rst`. The design reviews of the plan, of the
+first cut and of the signed-off macro are in `doc/design_review.rst`, and the design failures met
+so far, with their causes and fixes, are in `doc/failures.rst`.
 
 ## Tools
 
@@ -175,5 +225,6 @@ Python 3.11 with pytest, numpy, scipy and matplotlib, and the SKY130 kit (sky130
 `PDK_ROOT`. `.ci/run` installs the Python packages and checks that the rest is present.
 
 Sign-off needs the `signoff` command, which judges every row of `signoff/fuse_macro.limits.toml`
-and of the drawn blocks' own configurations at the corners of `signoff/corners.limits.toml`. Its last line is the verdict. Only SIGNOFF PASS
-is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+and of the drawn blocks' own configurations at the corners of `signoff/corners.limits.toml`, and
+checks the LEF that Magic writes for `fuse_read`. Its last line is the verdict. Only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
