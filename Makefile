@@ -6,7 +6,9 @@ export PDK ?= sky130A
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
-CELLS := fuse_bias fuse_sense fuse_ladder fuse_switch fuse_schmitt fuse_latch fuse_buf
+CELLS := fuse_bias fuse_sense fuse_ladder fuse_switch fuse_schmitt fuse_latch fuse_buf \
+  fuse_bit fuse_switch_hv fuse_vppdet
+TYPED_CELLS := fuse_bit fuse_switch_hv fuse_vppdet
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(patsubst mag/%.tcl,build/gds/%.gds,$(wildcard mag/fuse_*.tcl))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -19,6 +21,13 @@ all: netlists cosim layout
 # LEAF NETLISTS
 # xschem exits 1 with no netlist where HOME has no .xschem folder.
 netlists: $(NETLISTS)
+
+# The bank's leaves are typed out again whenever their generator changes.
+$(TYPED_CELLS:%=xschem/%.sch): xschem/%.sch: xschem/gen_%.py xschem/schematic.py
+	cd xschem && $(PYTHON) gen_$*.py
+
+$(TYPED_CELLS:%=xschem/%.sym): xschem/%.sym: xschem/%.sch
+	@test -f $@ && touch $@
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
