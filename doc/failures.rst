@@ -282,3 +282,54 @@ of one transistor share one variable, and the loop's devices are found in either
 search keeps its 100 variables and 76 to 77 simulations a corner. Earlier, the redrawn bias had
 already stopped ``loop`` with "0 candidates for the VCLAMP replica", since it took only a single
 resistor between the replica gate and ``VCLAMP``, and R2 had become a string of four units.
+
+VPP detector referenced to VDD (fuse_vppdet)
+--------------------------------------------
+
+The first detector compared a 0.53 divider of ``VPP`` against the gate of a thick-oxide NMOS biased
+from ``VDD`` through a poly resistor. In a sizing deck of the kit's devices its trip moved by about
+0.24 V between 1.62 and 1.98 V, and spanned 2.24 to 2.76 V over the five corners, 40 mV inside the
+2.2 to 2.8 V window. The reference current now comes from ``VPP`` through four units of the divider's
+resistor, so at the trip it is set by about 2.5 V less a Vgs and not by ``VDD``, and the comparator
+NMOS (W 3.2 L 4) sits near its zero-temperature point. The trip is 2.42 to 2.49 V at the five corners,
+each at 1.62 and 1.98 V (``signoff sim signoff/fuse_bank32.toml vppdet --corner CORNER``,
+schematic).
+
+Edge kick on the program buffer (fuse_bit)
+------------------------------------------
+
+With the input buffer of ``PGM`` sized as ``fuse_buf`` and a second stage of W 2 over W 1, the
+200 ps edge of ``PGM`` kicked ``pgm_bar`` and ``pgm_buf`` 0.129 V past the rails at tt, over the
+0.1 V budget, because ``pgm_buf`` drives only one small gate. A first stage at L 1 made it worse
+(0.224 V), since its channel couples the input edge in triode. The first stage is now W 0.84 over
+W 0.42 at L 0.35, which slows ``pgm_bar``, and the second stage is that of the select buffer. The
+program bench gives 0.050 to 0.057 V at tt, ss_hot, ff_cold and ff_hot, and 0.115 V at ss_cold, still
+over the budget (``signoff sim signoff/fuse_bank32.toml program --corner CORNER``, schematic).
+
+VPP ramp coupled into pgm_buf with VDD at 0 (fuse_bit)
+------------------------------------------------------
+
+With ``VDD`` at 0 the program buffer cannot hold ``pgm_buf``, and a 1 us ``VPP`` ramp, which the weak
+hold device passes on to the driver gate, lifted it 0.42 V through the pull-down's gate-drain
+overlap (tt). A thick-oxide cascode with its gate on ``VDD`` now sits between the driver gate and the
+pull-down. With ``VDD`` at 0 it is off, so the pull-down's drain stays still, and it also opens the
+pull-down path when ``VDD`` falls.
+
+Bench fuse stalled half blown (tb)
+----------------------------------
+
+The first bench fuse integrated time only while its current was above 5 mA. As its resistance rose
+through the 20 ns step the current fell below 5 mA and the integrator stopped, so a blown fuse stayed
+at about 580 Ohm, and a fuse started blown read as fresh. Once the state passes 2 us it now keeps
+rising until the step is complete, and the blown start sets the step's lower bound.
+
+Stranded buffer nodes when VDD collapses in a pulse (fuse_bit, open)
+--------------------------------------------------------------------
+
+When ``VDD`` falls to 0 in 1 us during a pulse, ``pgm_buf`` follows it only while the buffer's PMOS
+conducts, and is left about 0.31 V above ``VDD``, while ``pgm_bar`` is dragged up to 0.36 V below
+``VSS`` through the gate capacitance of that PMOS. The driver is off by then (fuse current under
+2 nA), and no ``VPP`` reaches these nodes, but ``thin_oxide_prog_supply`` reads 0.360 V at ss_cold
+and 0.321 V at ff_cold against its 0.3 V limit (0.275 V at tt, 0.213 V at ss_hot, 0.177 V at ff_hot,
+``signoff sim signoff/fuse_bank32.toml prog_supply --corner CORNER``, schematic). A second stage of
+W 2 over W 1 left 0.364 V at ff_cold. This row is not met yet.
