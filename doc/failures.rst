@@ -333,3 +333,17 @@ conducts, and is left about 0.31 V above ``VDD``, while ``pgm_bar`` is dragged u
 and 0.321 V at ff_cold against its 0.3 V limit (0.275 V at tt, 0.213 V at ss_hot, 0.177 V at ff_hot,
 ``signoff sim signoff/fuse_bank32.toml prog_supply --corner CORNER``, schematic). A second stage of
 W 2 over W 1 left 0.364 V at ff_cold. This row is not met yet.
+
+We recorded three attempts at ss_cold, each on the generated netlist of ``fuse_bit`` in a scratch
+run of the same bench, and kept none:
+
+- The smaller second stage above (0.364 V at ff_cold).
+- 20 fF and 60 fF from ``pgm_bar`` to ``VSS``, to dilute the coupling. ``pgm_bar`` then lags ``VDD``
+  when it falls with ``PGM`` low and is stranded above it, 0.541 V and 0.645 V.
+- A second stage of W 3 L 0.15 over W 1 with a W 2 L 0.15 first-stage NMOS, which cuts the PMOS gate
+  area to a fifth. 0.408 V, again ``pgm_bar`` above ``VDD``.
+
+The measurement is computed by ``sector_fuse.excursion``, which lists 16 thin-oxide devices in the
+two bits. In every attempt the worst node is one of the buffer's own nodes, stranded by about a
+junction drop at -40 C when ``VDD`` collapses in 1 us, not a leak of ``VPP``. The row stays open in
+``signoff/pending`` with its best figure, 0.360 V.

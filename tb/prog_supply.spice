@@ -55,19 +55,8 @@ let i_vdd_lost_in_pulse = fresh + (blown - fresh) * (blown gt fresh)
 print i_vpp_ramp i_vdd_ramp i_powerdown i_vdd_fall i_vdd_lost_in_pulse
 
 * THIN-OXIDE EXCURSION
+* Every node on a thin-oxide device, for sector_fuse.excursion, which runs after the deck.
 wrdata excursion_prog_supply.txt VDD VSS PGM SEL xbit0.sel_bar xbit0.sel_buf xbit0.pgm_bar xbit0.pgm_buf
 + xbit1.sel_bar xbit1.sel_buf xbit1.pgm_bar xbit1.pgm_buf
-let thin_oxide_excursion = 0
-foreach node PGM SEL xbit0.sel_bar xbit0.sel_buf xbit0.pgm_bar xbit0.pgm_buf xbit1.sel_bar xbit1.sel_buf xbit1.pgm_bar xbit1.pgm_buf
-  let above = vecmax(v($node) - v(VDD))
-  let below = vecmax(v(VSS) - v($node))
-  if above gt thin_oxide_excursion
-    let thin_oxide_excursion = above
-  end
-  if below gt thin_oxide_excursion
-    let thin_oxide_excursion = below
-  end
-end
-print thin_oxide_excursion
 .endc
 .end

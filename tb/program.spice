@@ -62,21 +62,9 @@ end
 print v_unselected
 
 * THIN-OXIDE EXCURSION
-* Every node on a thin-oxide device of the two bits, against the rails, for the excursion checker.
+* Every node on a thin-oxide device, for sector_fuse.excursion, which runs after the deck.
 wrdata excursion_program.txt VDD VSS SEL0 SEL1 PGM0 PGM1 xbit0.sel_bar xbit0.sel_buf xbit0.pgm_bar xbit0.pgm_buf
 + xbit1.sel_bar xbit1.sel_buf xbit1.pgm_bar xbit1.pgm_buf
-let thin_oxide_excursion = 0
-foreach node SEL0 SEL1 PGM0 PGM1 xbit0.sel_bar xbit0.sel_buf xbit0.pgm_bar xbit0.pgm_buf xbit1.sel_bar xbit1.sel_buf xbit1.pgm_bar xbit1.pgm_buf
-  let above = vecmax(v($node) - v(VDD))
-  let below = vecmax(v(VSS) - v($node))
-  if above gt thin_oxide_excursion
-    let thin_oxide_excursion = above
-  end
-  if below gt thin_oxide_excursion
-    let thin_oxide_excursion = below
-  end
-end
-print thin_oxide_excursion
 
 * VPP TIED TO VDD
 * The same two pulses with VPP at VDD. The current must stay under the bench fuse's 5 mA blow current.
@@ -93,5 +81,7 @@ let heat0 = v(xfuse0.heat)
 let heat1 = v(xfuse1.heat)
 let blown_vpp_at_vdd = (heat0[length(heat0) - 1] ge 2) + (heat1[length(heat1) - 1] ge 2)
 print i_vpp_at_vdd blown_vpp_at_vdd
+wrdata excursion_vpp_at_vdd.txt VDD VSS SEL0 SEL1 PGM0 PGM1 xbit0.sel_bar xbit0.sel_buf xbit0.pgm_bar xbit0.pgm_buf
++ xbit1.sel_bar xbit1.sel_buf xbit1.pgm_bar xbit1.pgm_buf
 .endc
 .end

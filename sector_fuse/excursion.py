@@ -1,0 +1,152 @@
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from sector_fuse import netlist
+
+THIN_OXIDE = netlist.MOS_MODELS
+GROUND = ("0", "vss", "gnd")
+
+
+class ExcursionError(ValueError):
+    pass
+
+
+@dataclass
+class Excursion:
+    volts: float       # beyond the rail, positive outward
+    device: str
+    net: str
+    rail: str          # above vdd or below vss
+    time: float
+    source: str        # file that holds it
+
+
+# WAVEFORMS
+
+def column_name(word):
+    word = word.strip().lower()
+    match = re.fullmatch(r"v\((.+)\)", word)
+    return match.group(1) if match else word
+
+
+def read_waveforms(path):
+    """Columns of one wrdata file by node name, the first column being time."""
+    path = Path(path)
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise ExcursionError(f"{path.name}: no samples")
+    names = [column_name(word) for word in lines[0].split()]
+    if len(names) < 2 or len(set(names)) != len(names):
+        raise ExcursionError(f"{path.name}: the first line must name a scale and distinct nodes")
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise ExcursionError(f"{path.name}:{number}: {len(words)} values for {len(names)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise ExcursionError(f"{path.name}:{number}: a value is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ExcursionError(f"{path.name}:{number}: a value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    scale = columns.pop(names[0])
+    return scale, columns
+
+
+# DEVICES
+
+def local_text(path, depth=0):
+    """A run deck with the includes of its own folder expanded, the kit's model files left out."""
+    if depth > 4:
+        raise ExcursionError(f"{path}: includes nested too deep")
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0].lower() == ".include" and len(words) == 2:
+            name = words[1].strip().strip("'\"")
+            if not os.path.isabs(name):
+                lines.append(local_text(Path(path).parent / name, depth + 1))
+            continue
+        if words and words[0].lower() == ".lib":
+            continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def thin_devices(text):
+    subckts, top = netlist.parse(text)
+    devices = netlist.flatten(subckts, top)
+    return [device for device in devices if device.kind == "mos" and device.model in THIN_OXIDE]
+
+
+# MEASUREMENT
+
+def rail(columns, name, length):
+    if name in GROUND:
+        return [0.0] * length
+    if name not in columns:
+        raise ExcursionError(f"no column for the rail {name}")
+    return columns[name]
+
+
+def worst(devices, waveforms, vdd="vdd", vss="0"):
+    """The largest excursion over every device, terminal, file and time point."""
+    if not devices:
+        raise ExcursionError("no thin-oxide device in the netlist")
+    if not waveforms:
+        raise ExcursionError("no waveform file")
+    found = None
+    for source, (scale, columns) in waveforms.items():
+        high = rail(columns, vdd, len(scale))
+        low = rail(columns, vss, len(scale))
+        for device in devices:
+            for net in device.nets:
+                if net in GROUND and vss in GROUND:
+                    continue
+                if net == vdd:
+                    continue
+                if net not in columns:
+                    raise ExcursionError(f"{source}: no column for {net} of {device.path}")
+                for index, volts in enumerate(columns[net]):
+                    for beyond, side in ((volts - high[index], "above vdd"), (low[index] - volts, "below vss")):
+                        if found is None or beyond > found.volts:
+                            found = Excursion(beyond, device.path, net, side, scale[index], source)
+    return found
+
+
+# A deck that runs this after itself writes its transients with wrdata into excursion*.txt in its run
+# folder (set wr_singlescale, set wr_vecnames). Every net of every thin-oxide device in run.sp must
+# be a column there or a rail, so a node left out of the deck stops the run.
+def main(argv):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if len(argv) > 1:
+        folder = Path(argv[1])
+    vdd = os.environ.get("EXCURSION_VDD", "vdd").lower()
+    deck = folder / "run.sp"
+    if not deck.is_file():
+        raise ExcursionError(f"no run.sp in {folder}")
+    files = sorted(folder.glob("excursion*.txt"))
+    if not files:
+        raise ExcursionError(f"no excursion*.txt in {folder}")
+    devices = thin_devices(local_text(deck))
+    waveforms = {path.name: read_waveforms(path) for path in files}
+    found = worst(devices, waveforms, vdd=vdd)
+    print(f"excursion: {len(devices)} thin-oxide devices, worst {found.device} net {found.net} "
+          f"{found.volts:.4f} V {found.rail} at {found.time:.4g} s in {found.source}")
+    print(f"thin_oxide_devices = {len(devices)}")
+    # Inside both rails everywhere, the figure is zero rather than the negative distance to the nearer rail.
+    print(f"thin_oxide_excursion = {max(found.volts, 0.0):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (OSError, ExcursionError, netlist.NetlistError) as error:
+        print(f"excursion: {error}", file=sys.stderr)
+        sys.exit(1)
