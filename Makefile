@@ -6,7 +6,9 @@ export PDK ?= sky130A
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
-CELLS := fuse_bias fuse_sense fuse_ladder fuse_switch fuse_schmitt fuse_latch fuse_buf
+CELLS := fuse_bias fuse_sense fuse_ladder fuse_switch fuse_schmitt fuse_latch fuse_buf \
+  fuse_bit fuse_switch_hv fuse_vppdet
+TYPED_CELLS := fuse_bit fuse_switch_hv fuse_vppdet
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(patsubst mag/%.tcl,build/gds/%.gds,$(wildcard mag/fuse_*.tcl))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -19,6 +21,13 @@ all: netlists cosim layout
 # LEAF NETLISTS
 # xschem exits 1 with no netlist where HOME has no .xschem folder.
 netlists: $(NETLISTS)
+
+# The bank's leaves are typed out again whenever their generator changes.
+$(TYPED_CELLS:%=xschem/%.sch): xschem/%.sch: xschem/gen_%.py xschem/schematic.py
+	cd xschem && $(PYTHON) gen_$*.py
+
+$(TYPED_CELLS:%=xschem/%.sym): xschem/%.sym: xschem/%.sch
+	@test -f $@ && touch $@
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -97,8 +106,8 @@ crossings: all
 
 # WORST-CASE TABLE
 # Outside CI. Worst-case sets and 30 fixed-seed samples of the trip and the hysteresis at the four
-# outer corners, and 300 samples of the trip at ss_hot, then doc/worst_case.rst from their logs.
-# About 40 minutes with WC_JOBS=4, most of it the 300 samples.
+# outer corners, and 300 samples of the trip at ss_hot and ff_cold, where its extremes lie, then
+# doc/worst_case.rst from their logs. About 70 minutes with WC_JOBS=4, most of it the 300 samples.
 WC_CORNERS := ss_cold ss_hot ff_cold ff_hot
 WC_OUT := build/signoff/worst-case
 WC_JOBS ?= 3
@@ -111,7 +120,9 @@ worst-case-table: all
 	  signoff sim signoff/fuse_schmitt.toml hysteresis --corner $$corner --samples 30 -j $(WC_JOBS) --out $(WC_OUT)/hysteresis-$$corner || exit 1; \
 	  signoff sim signoff/fuse_macro.toml trip --corner $$corner --samples 30 -j $(WC_JOBS) --out $(WC_OUT)/trip-$$corner || exit 1; \
 	done
-	signoff sim signoff/fuse_macro.toml trip --corner ss_hot --samples 300 -j $(WC_JOBS) --out $(WC_OUT)/trip300-ss_hot
+	for corner in ss_hot ff_cold; do \
+	  signoff sim signoff/fuse_macro.toml trip --corner $$corner --samples 300 -j $(WC_JOBS) --out $(WC_OUT)/trip300-$$corner || exit 1; \
+	done
 	$(PYTHON) -m sector_fuse.table $(WC_OUT) $(WC_CORNERS) > build/worst_case.rst
 	mv build/worst_case.rst doc/worst_case.rst
 
