@@ -347,3 +347,21 @@ The measurement is computed by ``sector_fuse.excursion``, which lists 16 thin-ox
 two bits. In every attempt the worst node is one of the buffer's own nodes, stranded by about a
 junction drop at -40 C when ``VDD`` collapses in 1 us, not a leak of ``VPP``. The row stays open in
 ``signoff/pending`` with its best figure, 0.360 V.
+
+Open fuse lifted by the program driver's leakage (fuse_bank32, open)
+--------------------------------------------------------------------
+
+On the bank, ``fuse_stress`` at ff_hot with ``VPP`` at 3.6 V gave a peak of 0.867 V on an open fuse
+read straight out of reset, against the 0.4 V limit, and an open fuse that is never selected sat at
+0.683 V (``signoff sim signoff/fuse_bank32.toml fuse_stress --corner ff_hot``, schematic). The top
+terminal of an open fuse has two paths left, the off program driver (W 98 L 0.5 from ``VPP``, its gate
+held at ``VPP``) and the off read switch to ``SL``. At 125 C the driver's leakage wins and the node
+floats up. When the bit is then selected, the gate-drain overlap of the W 100 read switch kicks it a
+further 0.2 V before the channel forms. The 8-bit core has no path from ``VPP`` and a W 30 L 0.15
+switch, and peaks at 0.302 V.
+
+A weak thick-oxide NMOS (W 1 L 4) from ``FUSE`` to ``VSS``, on while the bit is idle, holds an idle
+fuse near ``VSS``. Added with its gate on ``sel_bar`` to the generated netlist of ``fuse_bit`` in a
+scratch run of the same bench at ff_hot, it gave a peak of 0.299 V and left 1.3 mV on the idle open
+fuse. The device belongs in ``fuse_bit``, where its gate must also fall while ``PGM`` is high, so that
+it draws nothing from a pulse. ``fuse_voltage`` stays open on the bank until then.

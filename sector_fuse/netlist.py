@@ -174,13 +174,11 @@ def number(value, params):
     raise NetlistError(f"cannot read the number '{value}'")
 
 
-def flatten(subckts, top, cores=None, holders=()):
+def flatten(subckts, top, cores=None):
     """Kit devices of the whole circuit, each with the leaf subcircuit that holds it.
 
     cores maps the name of a core cell to its leaves (leaves()), for a core that comes as one flat
-    subcircuit: its devices are then given the leaf of the schematic (place_devices). holders names
-    cells that hold their own devices as a block although they contain other cells (fuse_bit holds
-    its input buffers).
+    subcircuit: its devices are then given the leaf of the schematic (place_devices).
     """
     devices = []
     cores = cores or {}
@@ -229,8 +227,8 @@ def flatten(subckts, top, cores=None, holders=()):
                 if found:
                     walk(child, path, inner, found.cell, f"{path}.{found.name}", instance.params)
                     continue
-            own = leaf or target in holders
-            walk(child, path, inner, target if own else block, path if own else block_path, instance.params)
+            walk(child, path, inner, target if leaf else block, path if leaf else block_path,
+                 instance.params)
 
     for instance in top:
         walk(instance, "", {}, "", "", {})

@@ -121,7 +121,7 @@ def check_nominal(header):
         raise BenchError(f"{header} does not set MC_MM_SWITCH=0: the search needs the nominal models")
 
 
-def read_devices(cells, deck_text, extra=(), holders=()):
+def read_devices(cells, deck_text, extra=()):
     texts = [netlist.read_text(cells)] + [open(path).read() for path in extra] + [deck_text]
     subckts, top = {}, []
     for text in texts:
@@ -130,7 +130,7 @@ def read_devices(cells, deck_text, extra=(), holders=()):
         top.extend(instances)
     # A flat core's devices get their leaves from the core's schematic and those of its leaves.
     cores = {CORE_CELL: core_leaves()} if CORE_CELL in subckts else {}
-    return netlist.flatten(subckts, top, cores, holders)
+    return netlist.flatten(subckts, top, cores)
 
 
 def core_leaves():
@@ -187,7 +187,7 @@ class Rig:
         if not schmitt_only:
             core_text = core_deck(header, cells, core)
             self._load("core", core_text, "trip_core.sp")
-            self.core_devices = read_devices(cells, core_text, core_files(cells, core), core.blocks)
+            self.core_devices = read_devices(cells, core_text, core_files(cells, core))
         self._number_circuits()
 
     # SESSION
