@@ -6,8 +6,8 @@ from dataclasses import dataclass, field
 KIT_PREFIX = "sky130_fd_pr__"
 MOS_MODELS = (
     "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt",
-    "nfet_g5v0d10v5", "pfet_g5v0d10v5",
 )
+HV_MODELS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 RESISTOR_MODEL = re.compile(r"^res_high_po(?:_(\d+)p(\d+))?$")
 TERMINAL_COUNT = {"mos": 4, "res": 3}
 
@@ -192,7 +192,7 @@ def flatten(subckts, top, cores=None):
             model = target[len(KIT_PREFIX):]
             params = dict(context)
             params.update(instance.params)
-            if model in MOS_MODELS:
+            if model in MOS_MODELS + HV_MODELS:
                 kind = "mos"
                 width = number(params.get("w", 1), params)
                 length = number(params.get("l", 1), params)

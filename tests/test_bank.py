@@ -207,3 +207,12 @@ def test_missing_tap_switch_fails():
     devices = [hv("xdut.xbit0.xmr", "fuse0", "xdut.sl_0"), hv("xdut.xtap_lo.xm1", "xdut.tlo", "xdut.rl_tap")]
     with pytest.raises(model.ModelError, match="tap switch"):
         bench_with(devices).on_switches("tnom")
+
+
+def test_hv_devices_are_read_apart_from_thin_oxide():
+    text = (".subckt cell a b g\nXM1 a g b 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=100\n"
+            "XM2 a g b 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1\n.ends\nx1 n1 n2 n3 cell\n")
+    subckts, top = netlist.parse(text)
+    models = sorted(device.model for device in netlist.flatten(subckts, top))
+    assert models == ["nfet_01v8", "nfet_g5v0d10v5"]
+    assert "nfet_g5v0d10v5" not in netlist.MOS_MODELS
