@@ -12,9 +12,9 @@ LAYOUTS := $(patsubst mag/%.tcl,build/gds/%.gds,$(wildcard mag/fuse_*.tcl))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists cosim layout read test pytest signoff pending crossings worst-case-table plots clean
+.PHONY: all netlists cosim cosim32 layout read test pytest signoff pending crossings worst-case-table plots clean
 
-all: netlists cosim layout
+all: netlists cosim cosim32 layout
 
 # LEAF NETLISTS
 # xschem exits 1 with no netlist where HOME has no .xschem folder.
@@ -40,11 +40,15 @@ build/gds/%.gds: mag/%.tcl mag/layout_procs.tcl mag/cell_procs.tcl
 	@test -s $@ || { tail -n 20 build/gds/$*.log; echo "magic wrote no $@"; exit 1; }
 
 # SEQUENCER FOR D_COSIM
+# rtl/fuse_seq.sv holds both tops, and ngspice's Icarus shim takes the first root it finds, so each
+# build names its top.
 cosim: build/fuse_seq.vvp
 
-build/fuse_seq.vvp: rtl/fuse_seq.sv
+cosim32: build/fuse_seq32.vvp
+
+build/fuse_seq.vvp build/fuse_seq32.vvp: build/%.vvp: rtl/fuse_seq.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall -s $* -o $@ $<
 
 # MAIN JOB
 # Reads the alternating pattern at the typical corner and prints the words and the verdict.
