@@ -12,6 +12,7 @@ BENCHES = [
     ('fuse_seq_tb', ROOT / 'tb' / 'fuse_seq_tb.sv', ('failures', 'reads_checked')),
     ('fuse_seq_reset_tb', ROOT / 'tb' / 'fuse_seq_reset_tb.sv', ('unknown_outputs',)),
 ]
+FIGURES = ('failures', 'reads_checked', 'unknown_outputs')
 
 
 def figures(text, names):
@@ -59,14 +60,19 @@ def work_folder(argv):
     raise RuntimeError('give a work folder, or run under signoff, which sets SIGNOFF_DIR')
 
 
-def main(argv):
+def run_benches(benches, order, argv):
+    """Every testbench first, then its figures in the given order, so a failed one prints nothing."""
     work = work_folder(argv).resolve()
     work.mkdir(parents=True, exist_ok=True)
     results = {}
-    for name, testbench, names in BENCHES:
+    for name, testbench, names in benches:
         results.update(simulate(name, testbench, names, work))
-    for name in ('failures', 'reads_checked', 'unknown_outputs'):
+    for name in order:
         print(f'{name} = {results[name]}')
+
+
+def main(argv):
+    run_benches(BENCHES, FIGURES, argv)
 
 
 if __name__ == '__main__':
