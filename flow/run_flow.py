@@ -11,9 +11,17 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 from sector_fuse.logic import work_folder  # noqa: E402
 
-STAGE = Path('sky130hd') / 'fuse_seq' / 'base'
+# Each top in rtl/fuse_seq.sv and the flow configuration that builds it
+CONFIGS = {'fuse_seq': 'config.mk', 'fuse_seq32': 'config32.mk'}
 CORNERS = ('slow', 'fast')
 FLOW_FOLDERS = ('logs', 'objects', 'reports', 'results')
+
+
+def stage(design):
+    return Path('sky130hd') / design / 'base'
+
+
+STAGE = stage('fuse_seq')
 
 
 # REPORTS
@@ -61,10 +69,10 @@ def drc_entries(path):
     return sum(1 for line in path.read_text().splitlines() if re.match(r'\s*violation type:', line))
 
 
-def results(work):
+def results(work, design='fuse_seq'):
     """route_violations, setup_slack and hold_slack (ns), the worst over both corners."""
-    logs = work / 'logs' / STAGE
-    reports = work / 'reports' / STAGE
+    logs = work / 'logs' / stage(design)
+    reports = work / 'reports' / stage(design)
 
     route = read_json(logs / '5_2_route.json')
     drc = metric(route, 'detailedroute__route__drc_errors', logs / '5_2_route.json')
@@ -82,7 +90,7 @@ def results(work):
 
 # FLOW
 
-def run_flow(work):
+def run_flow(work, design='fuse_seq'):
     flow_home = os.environ.get('FLOW_HOME')
     if not flow_home or not (Path(flow_home) / 'Makefile').is_file():
         raise RuntimeError('FLOW_HOME does not point at the OpenROAD flow')
@@ -95,7 +103,7 @@ def run_flow(work):
 
     # Yosys's abc hangs under a long TMPDIR.
     environment = dict(os.environ, TMPDIR='/tmp')
-    command = ['make', '-C', flow_home, f'DESIGN_CONFIG={HERE / "config.mk"}', f'WORK_HOME={work}',
+    command = ['make', '-C', flow_home, f'DESIGN_CONFIG={HERE / CONFIGS[design]}', f'WORK_HOME={work}',
                'NUM_CORES=2', 'finish']
     log = work / 'flow.log'
     with open(log, 'w') as stream:
@@ -105,11 +113,25 @@ def run_flow(work):
         raise RuntimeError(f'the flow exited with {result.returncode}, see {log}\n{tail}')
 
 
+def design_option(argv):
+    """The design named by --design (fuse_seq if none), and the arguments left."""
+    rest = list(argv)
+    if '--design' not in rest:
+        return 'fuse_seq', rest
+    at = rest.index('--design')
+    if at + 1 >= len(rest) or rest[at + 1] not in CONFIGS:
+        raise ValueError(f'--design takes one of {", ".join(CONFIGS)}')
+    design = rest[at + 1]
+    del rest[at:at + 2]
+    return design, rest
+
+
 def main(argv):
-    work = work_folder(argv).resolve()
+    design, rest = design_option(argv)
+    work = work_folder(rest).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    run_flow(work)
-    figures = results(work)
+    run_flow(work, design)
+    figures = results(work, design)
     print(f'route_violations = {figures["route_violations"]}')
     print(f'setup_slack = {figures["setup_slack"]:.4f}')
     print(f'hold_slack = {figures["hold_slack"]:.4f}')

@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -13,10 +14,10 @@ run_flow = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(run_flow)
 
 
-def flow_tree(tmp_path, drc_report=None):
+def flow_tree(tmp_path, drc_report=None, design='fuse_seq'):
     """A work folder laid out as the flow leaves it, from the report cases."""
-    logs = tmp_path / 'logs' / run_flow.STAGE
-    reports = tmp_path / 'reports' / run_flow.STAGE
+    logs = tmp_path / 'logs' / run_flow.stage(design)
+    reports = tmp_path / 'reports' / run_flow.stage(design)
     logs.mkdir(parents=True)
     reports.mkdir(parents=True)
     shutil.copy(CASES / 'flow_route.json', logs / '5_2_route.json')
@@ -113,3 +114,34 @@ def test_flow_without_its_home_fails(tmp_path, monkeypatch):
     monkeypatch.setenv('FLOW_HOME', str(tmp_path / 'nowhere'))
     with pytest.raises(RuntimeError, match='FLOW_HOME'):
         run_flow.main(['run_flow', str(tmp_path)])
+
+
+# DESIGNS
+
+def test_bank_sequencer_reads_its_own_stage(tmp_path):
+    work, _, _ = flow_tree(tmp_path, design='fuse_seq32')
+    assert run_flow.results(work, 'fuse_seq32') == {'route_violations': 0, 'setup_slack': 37.3415,
+                                                    'hold_slack': 0.0815}
+    with pytest.raises(ValueError, match='missing'):
+        run_flow.results(work)
+
+
+@pytest.mark.parametrize('argv, design, rest', [
+    (['run_flow', 'work'], 'fuse_seq', ['run_flow', 'work']),
+    (['run_flow', '--design', 'fuse_seq32'], 'fuse_seq32', ['run_flow']),
+    (['run_flow', '--design', 'fuse_seq32', 'work'], 'fuse_seq32', ['run_flow', 'work']),
+])
+def test_design_option(argv, design, rest):
+    assert run_flow.design_option(argv) == (design, rest)
+
+
+@pytest.mark.parametrize('argv', [['run_flow', '--design'], ['run_flow', '--design', 'fuse_seq64', 'work']])
+def test_unknown_design_fails(argv):
+    with pytest.raises(ValueError, match='--design'):
+        run_flow.design_option(argv)
+
+
+@pytest.mark.parametrize('design', sorted(run_flow.CONFIGS))
+def test_every_design_has_its_configuration(design):
+    text = (ROOT / 'flow' / run_flow.CONFIGS[design]).read_text()
+    assert re.search(rf'^export DESIGN_NAME = {design}$', text, re.MULTILINE)
