@@ -282,3 +282,37 @@ of one transistor share one variable, and the loop's devices are found in either
 search keeps its 100 variables and 76 to 77 simulations a corner. Earlier, the redrawn bias had
 already stopped ``loop`` with "0 candidates for the VCLAMP replica", since it took only a single
 resistor between the replica gate and ``VCLAMP``, and R2 had become a string of four units.
+
+Program states not found in Icarus (fuse_seq)
+---------------------------------------------
+
+The program controller sits in a generate block that exists only for ``BITS = 32``. With its state
+type declared inside that block, Icarus 13 stopped with "Unable to bind wire/reg/memory `Off'" and
+then a segmentation fault, while slang read it. The type is now declared at module level beside the
+read states, and the generate block only uses it. The block's first name, ``program``, is a
+SystemVerilog keyword and gave a plain syntax error.
+
+Every cycle check failed on known outputs (fuse_seq32_tb)
+---------------------------------------------------------
+
+The first run of ``tb/fuse_seq32_tb.sv`` reported 6,600 failures, all from the cycle check that the
+program outputs are known. Icarus returns 1 from ``$isunknown`` on a concatenation even when every
+bit in it is 0 or 1. The testbench now collects the five outputs in a wire and passes that.
+
+Hold repair at its buffer limit (flow of fuse_seq32)
+----------------------------------------------------
+
+The 32-bit sequencer has about 250 registers, against 46 in the 8-bit one. With the 8-bit
+configuration's hold margin of 0.2 ns, repair after clock tree synthesis found 250 endpoints short of
+the margin, inserted 319 hold buffers with a worst hold slack of 0.126 ns, and stopped with
+RSZ-0060 (maximum buffer count), so the flow gave no figures. ``flow/config32.mk`` sets a margin of
+0.1 ns. Repair then inserted 271 hold buffers, and the final hold slack is 0.085 ns at the fast corner
+(``signoff sim signoff/fuse_bank32.toml flow32``).
+
+Pins against the power grid (flow of fuse_seq32)
+------------------------------------------------
+
+At the 8-bit configuration's utilization of 30% the die was 193 um wide. Detailed routing kept 11
+metal 3 spacing errors through its later iterations, each between a pin on the right edge (``sel``,
+``pgm`` and ``prog_addr`` bits) and a VDD shape 1 um inside the edge. At 25% the die is 211 um wide
+and routing ends with no violation.
