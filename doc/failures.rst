@@ -396,5 +396,8 @@ switch, and peaks at 0.302 V.
 A weak thick-oxide NMOS (W 1 L 4) from ``FUSE`` to ``VSS``, on while the bit is idle, holds an idle
 fuse near ``VSS``. Added with its gate on ``sel_bar`` to the generated netlist of ``fuse_bit`` in a
 scratch run of the same bench at ff_hot, it gave a peak of 0.299 V and left 1.3 mV on the idle open
-fuse. The device belongs in ``fuse_bit``, where its gate must also fall while ``PGM`` is high, so that
-it draws nothing from a pulse. ``fuse_voltage`` stays open on the bank until then.
+fuse. It is now device MB of ``fuse_bit``, gated by ``sel_bar``, and the bench gives a peak of 0.297 V
+and 1.4 mV on the idle open fuse at ff_hot. Its gate stays high in a pulse, since ``SEL`` is low
+then, and it draws tens of uA at most beside the 6 to 20 mA of the pulse. The program rows at ff_cold
+are unchanged by it (17.38 mA into 100 Ohm, ``signoff sim signoff/fuse_bank32.toml program --corner
+ff_cold``, schematic).

@@ -100,7 +100,26 @@ C {lab_pin.sym} -20 280 0 0 {name=l18 lab=sel_buf}
 C {lab_pin.sym} 20 310 0 1 {name=l19 lab=SL}
 C {lab_pin.sym} 20 280 0 1 {name=l20 lab=VSS}
 T {thick oxide: FUSE rises to VPP in a pulse; W 100 L 0.5 is about 92 Ohm at ss_hot} -40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 280 0 0 {name=MP1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 280 0 0 {name=MB
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 340 250 0 1 {name=l21 lab=FUSE}
+C {lab_pin.sym} 300 280 0 0 {name=l22 lab=sel_bar}
+C {lab_pin.sym} 340 310 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 340 280 0 1 {name=l24 lab=VSS}
+T {weak, W 1 L 4: tens of uA at most beside the mA of a pulse} 280 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 280 0 0 {name=MP1
 L=0.35
 W=0.84
 nf=1
@@ -114,12 +133,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 340 310 0 1 {name=l21 lab=pgm_bar}
-C {lab_pin.sym} 300 280 0 0 {name=l22 lab=PGM}
-C {lab_pin.sym} 340 250 0 1 {name=l23 lab=VDD}
-C {lab_pin.sym} 340 280 0 1 {name=l24 lab=VDD}
-T {narrow: a slow pgm_bar edge keeps the kick on pgm_buf inside the rails} 280 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 280 0 0 {name=MP2
+C {lab_pin.sym} 660 310 0 1 {name=l25 lab=pgm_bar}
+C {lab_pin.sym} 620 280 0 0 {name=l26 lab=PGM}
+C {lab_pin.sym} 660 250 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 660 280 0 1 {name=l28 lab=VDD}
+T {narrow: a slow pgm_bar edge keeps the kick on pgm_buf inside the rails} 600 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 280 0 0 {name=MP2
 L=0.35
 W=0.42
 nf=1
@@ -133,12 +152,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 660 250 0 1 {name=l25 lab=pgm_bar}
-C {lab_pin.sym} 620 280 0 0 {name=l26 lab=PGM}
-C {lab_pin.sym} 660 310 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 660 280 0 1 {name=l28 lab=VSS}
-T {as MP1} 600 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 280 0 0 {name=MP3
+C {lab_pin.sym} 980 250 0 1 {name=l29 lab=pgm_bar}
+C {lab_pin.sym} 940 280 0 0 {name=l30 lab=PGM}
+C {lab_pin.sym} 980 310 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 980 280 0 1 {name=l32 lab=VSS}
+T {as MP1} 920 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 560 0 0 {name=MP3
 L=0.35
 W=6
 nf=2
@@ -152,12 +171,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 980 310 0 1 {name=l29 lab=pgm_buf}
-C {lab_pin.sym} 940 280 0 0 {name=l30 lab=pgm_bar}
-C {lab_pin.sym} 980 250 0 1 {name=l31 lab=VDD}
-C {lab_pin.sym} 980 280 0 1 {name=l32 lab=VDD}
-T {as MS3: loads pgm_bar, so the edge of PGM does not kick it past the rails} 920 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 560 0 0 {name=MP4
+C {lab_pin.sym} 20 590 0 1 {name=l33 lab=pgm_buf}
+C {lab_pin.sym} -20 560 0 0 {name=l34 lab=pgm_bar}
+C {lab_pin.sym} 20 530 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 20 560 0 1 {name=l36 lab=VDD}
+T {as MS3: loads pgm_bar, so the edge of PGM does not kick it past the rails} -40 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 560 0 0 {name=MP4
 L=0.15
 W=3
 nf=2
@@ -171,12 +190,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 530 0 1 {name=l33 lab=pgm_buf}
-C {lab_pin.sym} -20 560 0 0 {name=l34 lab=pgm_bar}
-C {lab_pin.sym} 20 590 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 20 560 0 1 {name=l36 lab=VSS}
-T {as MS4} -40 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 560 0 0 {name=MH
+C {lab_pin.sym} 340 530 0 1 {name=l37 lab=pgm_buf}
+C {lab_pin.sym} 300 560 0 0 {name=l38 lab=pgm_bar}
+C {lab_pin.sym} 340 590 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 340 560 0 1 {name=l40 lab=VSS}
+T {as MS4} 280 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 560 0 0 {name=MH
 L=4
 W=1
 nf=1
@@ -190,12 +209,12 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 340 590 0 1 {name=l37 lab=drive}
-C {lab_pin.sym} 300 560 0 0 {name=l38 lab=VSS}
-C {lab_pin.sym} 340 530 0 1 {name=l39 lab=VPP}
-C {lab_pin.sym} 340 560 0 1 {name=l40 lab=VPP}
-T {weak hold, W 1 L 4: pulls the driver gate to VPP within 0.1 us once MG lets go} 280 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 560 0 0 {name=MG
+C {lab_pin.sym} 660 590 0 1 {name=l41 lab=drive}
+C {lab_pin.sym} 620 560 0 0 {name=l42 lab=VSS}
+C {lab_pin.sym} 660 530 0 1 {name=l43 lab=VPP}
+C {lab_pin.sym} 660 560 0 1 {name=l44 lab=VPP}
+T {weak hold, W 1 L 4: pulls the driver gate to VPP within 0.1 us once MG lets go} 600 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 560 0 0 {name=MG
 L=0.5
 W=2
 nf=1
@@ -209,31 +228,31 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 660 530 0 1 {name=l41 lab=pull}
-C {lab_pin.sym} 620 560 0 0 {name=l42 lab=pgm_buf}
-C {lab_pin.sym} 660 590 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 660 560 0 1 {name=l44 lab=VSS}
-T {pull-down, gate on the VDD side: with MC overpowers MH about 10 times at ss_hot} 600 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 560 0 0 {name=MC
-L=0.5
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 980 530 0 1 {name=l45 lab=drive}
-C {lab_pin.sym} 940 560 0 0 {name=l46 lab=VDD}
-C {lab_pin.sym} 980 590 0 1 {name=l47 lab=pull}
+C {lab_pin.sym} 980 530 0 1 {name=l45 lab=pull}
+C {lab_pin.sym} 940 560 0 0 {name=l46 lab=pgm_buf}
+C {lab_pin.sym} 980 590 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 980 560 0 1 {name=l48 lab=VSS}
-T {cascode on VDD: keeps the VPP swing of drive off pgm_buf, and opens when VDD falls} 920 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 840 0 0 {name=MD
+T {pull-down, gate on the VDD side: with MC overpowers MH about 10 times at ss_hot} 920 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 840 0 0 {name=MC
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 20 810 0 1 {name=l49 lab=drive}
+C {lab_pin.sym} -20 840 0 0 {name=l50 lab=VDD}
+C {lab_pin.sym} 20 870 0 1 {name=l51 lab=pull}
+C {lab_pin.sym} 20 840 0 1 {name=l52 lab=VSS}
+T {cascode on VDD: keeps the VPP swing of drive off pgm_buf, and opens when VDD falls} -40 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 840 0 0 {name=MD
 L=0.5
 W=98
 nf=14
@@ -247,11 +266,11 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 20 870 0 1 {name=l49 lab=FUSE}
-C {lab_pin.sym} -20 840 0 0 {name=l50 lab=drive}
-C {lab_pin.sym} 20 810 0 1 {name=l51 lab=VPP}
-C {lab_pin.sym} 20 840 0 1 {name=l52 lab=VPP}
-T {W 98 L 0.5: 6 to 20 mA into 250 Ohm at ss_hot and 100 Ohm at ff_cold} -40 900 0 0 0.2 0.2 {}
+C {lab_pin.sym} 340 870 0 1 {name=l53 lab=FUSE}
+C {lab_pin.sym} 300 840 0 0 {name=l54 lab=drive}
+C {lab_pin.sym} 340 810 0 1 {name=l55 lab=VPP}
+C {lab_pin.sym} 340 840 0 1 {name=l56 lab=VPP}
+T {W 98 L 0.5: 6 to 20 mA into 250 Ohm at ss_hot and 100 Ohm at ff_cold} 280 900 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=VPP}

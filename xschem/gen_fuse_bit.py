@@ -17,6 +17,12 @@ bit.mos('MS4', 'nfet_01v8', 'sel_buf', 'sel_bar', 'VSS', 'VSS', 3, 0.15, 2,
 bit.mos('MR', 'nfet_g5v0d10v5', 'FUSE', 'sel_buf', 'SL', 'VSS', 100, 0.5, 10,
         'thick oxide: FUSE rises to VPP in a pulse; W 100 L 0.5 is about 92 Ohm at ss_hot')
 
+# IDLE BLEED
+# The off driver leaks from VPP at 125 C and floats an open fuse up, and the read switch's gate kicks
+# it further when the bit is selected. The bleed holds an idle fuse at VSS and is off in a read.
+bit.mos('MB', 'nfet_g5v0d10v5', 'FUSE', 'sel_bar', 'VSS', 'VSS', 1, 4, 1,
+        'weak, W 1 L 4: tens of uA at most beside the mA of a pulse')
+
 # PROGRAM BUFFER
 bit.mos('MP1', 'pfet_01v8', 'pgm_bar', 'PGM', 'VDD', 'VDD', 0.84, 0.35, 1,
         'narrow: a slow pgm_bar edge keeps the kick on pgm_buf inside the rails')
