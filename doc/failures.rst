@@ -396,8 +396,9 @@ switch, and peaks at 0.302 V.
 A weak thick-oxide NMOS (W 1 L 4) from ``FUSE`` to ``VSS``, on while the bit is idle, holds an idle
 fuse near ``VSS``. Added with its gate on ``sel_bar`` to the generated netlist of ``fuse_bit`` in a
 scratch run of the same bench at ff_hot, it gave a peak of 0.299 V and left 1.3 mV on the idle open
-fuse. It is now device MB of ``fuse_bit``, gated by ``sel_bar``, and the bench gives a peak of 0.297 V
-and 1.4 mV on the idle open fuse at ff_hot. Its gate stays high in a pulse, since ``SEL`` is low
-then, and it draws tens of uA at most beside the 6 to 20 mA of the pulse. The program rows at ff_cold
-are unchanged by it (17.38 mA into 100 Ohm, ``signoff sim signoff/fuse_bank32.toml program --corner
-ff_cold``, schematic).
+fuse. It is now device MB of ``fuse_bit``, gated by ``sel_bar``. At W 1 L 4 its gate loaded ``sel_bar`` so
+much that the node was stranded 0.442 V above a collapsing ``VDD`` in ``prog_supply`` at ss_cold, so
+it is W 0.42 L 1. The bench then gives a peak of 0.342 V and 1.6 mV on the idle open fuse at ff_hot
+(``signoff sim signoff/fuse_bank32.toml fuse_stress --corner ff_hot``, schematic), and
+``thin_oxide_prog_supply`` is back at 0.360 V. Its gate stays high in a pulse, since ``SEL`` is low
+then, and it draws about 10 uA beside the 6 to 20 mA of the pulse.

@@ -101,8 +101,8 @@ C {lab_pin.sym} 20 310 0 1 {name=l19 lab=SL}
 C {lab_pin.sym} 20 280 0 1 {name=l20 lab=VSS}
 T {thick oxide: FUSE rises to VPP in a pulse; W 100 L 0.5 is about 92 Ohm at ss_hot} -40 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 280 0 0 {name=MB
-L=4
-W=1
+L=1
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -118,7 +118,7 @@ C {lab_pin.sym} 340 250 0 1 {name=l21 lab=FUSE}
 C {lab_pin.sym} 300 280 0 0 {name=l22 lab=sel_bar}
 C {lab_pin.sym} 340 310 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 340 280 0 1 {name=l24 lab=VSS}
-T {weak, W 1 L 4: tens of uA at most beside the mA of a pulse} 280 340 0 0 0.2 0.2 {}
+T {W 0.42 L 1: a small gate on sel_bar; about 10 uA in a pulse beside its mA} 280 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 280 0 0 {name=MP1
 L=0.35
 W=0.84

@@ -20,8 +20,8 @@ bit.mos('MR', 'nfet_g5v0d10v5', 'FUSE', 'sel_buf', 'SL', 'VSS', 100, 0.5, 10,
 # IDLE BLEED
 # The off driver leaks from VPP at 125 C and floats an open fuse up, and the read switch's gate kicks
 # it further when the bit is selected. The bleed holds an idle fuse at VSS and is off in a read.
-bit.mos('MB', 'nfet_g5v0d10v5', 'FUSE', 'sel_bar', 'VSS', 'VSS', 1, 4, 1,
-        'weak, W 1 L 4: tens of uA at most beside the mA of a pulse')
+bit.mos('MB', 'nfet_g5v0d10v5', 'FUSE', 'sel_bar', 'VSS', 'VSS', 0.42, 1, 1,
+        'W 0.42 L 1: a small gate on sel_bar; about 10 uA in a pulse beside its mA')
 
 # PROGRAM BUFFER
 bit.mos('MP1', 'pfet_01v8', 'pgm_bar', 'PGM', 'VDD', 'VDD', 0.84, 0.35, 1,
