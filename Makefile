@@ -98,11 +98,18 @@ crossing_benches_fuse_bias := bias_vtrip
 crossing_benches_fuse_switch := switch_ron
 crossing_benches_fuse_buf := buf_delay
 crossing_benches_fuse_latch := latch_strobe
-CROSSING_CONFIGS := fuse_macro fuse_sense fuse_ladder fuse_schmitt fuse_bias fuse_switch fuse_buf fuse_latch
+crossing_benches_fuse_bank32 := trip strobe fuse_stress powerdown bias_startup switch_hv_ron vppdet program prog_supply \
+  --samples 0
+bank_crossings := ss_cold_1v98_vpp36 ff_hot_1v62_vpp30 ss_rclow_cold_vpp36 ss_rclow_hot_vpp36 ff_rchigh_cold_vpp30 \
+  ff_rchigh_hot_vpp30
+comma := ,
+crossing_corners_fuse_bank32 := $(subst $() ,$(comma),$(strip $(bank_crossings)))
+CROSSING_CONFIGS := fuse_macro fuse_sense fuse_ladder fuse_schmitt fuse_bias fuse_switch fuse_buf fuse_latch fuse_bank32
 
 crossings: all
 	$(foreach config,$(CROSSING_CONFIGS),signoff sim signoff/crossings/$(config).toml $(crossing_benches_$(config)) \
-	  --corner $(CROSSING_CORNERS) -j $(CROSSING_CORES) --out build/signoff/crossings-$(config); \
+	  --corner $(or $(crossing_corners_$(config)),$(CROSSING_CORNERS)) -j $(CROSSING_CORES) \
+	  --out build/signoff/crossings-$(config); \
 	  echo $$? > build/signoff/crossings-$(config).status;)
 	$(PYTHON) tools/crossings_table.py $(foreach config,$(CROSSING_CONFIGS),signoff/crossings/$(config).toml:build/signoff/crossings-$(config)) \
 	  > build/crossings.rst

@@ -24,7 +24,12 @@ at each of them, outside CI, by ``make crossings`` (``signoff sim`` on the confi
   ``switch_ron``, ``buf_delay`` and ``latch_strobe``, the first two on 30 fixed-seed mismatch samples
   as in sign-off
 
-The core benches simulate ``fuse_read`` as one extracted cell.
+- the 32-bit bank, from schematics: ``trip``, ``strobe``, ``fuse_stress``, ``powerdown``,
+  ``bias_startup``, ``switch_hv_ron``, ``vppdet``, ``program`` and ``prog_supply``, at the same six
+  crossings with the program supply ``vpp`` at the other end of 3.0 to 3.6 V (3.6 V with slow
+  transistors, 3.0 V with fast ones, ``*_vpp36`` and ``*_vpp30``)
+
+The core benches of the 8-bit macro simulate ``fuse_read`` as one extracted cell.
 
 Every figure is judged against the row of the sign-off configuration, and a miss is listed as it
 came out. This page is written by ``tools/crossings_table.py`` from those runs.
