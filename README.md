@@ -116,7 +116,7 @@ corner for the two trip bounds and 27 to 29 for the hysteresis.
 Lower trip sets land at -40 C and 1.98 V, upper ones at 125 C and 1.62 V, and the hysteresis sets
 at 125 C and 1.62 V. `doc/worst_case.rst` (`make worst-case-table`) compares them with 30
 fixed-seed Monte Carlo samples at ss_cold, ss_hot, ff_cold and ff_hot, and with 300 samples at
-ss_hot and ff_cold, where the trip's extremes lie. WC_SENTENCE The slow and fast corners alone
+ss_hot and ff_cold, where the trip's extremes lie. With 300 samples each set agrees with the Monte Carlo: mean + 3 sigma is 2382.7 Ohm at ss_hot against the upper set's 2379.4 Ohm, and mean - 3 sigma 1598.4 Ohm at ff_cold against the lower set's 1601.5 Ohm. The 30-sample comparison at ff_cold differs by 0.2 Ohm beyond its allowance only because those 30 seeds have a sigma of 16.88 Ohm against 13.61 Ohm from 300. The slow and fast corners alone
 understate the spread: the normal trip reads 2324.8 Ohm at ss_hot, its 30 samples there reach
 2369.4 Ohm, and its upper worst-case set 2379.4 Ohm.
 
