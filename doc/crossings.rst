@@ -17,7 +17,12 @@ at each of them, outside CI, by ``make crossings`` (``signoff sim`` on the confi
   ``switch_ron``, ``buf_delay`` and ``latch_strobe``, the first two on 30 fixed-seed mismatch samples
   as in sign-off
 
-The core benches simulate ``fuse_read`` as one extracted cell.
+- the 32-bit bank, from schematics: ``trip``, ``strobe``, ``fuse_stress``, ``powerdown``,
+  ``bias_startup``, ``switch_hv_ron``, ``vppdet``, ``program`` and ``prog_supply``, at the same six
+  crossings with the program supply ``vpp`` at the other end of 3.0 to 3.6 V (3.6 V with slow
+  transistors, 3.0 V with fast ones, ``*_vpp36`` and ``*_vpp30``)
+
+The core benches of the 8-bit macro simulate ``fuse_read`` as one extracted cell.
 
 Every figure is judged against the row of the sign-off configuration, and a miss is listed as it
 came out. This page is written by ``tools/crossings_table.py`` from those runs.
@@ -1020,4 +1025,1463 @@ Netlists extracted: ``fuse_latch``, ``sky130_fd_sc_hd__buf_2``.
      - 0.7063 ns
      - at most 3
      - layout
+     - met
+
+signoff/crossings/fuse_bank32.toml
+----------------------------------
+
+Netlists schematic: ``fuse_bias``, ``fuse_bit``, ``fuse_buf``, ``fuse_ladder``, ``fuse_latch``, ``fuse_schmitt``, ``fuse_sense``, ``fuse_switch_hv``, ``fuse_vppdet``, ``sky130_fd_sc_hd__buf_2``.
+
+``signoff sim`` exited with status 1 on this run, so a bench may have failed. Every figure that it printed is listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Values
+     - Least
+     - Greatest
+     - Limit
+     - Netlist
+     - Status
+   * - ``bias_startup``
+     - ff_hot_1v62_vpp30
+     - 3
+     - 0 us
+     - 0.1156 us
+     - at most 1
+     - schematic
+     - met
+   * - ``bias_startup``
+     - ff_rchigh_cold_vpp30
+     - 3
+     - 0 us
+     - 0.241 us
+     - at most 1
+     - schematic
+     - met
+   * - ``bias_startup``
+     - ff_rchigh_hot_vpp30
+     - 3
+     - 0 us
+     - 0.1609 us
+     - at most 1
+     - schematic
+     - met
+   * - ``bias_startup``
+     - ss_cold_1v98_vpp36
+     - 3
+     - 0 us
+     - 0.254 us
+     - at most 1
+     - schematic
+     - met
+   * - ``bias_startup``
+     - ss_rclow_cold_vpp36
+     - 3
+     - 0 us
+     - 0.1791 us
+     - at most 1
+     - schematic
+     - met
+   * - ``bias_startup``
+     - ss_rclow_hot_vpp36
+     - 3
+     - 0 us
+     - 0.1278 us
+     - at most 1
+     - schematic
+     - met
+   * - ``fuse_current_powerdown``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 0.0009251 uA
+     - 0.0009251 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_powerdown``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 3.224e-06 uA
+     - 3.224e-06 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_powerdown``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 0.0009243 uA
+     - 0.0009243 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_powerdown``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 3.928e-06 uA
+     - 3.928e-06 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_powerdown``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 3.928e-06 uA
+     - 3.928e-06 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_powerdown``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 0.0001656 uA
+     - 0.0001656 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vdd_fall``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 0.001227 uA
+     - 0.001227 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vdd_fall``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 0.002034 uA
+     - 0.002034 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vdd_fall``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 0.001364 uA
+     - 0.001364 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vdd_fall``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 0.001956 uA
+     - 0.001956 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vdd_fall``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 0.001589 uA
+     - 0.001589 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vdd_fall``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 0.001646 uA
+     - 0.001646 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vdd_lost_in_pulse``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 0.0009709 uA
+     - 0.0009709 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vdd_lost_in_pulse``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 0.0004188 uA
+     - 0.0004188 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vdd_lost_in_pulse``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 0.0009604 uA
+     - 0.0009604 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vdd_lost_in_pulse``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 0.0001904 uA
+     - 0.0001904 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vdd_lost_in_pulse``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 7.987e-05 uA
+     - 7.987e-05 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vdd_lost_in_pulse``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 0.0001968 uA
+     - 0.0001968 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vdd_ramp``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 0.009498 uA
+     - 0.009498 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vdd_ramp``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 0.0221 uA
+     - 0.0221 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vdd_ramp``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 0.01236 uA
+     - 0.01236 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vdd_ramp``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 0.02914 uA
+     - 0.02914 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vdd_ramp``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 0.02386 uA
+     - 0.02386 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vdd_ramp``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 0.01443 uA
+     - 0.01443 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vpp_ramp``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 0.1724 uA
+     - 0.1724 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vpp_ramp``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 0.1918 uA
+     - 0.1918 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vpp_ramp``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 0.1724 uA
+     - 0.1724 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vpp_ramp``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 0.2108 uA
+     - 0.2108 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vpp_ramp``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 0.2108 uA
+     - 0.2108 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_current_vpp_ramp``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 0.1946 uA
+     - 0.1946 uA
+     - at most 100
+     - schematic
+     - met
+   * - ``fuse_voltage``
+     - ff_hot_1v62_vpp30
+     - 8
+     - 0.06492 V
+     - 0.3197 V
+     - at most 0.4
+     - schematic
+     - met
+   * - ``fuse_voltage``
+     - ff_rchigh_cold_vpp30
+     - 8
+     - 0.1063 V
+     - 0.358 V
+     - at most 0.4
+     - schematic
+     - met
+   * - ``fuse_voltage``
+     - ff_rchigh_hot_vpp30
+     - 8
+     - 0.1049 V
+     - 0.3317 V
+     - at most 0.4
+     - schematic
+     - met
+   * - ``fuse_voltage``
+     - ss_cold_1v98_vpp36
+     - 8
+     - 0.09329 V
+     - 0.3584 V
+     - at most 0.4
+     - schematic
+     - met
+   * - ``fuse_voltage``
+     - ss_rclow_cold_vpp36
+     - 8
+     - 0.07052 V
+     - 0.3267 V
+     - at most 0.4
+     - schematic
+     - met
+   * - ``fuse_voltage``
+     - ss_rclow_hot_vpp36
+     - 8
+     - 0.06298 V
+     - 0.32 V
+     - at most 0.4
+     - schematic
+     - met
+   * - ``no_blow_with_vpp_at_vdd``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 0 
+     - 0 
+     - at most 0
+     - schematic
+     - met
+   * - ``no_blow_with_vpp_at_vdd``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 0 
+     - 0 
+     - at most 0
+     - schematic
+     - met
+   * - ``no_blow_with_vpp_at_vdd``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 0 
+     - 0 
+     - at most 0
+     - schematic
+     - met
+   * - ``no_blow_with_vpp_at_vdd``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 0 
+     - 0 
+     - at most 0
+     - schematic
+     - met
+   * - ``no_blow_with_vpp_at_vdd``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 0 
+     - 0 
+     - at most 0
+     - schematic
+     - met
+   * - ``no_blow_with_vpp_at_vdd``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 0 
+     - 0 
+     - at most 0
+     - schematic
+     - met
+   * - ``powerdown_current``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 0.357 uA
+     - 0.357 uA
+     - at most 5
+     - schematic
+     - met
+   * - ``powerdown_current``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 0.0008131 uA
+     - 0.0008131 uA
+     - at most 5
+     - schematic
+     - met
+   * - ``powerdown_current``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 0.4435 uA
+     - 0.4435 uA
+     - at most 5
+     - schematic
+     - met
+   * - ``powerdown_current``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 0.0009185 uA
+     - 0.0009185 uA
+     - at most 5
+     - schematic
+     - met
+   * - ``powerdown_current``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 0.0006305 uA
+     - 0.0006305 uA
+     - at most 5
+     - schematic
+     - met
+   * - ``powerdown_current``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 0.02813 uA
+     - 0.02813 uA
+     - at most 5
+     - schematic
+     - met
+   * - ``program_blow_100``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 1 
+     - 1 
+     - at least 1
+     - schematic
+     - met
+   * - ``program_blow_100``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 1 
+     - 1 
+     - at least 1
+     - schematic
+     - met
+   * - ``program_blow_100``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 1 
+     - 1 
+     - at least 1
+     - schematic
+     - met
+   * - ``program_blow_100``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 1 
+     - 1 
+     - at least 1
+     - schematic
+     - met
+   * - ``program_blow_100``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 1 
+     - 1 
+     - at least 1
+     - schematic
+     - met
+   * - ``program_blow_100``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 1 
+     - 1 
+     - at least 1
+     - schematic
+     - met
+   * - ``program_blow_250``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 1 
+     - 1 
+     - at least 1
+     - schematic
+     - met
+   * - ``program_blow_250``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 1 
+     - 1 
+     - at least 1
+     - schematic
+     - met
+   * - ``program_blow_250``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 1 
+     - 1 
+     - at least 1
+     - schematic
+     - met
+   * - ``program_blow_250``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 1 
+     - 1 
+     - at least 1
+     - schematic
+     - met
+   * - ``program_blow_250``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 1 
+     - 1 
+     - at least 1
+     - schematic
+     - met
+   * - ``program_blow_250``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 1 
+     - 1 
+     - at least 1
+     - schematic
+     - met
+   * - ``program_current_100``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 10.3 mA
+     - 10.3 mA
+     - 6 to 20
+     - schematic
+     - met
+   * - ``program_current_100``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 12.54 mA
+     - 12.54 mA
+     - 6 to 20
+     - schematic
+     - met
+   * - ``program_current_100``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 10.38 mA
+     - 10.38 mA
+     - 6 to 20
+     - schematic
+     - met
+   * - ``program_current_100``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 15.75 mA
+     - 15.75 mA
+     - 6 to 20
+     - schematic
+     - met
+   * - ``program_current_100``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 15.5 mA
+     - 15.5 mA
+     - 6 to 20
+     - schematic
+     - met
+   * - ``program_current_100``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 12.61 mA
+     - 12.61 mA
+     - 6 to 20
+     - schematic
+     - met
+   * - ``program_current_250``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 7.755 mA
+     - 7.755 mA
+     - 6 to 20
+     - schematic
+     - met
+   * - ``program_current_250``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 8.872 mA
+     - 8.872 mA
+     - 6 to 20
+     - schematic
+     - met
+   * - ``program_current_250``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 7.779 mA
+     - 7.779 mA
+     - 6 to 20
+     - schematic
+     - met
+   * - ``program_current_250``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 10.87 mA
+     - 10.87 mA
+     - 6 to 20
+     - schematic
+     - met
+   * - ``program_current_250``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 10.83 mA
+     - 10.83 mA
+     - 6 to 20
+     - schematic
+     - met
+   * - ``program_current_250``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 9.465 mA
+     - 9.465 mA
+     - 6 to 20
+     - schematic
+     - met
+   * - ``program_peak_current``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 10.3 mA
+     - 10.3 mA
+     - at most 25
+     - schematic
+     - met
+   * - ``program_peak_current``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 12.55 mA
+     - 12.55 mA
+     - at most 25
+     - schematic
+     - met
+   * - ``program_peak_current``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 10.38 mA
+     - 10.38 mA
+     - at most 25
+     - schematic
+     - met
+   * - ``program_peak_current``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 15.77 mA
+     - 15.77 mA
+     - at most 25
+     - schematic
+     - met
+   * - ``program_peak_current``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 15.54 mA
+     - 15.54 mA
+     - at most 25
+     - schematic
+     - met
+   * - ``program_peak_current``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 12.68 mA
+     - 12.68 mA
+     - at most 25
+     - schematic
+     - met
+   * - ``pulse_with_vpp_at_vdd``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 2.652 mA
+     - 2.652 mA
+     - at most 5
+     - schematic
+     - met
+   * - ``pulse_with_vpp_at_vdd``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 4.747 mA
+     - 4.747 mA
+     - at most 5
+     - schematic
+     - met
+   * - ``pulse_with_vpp_at_vdd``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 4.441 mA
+     - 4.441 mA
+     - at most 5
+     - schematic
+     - met
+   * - ``pulse_with_vpp_at_vdd``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 3.766 mA
+     - 3.766 mA
+     - at most 5
+     - schematic
+     - met
+   * - ``pulse_with_vpp_at_vdd``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 1.634 mA
+     - 1.634 mA
+     - at most 5
+     - schematic
+     - met
+   * - ``pulse_with_vpp_at_vdd``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 2.005 mA
+     - 2.005 mA
+     - at most 5
+     - schematic
+     - met
+   * - ``ref_sat_margin``
+     - ff_hot_1v62_vpp30
+     - 3
+     - 0.4225 V
+     - 0.5833 V
+     - at least 0.05
+     - schematic
+     - met
+   * - ``ref_sat_margin``
+     - ff_rchigh_cold_vpp30
+     - 3
+     - 0.7226 V
+     - 0.8465 V
+     - at least 0.05
+     - schematic
+     - met
+   * - ``ref_sat_margin``
+     - ff_rchigh_hot_vpp30
+     - 3
+     - 0.8772 V
+     - 1.029 V
+     - at least 0.05
+     - schematic
+     - met
+   * - ``ref_sat_margin``
+     - ss_cold_1v98_vpp36
+     - 3
+     - 0.5703 V
+     - 0.6879 V
+     - at least 0.05
+     - schematic
+     - met
+   * - ``ref_sat_margin``
+     - ss_rclow_cold_vpp36
+     - 3
+     - 0.1528 V
+     - 0.2761 V
+     - at least 0.05
+     - schematic
+     - met
+   * - ``ref_sat_margin``
+     - ss_rclow_hot_vpp36
+     - 3
+     - 0.2636 V
+     - 0.419 V
+     - at least 0.05
+     - schematic
+     - met
+   * - ``strobe_to_valid``
+     - ff_hot_1v62_vpp30
+     - 3
+     - 0.53 ns
+     - 15.84 ns
+     - at most 40
+     - schematic
+     - met
+   * - ``strobe_to_valid``
+     - ff_rchigh_cold_vpp30
+     - 3
+     - 0.352 ns
+     - 22.04 ns
+     - at most 40
+     - schematic
+     - met
+   * - ``strobe_to_valid``
+     - ff_rchigh_hot_vpp30
+     - 3
+     - 0.394 ns
+     - 26.71 ns
+     - at most 40
+     - schematic
+     - met
+   * - ``strobe_to_valid``
+     - ss_cold_1v98_vpp36
+     - 3
+     - 0.497 ns
+     - 23.25 ns
+     - at most 40
+     - schematic
+     - met
+   * - ``strobe_to_valid``
+     - ss_rclow_cold_vpp36
+     - 3
+     - 0.821 ns
+     - 14.78 ns
+     - at most 40
+     - schematic
+     - met
+   * - ``strobe_to_valid``
+     - ss_rclow_hot_vpp36
+     - 3
+     - 0.783 ns
+     - 16.83 ns
+     - at most 40
+     - schematic
+     - met
+   * - ``switch_hv_ron``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 71.95 Ohm
+     - 71.95 Ohm
+     - at most 100
+     - schematic
+     - met
+   * - ``switch_hv_ron``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 30.46 Ohm
+     - 30.46 Ohm
+     - at most 100
+     - schematic
+     - met
+   * - ``switch_hv_ron``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 51.33 Ohm
+     - 51.33 Ohm
+     - at most 100
+     - schematic
+     - met
+   * - ``switch_hv_ron``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 35.9 Ohm
+     - 35.9 Ohm
+     - at most 100
+     - schematic
+     - met
+   * - ``switch_hv_ron``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 60.07 Ohm
+     - 60.07 Ohm
+     - at most 100
+     - schematic
+     - met
+   * - ``switch_hv_ron``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 89.95 Ohm
+     - 89.95 Ohm
+     - at most 100
+     - schematic
+     - met
+   * - ``thin_oxide_prog_supply``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 0.1697 V
+     - 0.1697 V
+     - at most 0.3
+     - schematic
+     - met
+   * - ``thin_oxide_prog_supply``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 0.3211 V
+     - 0.3211 V
+     - at most 0.3
+     - schematic
+     - MISSED
+   * - ``thin_oxide_prog_supply``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 0.1766 V
+     - 0.1766 V
+     - at most 0.3
+     - schematic
+     - met
+   * - ``thin_oxide_prog_supply``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 0.3642 V
+     - 0.3642 V
+     - at most 0.3
+     - schematic
+     - MISSED
+   * - ``thin_oxide_prog_supply``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 0.3596 V
+     - 0.3596 V
+     - at most 0.3
+     - schematic
+     - MISSED
+   * - ``thin_oxide_prog_supply``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 0.2126 V
+     - 0.2126 V
+     - at most 0.3
+     - schematic
+     - met
+   * - ``thin_oxide_program``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 0.0442 V
+     - 0.0442 V
+     - at most 0.3
+     - schematic
+     - met
+   * - ``thin_oxide_program``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 0.0573 V
+     - 0.0573 V
+     - at most 0.3
+     - schematic
+     - met
+   * - ``thin_oxide_program``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 0.0528 V
+     - 0.0528 V
+     - at most 0.3
+     - schematic
+     - met
+   * - ``thin_oxide_program``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 0.0691 V
+     - 0.0691 V
+     - at most 0.3
+     - schematic
+     - met
+   * - ``thin_oxide_program``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 0.115 V
+     - 0.115 V
+     - at most 0.3
+     - schematic
+     - met
+   * - ``thin_oxide_program``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 0.0504 V
+     - 0.0504 V
+     - at most 0.3
+     - schematic
+     - met
+   * - ``trip_margin_high``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 3061 Ohm
+     - 3061 Ohm
+     - 2625 to 4375
+     - schematic
+     - met
+   * - ``trip_margin_high``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 3772 Ohm
+     - 3772 Ohm
+     - 2625 to 4375
+     - schematic
+     - met
+   * - ``trip_margin_high``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 3965 Ohm
+     - 3965 Ohm
+     - 2625 to 4375
+     - schematic
+     - met
+   * - ``trip_margin_high``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 3788 Ohm
+     - 3788 Ohm
+     - 2625 to 4375
+     - schematic
+     - met
+   * - ``trip_margin_high``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 2928 Ohm
+     - 2928 Ohm
+     - 2625 to 4375
+     - schematic
+     - met
+   * - ``trip_margin_high``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 3076 Ohm
+     - 3076 Ohm
+     - 2625 to 4375
+     - schematic
+     - met
+   * - ``trip_margin_low``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 890.8 Ohm
+     - 890.8 Ohm
+     - 750 to 1250
+     - schematic
+     - met
+   * - ``trip_margin_low``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 1086 Ohm
+     - 1086 Ohm
+     - 750 to 1250
+     - schematic
+     - met
+   * - ``trip_margin_low``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 1142 Ohm
+     - 1142 Ohm
+     - 750 to 1250
+     - schematic
+     - met
+   * - ``trip_margin_low``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 1089 Ohm
+     - 1089 Ohm
+     - 750 to 1250
+     - schematic
+     - met
+   * - ``trip_margin_low``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 849.2 Ohm
+     - 849.2 Ohm
+     - 750 to 1250
+     - schematic
+     - met
+   * - ``trip_margin_low``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 897.5 Ohm
+     - 897.5 Ohm
+     - 750 to 1250
+     - schematic
+     - met
+   * - ``trip_normal``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 1760 Ohm
+     - 1760 Ohm
+     - 1500 to 2500
+     - schematic
+     - met
+   * - ``trip_normal``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 2162 Ohm
+     - 2162 Ohm
+     - 1500 to 2500
+     - schematic
+     - met
+   * - ``trip_normal``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 2275 Ohm
+     - 2275 Ohm
+     - 1500 to 2500
+     - schematic
+     - met
+   * - ``trip_normal``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 2169 Ohm
+     - 2169 Ohm
+     - 1500 to 2500
+     - schematic
+     - met
+   * - ``trip_normal``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 1678 Ohm
+     - 1678 Ohm
+     - 1500 to 2500
+     - schematic
+     - met
+   * - ``trip_normal``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 1768 Ohm
+     - 1768 Ohm
+     - 1500 to 2500
+     - schematic
+     - met
+   * - ``unselected_fuse``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 0.01011 mV
+     - 0.01011 mV
+     - at most 50
+     - schematic
+     - met
+   * - ``unselected_fuse``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 0.004804 mV
+     - 0.004804 mV
+     - at most 50
+     - schematic
+     - met
+   * - ``unselected_fuse``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 0.008108 mV
+     - 0.008108 mV
+     - at most 50
+     - schematic
+     - met
+   * - ``unselected_fuse``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 0.01024 mV
+     - 0.01024 mV
+     - at most 50
+     - schematic
+     - met
+   * - ``unselected_fuse``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 0.0007011 mV
+     - 0.0007011 mV
+     - at most 50
+     - schematic
+     - met
+   * - ``unselected_fuse``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 0.006288 mV
+     - 0.006288 mV
+     - at most 50
+     - schematic
+     - met
+   * - ``vppdet_disabled_current``
+     - ff_hot_1v62_vpp30
+     - 2
+     - 18.03 nA
+     - 19.19 nA
+     - at most 100
+     - schematic
+     - met
+   * - ``vppdet_disabled_current``
+     - ff_rchigh_cold_vpp30
+     - 2
+     - 0.5143 nA
+     - 0.5662 nA
+     - at most 100
+     - schematic
+     - met
+   * - ``vppdet_disabled_current``
+     - ff_rchigh_hot_vpp30
+     - 2
+     - 18.03 nA
+     - 19.19 nA
+     - at most 100
+     - schematic
+     - met
+   * - ``vppdet_disabled_current``
+     - ss_cold_1v98_vpp36
+     - 2
+     - 0.5741 nA
+     - 0.5803 nA
+     - at most 100
+     - schematic
+     - met
+   * - ``vppdet_disabled_current``
+     - ss_rclow_cold_vpp36
+     - 2
+     - 0.5758 nA
+     - 0.5809 nA
+     - at most 100
+     - schematic
+     - met
+   * - ``vppdet_disabled_current``
+     - ss_rclow_hot_vpp36
+     - 2
+     - 2.787 nA
+     - 2.844 nA
+     - at most 100
+     - schematic
+     - met
+   * - ``vppdet_low_at_vdd``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 0 
+     - 0 
+     - at most 0
+     - schematic
+     - met
+   * - ``vppdet_low_at_vdd``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 0 
+     - 0 
+     - at most 0
+     - schematic
+     - met
+   * - ``vppdet_low_at_vdd``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 0 
+     - 0 
+     - at most 0
+     - schematic
+     - met
+   * - ``vppdet_low_at_vdd``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 0 
+     - 0 
+     - at most 0
+     - schematic
+     - met
+   * - ``vppdet_low_at_vdd``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 0 
+     - 0 
+     - at most 0
+     - schematic
+     - met
+   * - ``vppdet_low_at_vdd``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 0 
+     - 0 
+     - at most 0
+     - schematic
+     - met
+   * - ``vppdet_low_disabled``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 0 
+     - 0 
+     - at most 0
+     - schematic
+     - met
+   * - ``vppdet_low_disabled``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 0 
+     - 0 
+     - at most 0
+     - schematic
+     - met
+   * - ``vppdet_low_disabled``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 0 
+     - 0 
+     - at most 0
+     - schematic
+     - met
+   * - ``vppdet_low_disabled``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 0 
+     - 0 
+     - at most 0
+     - schematic
+     - met
+   * - ``vppdet_low_disabled``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 0 
+     - 0 
+     - at most 0
+     - schematic
+     - met
+   * - ``vppdet_low_disabled``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 0 
+     - 0 
+     - at most 0
+     - schematic
+     - met
+   * - ``vppdet_trip``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 2.488 V
+     - 2.488 V
+     - 2.2 to 2.8
+     - schematic
+     - met
+   * - ``vppdet_trip``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 2.28 V
+     - 2.28 V
+     - 2.2 to 2.8
+     - schematic
+     - met
+   * - ``vppdet_trip``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 2.216 V
+     - 2.216 V
+     - 2.2 to 2.8
+     - schematic
+     - met
+   * - ``vppdet_trip``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 2.438 V
+     - 2.438 V
+     - 2.2 to 2.8
+     - schematic
+     - met
+   * - ``vppdet_trip``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 2.632 V
+     - 2.632 V
+     - 2.2 to 2.8
+     - schematic
+     - met
+   * - ``vppdet_trip``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 2.74 V
+     - 2.74 V
+     - 2.2 to 2.8
+     - schematic
+     - met
+   * - ``vppdet_trip_vdd_high``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 2.472 V
+     - 2.472 V
+     - 2.2 to 2.8
+     - schematic
+     - met
+   * - ``vppdet_trip_vdd_high``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 2.28 V
+     - 2.28 V
+     - 2.2 to 2.8
+     - schematic
+     - met
+   * - ``vppdet_trip_vdd_high``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 2.216 V
+     - 2.216 V
+     - 2.2 to 2.8
+     - schematic
+     - met
+   * - ``vppdet_trip_vdd_high``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 2.438 V
+     - 2.438 V
+     - 2.2 to 2.8
+     - schematic
+     - met
+   * - ``vppdet_trip_vdd_high``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 2.61 V
+     - 2.61 V
+     - 2.2 to 2.8
+     - schematic
+     - met
+   * - ``vppdet_trip_vdd_high``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 2.709 V
+     - 2.709 V
+     - 2.2 to 2.8
+     - schematic
+     - met
+   * - ``vppdet_trip_vdd_low``
+     - ff_hot_1v62_vpp30
+     - 1
+     - 2.488 V
+     - 2.488 V
+     - 2.2 to 2.8
+     - schematic
+     - met
+   * - ``vppdet_trip_vdd_low``
+     - ff_rchigh_cold_vpp30
+     - 1
+     - 2.288 V
+     - 2.288 V
+     - 2.2 to 2.8
+     - schematic
+     - met
+   * - ``vppdet_trip_vdd_low``
+     - ff_rchigh_hot_vpp30
+     - 1
+     - 2.226 V
+     - 2.226 V
+     - 2.2 to 2.8
+     - schematic
+     - met
+   * - ``vppdet_trip_vdd_low``
+     - ss_cold_1v98_vpp36
+     - 1
+     - 2.453 V
+     - 2.453 V
+     - 2.2 to 2.8
+     - schematic
+     - met
+   * - ``vppdet_trip_vdd_low``
+     - ss_rclow_cold_vpp36
+     - 1
+     - 2.632 V
+     - 2.632 V
+     - 2.2 to 2.8
+     - schematic
+     - met
+   * - ``vppdet_trip_vdd_low``
+     - ss_rclow_hot_vpp36
+     - 1
+     - 2.74 V
+     - 2.74 V
+     - 2.2 to 2.8
+     - schematic
      - met
