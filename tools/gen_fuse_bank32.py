@@ -1,4 +1,4 @@
-"""Types out the 32-bit bank core spice/fuse_bank32.spice and its bench rigs tb/bank_rig.spice and tb/bank_seq_rig.spice."""
+"""Types out the 32-bit bank core spice/fuse_bank32.spice and its bench rigs in tb/, for reading and for programming."""
 
 import os
 import sys
@@ -119,37 +119,51 @@ def bank():
     return lines
 
 
-def rig():
+def rig(program=False):
     controls = [f"sel{index}" for index in range(BITS)] + ["tap_lo", "tap_nom", "tap_hi", "pd", "srst", "strobe"]
+    if program:
+        controls += [f"pgm{index}" for index in range(BITS)] + ["vppdet_en"]
     lines = [
         "* Drivers and loads around the 32-bit bank, fed at the nodes l_* by the logic or by the bench.",
         GENERATED,
         "* The core is supplied from vdda, the logic from vddl and the program supply from vpp.",
         "",
-        "* SUPPLY",
-        "* VPP at its corner value. PGM is held low and the detector off, since these benches read.",
-        "vvpp vpp 0 {vpp}",
-        "vl_vppdet_en VPPDET_EN 0 0",
-        "",
+    ]
+    if program:
+        lines += ["* The bench drives vpp, and PGM and VPPDET_EN come from the logic like the select lines.", ""]
+    else:
+        lines += [
+            "* SUPPLY",
+            "* VPP at its corner value. PGM is held low and the detector off, since these benches read.",
+            "vvpp vpp 0 {vpp}",
+            "vl_vppdet_en VPPDET_EN 0 0",
+            "",
+        ]
+    lines += [
         "* DRIVERS",
         "* One kit buffer for each control pin, as the synthesised logic drives it, then the route to the bank.",
     ]
     for pin in controls:
         lines.append(f"xdrv_{pin} l_{pin} 0 0 vddl vddl {pin.upper()} sky130_fd_sc_hd__buf_2")
-    lines += ["", "* ROUTES FROM THE LOGIC", "* About 100 um each, estimated, and the select lines about 300 um across the array."]
+    lines += ["", "* ROUTES FROM THE LOGIC"]
+    if program:
+        lines.append("* About 100 um each, estimated, and the select and program lines about 300 um across the array.")
+    else:
+        lines.append("* About 100 um each, estimated, and the select lines about 300 um across the array.")
     for pin in controls:
-        load = "60f" if pin.startswith("sel") else "20f"
+        load = "60f" if pin.startswith(("sel", "pgm")) else "20f"
         lines.append(f"cr_{pin} {pin.upper()} 0 {load}")
     lines.append("cr_dout DOUT 0 20f")
     lines += ["", "* FUSE ARRAY WIRING"]
     for index in range(BITS):
         lines.append(f"cf{index} FUSE{index} 0 50f")
+    program_lines = names("PGM") if program else " ".join("0" for _ in range(BITS))
     lines += [
         "",
         "* BANK",
         f"xdut vdda 0 vpp {names('FUSE')}",
         f"+ {names('SEL')}",
-        f"+ {' '.join('0' for _ in range(BITS))}",
+        f"+ {program_lines}",
         "+ VPPDET_EN VPP_OK TAP_LO TAP_NOM TAP_HI PD SRST STROBE DOUT fuse_bank32",
         "",
         "* DOUT INTO THE LOGIC",
@@ -160,28 +174,57 @@ def rig():
     return lines
 
 
-def seq_rig():
+def seq_rig(program=False):
     msb_first = list(range(BITS - 1, -1, -1))
     sel = " ".join(f"d_sel{index}" for index in msb_first)
     trim = " ".join(f"d_trim{index}" for index in msb_first)
     pgm = " ".join(f"d_pgm{index}" for index in msb_first)
     controls = [f"sel{index}" for index in range(BITS)] + ["tap_lo", "tap_nom", "tap_hi", "srst", "strobe"]
+    observed = [f"trim{index}" for index in range(BITS)] + ["valid"]
+    if program:
+        controls += [f"pgm{index}" for index in range(BITS)] + ["vppdet_en"]
+        observed += ["prog_busy", "prog_done", "prog_fail", "prog_refused"]
+        request = ["prog"] + [f"prog_addr{index}" for index in range(4, -1, -1)]
+        request += [f"prog_key{index}" for index in range(7, -1, -1)]
+        rig_name = "bank_prog_rig.spice"
+    else:
+        rig_name = "bank_rig.spice"
     lines = [
-        "* 32-bit sequencer in d_cosim between the tester's pins and the drivers of bank_rig.spice",
+        f"* 32-bit sequencer in d_cosim between the tester's pins and the drivers of {rig_name}",
         GENERATED,
         "",
         "* TESTER PINS INTO THE SEQUENCER",
-        "* The program request pins are held low, and VPP_OK comes from the bank.",
-        "atester [clk rst_n mode1 mode0 read dout_l VPP_OK] [d_clk d_rst_n d_mode1 d_mode0 d_read d_dout d_vpp_ok] tester_in",
-        ".model tester_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p",
-        "aprog_low d_low hold_low",
-        ".model hold_low d_pulldown load=1f",
-        "",
-        "* SEQUENCER",
-        "* Ports in the order of fuse_seq32: prog, prog_addr and prog_key low, pgm and vppdet_en unused.",
-        "aseq [d_clk d_rst_n d_mode1 d_mode0 d_read d_dout d_low",
-        f"+ {' '.join('d_low' for _ in range(5))}",
-        f"+ {' '.join('d_low' for _ in range(8))} d_vpp_ok]",
+    ]
+    if program:
+        lines += [
+            "* The program request comes from the tester, and VPP_OK from the bank.",
+            "atester [clk rst_n mode1 mode0 read dout_l VPP_OK]",
+            "+ [d_clk d_rst_n d_mode1 d_mode0 d_read d_dout d_vpp_ok] tester_in",
+            f"arequest [{' '.join(request)}]",
+            f"+ [{' '.join(f'd_{pin}' for pin in request)}] tester_in",
+            ".model tester_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p",
+            "",
+            "* SEQUENCER",
+            "* Ports in the order of fuse_seq32, vectors from their top bit.",
+            "aseq [d_clk d_rst_n d_mode1 d_mode0 d_read d_dout d_prog",
+            f"+ {' '.join(f'd_prog_addr{index}' for index in range(4, -1, -1))}",
+            f"+ {' '.join(f'd_prog_key{index}' for index in range(7, -1, -1))} d_vpp_ok]",
+        ]
+    else:
+        lines += [
+            "* The program request pins are held low, and VPP_OK comes from the bank.",
+            "atester [clk rst_n mode1 mode0 read dout_l VPP_OK] [d_clk d_rst_n d_mode1 d_mode0 d_read d_dout d_vpp_ok] tester_in",
+            ".model tester_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p",
+            "aprog_low d_low hold_low",
+            ".model hold_low d_pulldown load=1f",
+            "",
+            "* SEQUENCER",
+            "* Ports in the order of fuse_seq32: prog, prog_addr and prog_key low, pgm and vppdet_en unused.",
+            "aseq [d_clk d_rst_n d_mode1 d_mode0 d_read d_dout d_low",
+            f"+ {' '.join('d_low' for _ in range(5))}",
+            f"+ {' '.join('d_low' for _ in range(8))} d_vpp_ok]",
+        ]
+    lines += [
         f"+ [d_pd {sel} d_tap_hi d_tap_nom d_tap_lo d_srst d_strobe",
         f"+ {pgm}",
         "+ d_vppdet_en",
@@ -190,11 +233,16 @@ def seq_rig():
         '.model fuse_seq32 d_cosim simulation="ivlng" sim_args=["$ROOT/build/fuse_seq32.vvp"]',
         "",
         "* BRIDGES",
-        "* 200 ps edges into the kit's buffers; trim and valid are only observed.",
+    ]
+    if program:
+        lines.append("* 200 ps edges into the kit's buffers. trim, valid and the program status are only observed.")
+    else:
+        lines.append("* 200 ps edges into the kit's buffers; trim and valid are only observed.")
+    lines += [
         f"acontrol [d_pd {' '.join(f'd_{pin}' for pin in controls)}]",
         f"+ [l_pd {' '.join(f'l_{pin}' for pin in controls)}] logic_out",
-        f"aobserve [{' '.join(f'd_trim{index}' for index in range(BITS))} d_valid]",
-        f"+ [{' '.join(f'trim{index}' for index in range(BITS))} valid] logic_out",
+        f"aobserve [{' '.join(f'd_{pin}' for pin in observed)}]",
+        f"+ [{' '.join(observed)}] logic_out",
         ".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=200p t_fall=200p input_load=1f",
         "",
     ]
@@ -224,6 +272,8 @@ def main():
         os.path.join(ROOT, "spice", "fuse_bank32.spice"): bank(),
         os.path.join(ROOT, "tb", "bank_rig.spice"): rig(),
         os.path.join(ROOT, "tb", "bank_seq_rig.spice"): seq_rig(),
+        os.path.join(ROOT, "tb", "bank_prog_rig.spice"): rig(program=True),
+        os.path.join(ROOT, "tb", "bank_prog_seq_rig.spice"): seq_rig(program=True),
     }
     check = "--check" in sys.argv[1:]
     stale = []
