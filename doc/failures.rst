@@ -402,3 +402,22 @@ it is W 0.42 L 1. The bench then gives a peak of 0.342 V and 1.6 mV on the idle 
 (``signoff sim signoff/fuse_bank32.toml fuse_stress --corner ff_hot``, schematic), and
 ``thin_oxide_prog_supply`` is back at 0.360 V. Its gate stays high in a pulse, since ``SEL`` is low
 then, and it draws about 10 uA beside the 6 to 20 mA of the pulse.
+
+Bias start-up node kicked below VSS by the PD edge (fuse_bias, open)
+--------------------------------------------------------------------
+
+``program_verify`` is the first bench that runs ``sector_fuse.excursion`` on the whole bank, 761
+thin-oxide devices with the kit buffers of the rig. It gives 0.705 V below ``VSS`` at tt, 0.612 V at
+ss_hot and 0.741 V at ff_cold against the 0.3 V limit of ``thin_oxide_program_verify``
+(``signoff sim signoff/fuse_bank32.toml program_verify --corner CORNER``, schematic). The worst node is net ``x`` of ``fuse_bias``, at every
+release of ``PD``, after reset and again at the verify read, and it recovers in about 4 ns.
+
+While ``PD`` is high, M10 holds ``x`` at ``VSS``. When ``PD`` falls, M10 turns off and M8 is still off,
+because ``NB`` is at ``VSS``, so ``x`` floats. The falling gate of M7 (pfet_01v8, W 0.42 L 15) couples
+into it through its large gate area, and ``x`` falls until a drain junction clamps it. The gate of M9
+then sits about 2.5 V below its drain ``PB``, which is beyond the rating of a thin-oxide device for
+those few nanoseconds. The two-bit benches ``program`` and ``prog_supply`` hold no bias, so they never
+saw it. The same ``fuse_bias`` serves the 8-bit macro, whose read benches have no excursion figure.
+
+No fix has been tried. The next worst node of the bank is ``mid_n`` of ``fuse_schmitt`` at 0.284 V
+below ``VSS`` at tt, during the verify read. The row stays open in ``signoff/pending``.

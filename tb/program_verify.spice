@@ -74,7 +74,33 @@ vkey0 prog_key0 0 {vdd}
 set num_threads=1
 save vdda vpp valid PGM5 VPPDET_EN VPP_OK prog_busy prog_done prog_fail prog_refused xfuse5.current xfuse5.heat
 save FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 FUSE5 FUSE6 FUSE7 FUSE8 FUSE9 FUSE10 FUSE11 FUSE12 FUSE13 FUSE14 FUSE15 FUSE16 FUSE17 FUSE18 FUSE19 FUSE20 FUSE21 FUSE22 FUSE23 FUSE24 FUSE25 FUSE26 FUSE27 FUSE28 FUSE29 FUSE30 FUSE31
+
+* THIN-OXIDE NETS
+* Every net on a thin-oxide device, for sector_fuse.excursion. The kit buffers' inner net is a_27_47#.
+* The file takes this list rather than all, which would repeat the time scale as a column.
+set probes = ( vdda vddl l_pd l_srst l_strobe l_tap_hi l_tap_lo l_tap_nom l_vppdet_en pd srst strobe tap_hi )
+set probes = ( $probes tap_lo tap_nom vppdet_en vpp_ok dout dout_l xrcv.a_27_47# xdrv_pd.a_27_47# )
+set probes = ( $probes xdrv_srst.a_27_47# xdrv_strobe.a_27_47# xdrv_tap_hi.a_27_47# xdrv_tap_lo.a_27_47# )
+set probes = ( $probes xdrv_tap_nom.a_27_47# xdrv_vppdet_en.a_27_47# xdut.out xdut.out_n xdut.pd_bar )
+set probes = ( $probes xdut.pd_buf xdut.rl xdut.sl xdut.srst_bar xdut.srst_buf xdut.strobe_bar xdut.strobe_buf )
+set probes = ( $probes xdut.tap_hi_bar xdut.tap_hi_buf xdut.tap_lo_bar xdut.tap_lo_buf xdut.tap_nom_bar )
+set probes = ( $probes xdut.tap_nom_buf xdut.vclamp xdut.xbias.cg xdut.xbias.nb xdut.xbias.nr xdut.xbias.pb )
+set probes = ( $probes xdut.xbias.x xdut.xlatch.enb xdut.xlatch.keep xdut.xlatch.out_b xdut.xlatch.store )
+set probes = ( $probes xdut.xlatch.store_b xdut.xschmitt.mid_n xdut.xschmitt.mid_p xdut.xsense.mg )
+set probes = ( $probes xdut.xvppdet.en_bar xdut.xvppdet.en_buf xdut.xvppdet.nor_mid xdut.xvppdet.ok_bar )
+let k = 0
+while k lt 32
+  set bit = $&k
+  set probes = ( $probes sel{$bit} pgm{$bit} l_sel{$bit} l_pgm{$bit} xdrv_sel{$bit}.a_27_47# xdrv_pgm{$bit}.a_27_47# )
+  set probes = ( $probes xdut.xbit{$bit}.sel_bar xdut.xbit{$bit}.sel_buf xdut.xbit{$bit}.pgm_bar xdut.xbit{$bit}.pgm_buf )
+  let k = k + 1
+end
+save $probes
 run
+
+set wr_vecnames
+set wr_singlescale
+wrdata excursion_program_verify.txt $probes
 
 let vhalf = 0.5 * mean(vdda)
 let last = length(time) - 1
