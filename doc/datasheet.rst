@@ -756,7 +756,153 @@ CI run gave:
 
 Lower trip sets land at -40 C and 1.98 V and upper ones at 125 C and 1.62 V. ``doc/worst_case.rst``
 (``make worst-case-table``) compares them with 30 fixed-seed samples at the four outer corners and
-with 300 samples at ss_hot and ff_cold. WC_SENTENCE
+with 300 samples at ss_hot and ff_cold. With 300 samples each set agrees
+with the Monte Carlo: mean + 3 sigma is 2382.7 Ohm at ss_hot against the upper set's 2379.4 Ohm, and
+mean - 3 sigma 1598.4 Ohm at ff_cold against the lower set's 1601.5 Ohm. The 30-sample comparison at
+ff_cold differs by 0.2 Ohm beyond its allowance, because those 30 seeds have a sigma of 16.88 Ohm
+against 13.61 Ohm from 300.
+
+
+32-bit programmable bank
+------------------------
+
+The bank ``fuse_bank32`` reads 32 fuses on the same sense path as ``fuse_read`` and can blow each of
+them from a program supply ``VPP`` of 3.0 to 3.6 V. Its sequencer ``fuse_seq32`` is the same RTL as
+``fuse_seq`` with ``BITS = 32`` and the program controller. The bank is judged on schematics by
+``signoff/fuse_bank32.toml``, whose read rows take the names and limits of the specification's rows
+and whose program rows are our own. It is not drawn yet.
+
+Design
+~~~~~~
+
+The other terminal of every fuse stays at ``VSS``, so a fuse is blown by driving its top terminal
+from ``VPP``. That terminal then rises to ``VPP``, which no thin-oxide device may see, so every device
+on it is a g5v0d10v5 device:
+
+- ``fuse_bit`` holds the read switch (nfet_g5v0d10v5 W 100 L 0.5 from ``FUSE`` to ``SL``, its gate
+  from a ``VDD`` buffer of ``SEL``), the program driver (pfet_g5v0d10v5 W 98 L 0.5 from ``VPP`` to
+  ``FUSE``) and its gate drive, the buffers of ``SEL`` and ``PGM``, and an idle bleed (nfet_g5v0d10v5
+  W 0.42 L 1 from ``FUSE`` to ``VSS``, on while the bit is not selected). The gate drive cannot latch:
+  a weak HV PMOS holds the driver gate at ``VPP``, and only an HV NMOS whose gate is the buffered
+  ``PGM`` pulls it down, through an HV cascode whose gate is ``VDD``. When ``VDD`` falls, both turn
+  off and the driver with them, whatever the logic did last.
+- ``fuse_switch_hv`` is the read switch of ``fuse_bit`` on its own, for the three ladder taps, so
+  each leg again holds one switch of one kind and size.
+- ``fuse_vppdet`` compares 5/9 of ``VPP`` (nine equal poly units) with an HV NMOS (W 3.2 L 4) whose
+  current comes from ``VPP`` through the same divider, so its threshold is set by ``VPP`` less a Vgs
+  and hardly by ``VDD``. It reaches the ``VDD`` side only through an HV NMOS gate, ``VPP_OK`` is a NOR
+  with ``VPPDET_EN``, and every branch has its own footer, so with ``VPPDET_EN`` low it draws only
+  leakage.
+- ``spice/fuse_bank32.spice`` (typed out by ``tools/gen_fuse_bank32.py``) places the 32 bits along
+  ``SL`` with the signed-off bias, sense stage, ladder, Schmitt, latch and buffers. Until the bank is
+  drawn it carries the ``SL`` trunk as 2 Ohm from the centre of the array to each end bit, in 16
+  pieces a side, a 1 Ohm ``RL`` strap matched to the trunk's mid-length, and estimated wire
+  capacitance beside each piece.
+
+Ports
+~~~~~
+
+``fuse_bank32`` has the ports of ``fuse_read`` widened to 32 fuses, and these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``VPP``
+     - supply
+     - 3.0 to 3.6 V while programming, else ``VDD`` or 3.0 to 3.6 V
+   * - ``FUSE0`` to ``FUSE31``
+     - analog
+     - Top terminal of each fuse, whose other terminal is ``VSS``
+   * - ``SEL0`` to ``SEL31``, ``PGM0`` to ``PGM31``
+     - input
+     - One-hot read select, one-hot program select
+   * - ``VPPDET_EN``
+     - input
+     - Enables the ``VPP`` detector
+   * - ``VPP_OK``
+     - output
+     - High while ``VPP`` is above the detector's threshold, low while disabled
+
+``fuse_seq32`` has the ports of ``fuse_seq`` with ``sel`` and ``trim`` 32 bits wide, and these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``prog``
+     - input
+     - A rising edge while idle after a completed read requests a program. Synchronised to ``clk``
+   * - ``prog_addr[4:0]``, ``prog_key[7:0]``
+     - input
+     - Bit to program, and the key 0xA5, on the cycle in which the edge is seen
+   * - ``prog_busy``
+     - output
+     - High from an accepted edge to the end of the program
+   * - ``prog_done``, ``prog_fail``
+     - output
+     - Result of the last program, held until the first pulse of the next one
+   * - ``prog_refused``
+     - output
+     - One-cycle pulse for a request that was busy, early, wrongly keyed, or found ``VPP`` low
+   * - ``pgm[31:0]``, ``vppdet_en``, ``vpp_ok``
+     - internal
+     - Between ``fuse_seq32`` and ``fuse_bank32``
+
+Program sequence
+~~~~~~~~~~~~~~~~
+
+A keyed request raises ``vppdet_en``, waits 20 cycles and samples the synchronised ``vpp_ok``. With
+``VPP`` above the threshold, ``pgm`` of the bit rises for 200 cycles (10 us at 20 MHz) with ``pd``
+high and every ``sel`` low. 20 cycles after the pulse a margin-high read of that bit alone verifies
+it. A 1 ends the program with ``prog_done``, a 0 repeats the pulse and the verify up to three pulses
+in all, then ``prog_fail``. ``pgm`` is gated by ``vpp_ok`` and ``pd`` without a register, so the
+driver stops as soon as ``VPP`` drops, and ``rst_n`` low clears it at once. ``trim`` and ``valid``
+keep their values. The tester's procedure is in ``doc/margin_read.rst``.
+
+Verification
+~~~~~~~~~~~~
+
+The bank's configuration runs, at the five sign-off corners unless a row names fewer:
+
+- the read benches of the 8-bit macro on the bank: the pattern read of 128 reads with
+  ``fuse_seq32`` in d_cosim, the trips at the farthest bit from the ``SL`` feed, their worst-case
+  sets, strobe to valid, fuse voltage, read current, power-down with ``VPP`` at 3.6 V, start-up and
+  the read model. The strobe, stress, current and power-down benches drive bits 0 to 7, the far end
+  of the trunk, from the 8-bit sequencer with the other selects low. The bank's mismatch is judged
+  by its worst-case sets alone, since 30 Monte Carlo samples at three corners would double the
+  configuration's time.
+- ``program`` on two bits with the bench fuse of ``tb/prog_fuse.spice`` (fresh 100 or 250 Ohm, blown
+  after 2 us in total above 5 mA, then 10 kOhm): fresh-fuse current, blow in one pulse, peak current,
+  the voltage on the unselected fuse, and pulses with ``VPP`` tied to ``VDD``.
+- ``prog_supply``: a ``VPP`` ramp with ``VDD`` at 0, a ``VDD`` ramp and fall with ``VPP`` up,
+  power-down with ``VPP`` up, and ``VDD`` falling in 1 us in the middle of a pulse.
+- ``program_verify``: the bank with ``fuse_seq32`` in d_cosim and a fresh bench fuse, a keyed request
+  with ``VPP`` tied to ``VDD`` and then one with ``VPP`` at the corner's program supply.
+- ``vppdet`` and ``switch_hv_ron`` on the leaves, ``logic32`` (self-checking testbench of the
+  controller around a behavioural bank, and its reset test) and ``flow32`` (the stock flow of
+  ``fuse_seq32``).
+
+The thin-oxide excursion is our own measurement, because signoff does not check voltages across
+devices. ``sector_fuse.excursion`` runs after the ``program`` and ``prog_supply`` decks, finds every
+thin-oxide device in the run's netlist, and takes the largest excursion of any of its terminals
+above ``VDD`` or below ``VSS`` over the transients that the deck wrote. A node missing from the
+waveforms stops the run. Edge overshoot of plain logic is 50 to 90 mV, and a leak of ``VPP`` would be
+volts, so the limit is 0.3 V.
+
+Two planted faults come with the bank: a cross-coupled level shifter in place of the gate drive of
+``fuse_bit``, which keeps the driver on after ``VDD`` is lost and fails
+``fuse_current_vdd_lost_in_pulse``, and a controller that no longer samples ``vpp_ok``, which fails
+``logic32_failures``.
+
+Results of the bank
+~~~~~~~~~~~~~~~~~~~
+
+BANK_RESULTS
 
 
 Open items

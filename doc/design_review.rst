@@ -262,7 +262,10 @@ row names another run.
        18.15 Ohm against 14.64 Ohm from their first 30 seeds, and a skewness of -0.16. The worst-case
        set, 2379.9 Ohm, agrees with them, so the 30 seeds' low sigma caused the difference, not the
        search. On the assembled core the 30 samples agree at ss_hot, and the lower set at ff_cold
-       lies 14.9 Ohm inside its 30-sample edge against an allowance of 14.7 Ohm. FF_COLD_SENTENCE
+       lies 14.9 Ohm inside its 30-sample edge against an allowance of 14.7 Ohm. 300 samples
+       at ff_cold have a mean - 3 sigma of 1598.4 Ohm, with a sigma of 13.61 Ohm against 16.88 Ohm from
+       their first 30 seeds, and lie 3.1 Ohm from the lower set, inside the allowance of 3.7 Ohm, so the 30 seeds'
+       spread caused the difference.
      - ``make worst-case-table``, which now adds 300 samples at ss_hot and ff_cold to
        ``doc/worst_case.rst``.
    * - V3
@@ -273,3 +276,61 @@ row names another run.
        own, each with its bench, its result in the CI run and its netlist.
      - Reading the README.
 
+
+Review of the 32-bit bank plan
+------------------------------
+
+The plan of the 32-bit programmable bank was read before it was built, with hand calculation and
+short decks of the kit's devices, and each finding was fixed in the plan. The bank's rows below are
+judged on schematics, in the CI run of the datasheet's results unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 35 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - B1
+     - high
+     - A stress row of 1.98 V between any two terminals could not pass at the fast corners, where
+       ``VDD`` is already 1.98 V and edge overshoot adds to it, and it would hide whether ``VPP``
+       reaches a thin-oxide device.
+     - The figure is the largest excursion of any thin-oxide terminal above ``VDD`` or below ``VSS``,
+       at most 0.3 V, measured by ``sector_fuse.excursion`` over every thin-oxide device of the
+       netlist. B1_RESULT
+     - ``thin_oxide_program`` and ``thin_oxide_prog_supply`` at every corner, and
+       ``tests/test_excursion.py``.
+   * - B2
+     - high
+     - A static ``VDD`` to ``VPP`` level shifter latches, so a ``VDD`` collapse in a pulse leaves the
+       driver on with no reset able to reach it.
+     - The gate drive of ``fuse_bit`` does not latch: a weak HV PMOS holds the driver gate at ``VPP``
+       and only an HV NMOS driven from the ``VDD`` side pulls it down. B2_RESULT
+     - ``fuse_current_vdd_lost_in_pulse`` at every corner, and the planted fault
+       ``latching_gate_drive``.
+   * - B3
+     - medium
+     - The first program-current budget and driver range missed, since the lowest current is at
+       ss_hot into 250 Ohm and the highest at ff_cold into 100 Ohm.
+     - The driver is W 98 L 0.5, sized at those two corners. B3_RESULT
+     - ``program_current_100`` and ``program_current_250`` at every corner.
+   * - B4
+     - medium
+     - The controller never checked ``VPP``, so a request with ``VPP`` tied to ``VDD`` would pulse a
+       fuse at 1.6 to 5 mA and leave it partly programmed.
+     - ``fuse_vppdet`` enabled only during a request, and a controller that refuses a request while
+       ``vpp_ok`` is low and ends a pulse with ``prog_fail`` when it falls. B4_RESULT
+     - ``vppdet_trip`` and its rows at 1.62 and 1.98 V, ``program_verify``, ``logic32_failures`` and
+       the planted fault ``vpp_unchecked``.
+   * - B5
+     - medium
+     - ``SL`` along the array adds tens of ohms in the fuse leg only, which capacitance-only
+       extraction cannot see, and moves the far bits' trip by several percent.
+     - ``SL`` is fed from the middle of the array, at most 2 Ohm to the farthest bit, with the
+       ``RL`` strap matched to its mid-length. The schematic carries that 2 Ohm split along the
+       array until the bank is drawn. B5_RESULT
+     - The trip rows at the farthest bit (bit 0). The geometry calculation waits for the bank's
+       layout, which is listed in ``signoff/pending``.

@@ -403,8 +403,8 @@ it is W 0.42 L 1. The bench then gives a peak of 0.342 V and 1.6 mV on the idle 
 ``thin_oxide_prog_supply`` is back at 0.360 V. Its gate stays high in a pulse, since ``SEL`` is low
 then, and it draws about 10 uA beside the 6 to 20 mA of the pulse.
 
-Bias start-up node kicked below VSS by the PD edge (fuse_bias, open)
---------------------------------------------------------------------
+Bias start-up node kicked below VSS by the PD edge (fuse_bias)
+--------------------------------------------------------------
 
 ``program_verify`` is the first bench that runs ``sector_fuse.excursion`` on the whole bank, 761
 thin-oxide devices with the kit buffers of the rig. It gives 0.705 V below ``VSS`` at tt, 0.612 V at
@@ -419,5 +419,24 @@ then sits about 2.5 V below its drain ``PB``, which is beyond the rating of a th
 those few nanoseconds. The two-bit benches ``program`` and ``prog_supply`` hold no bias, so they never
 saw it. The same ``fuse_bias`` serves the 8-bit macro, whose read benches have no excursion figure.
 
-No fix has been tried. The next worst node of the bank is ``mid_n`` of ``fuse_schmitt`` at 0.284 V
-below ``VSS`` at tt, during the verify read. The row stays open in ``signoff/pending``.
+We reproduced it on ``fuse_bias`` with one ``fuse_buf`` in a scratch deck at tt (``x`` at -0.745 V)
+and took the couplings apart. The channel of M7 is 15 um long, so it cannot fill from its source
+within the 60 ps edge of the buffered ``PD``, and for that moment its whole gate area couples into
+``x``. With the gate of M7 held still, ``x`` moved only 0.09 V. Slowing the gate of M10 alone gave
+-0.12 V, a half-size dummy of M10 on ``PDB`` -0.73 V, a narrower M10 -0.79 V, and a shorter M7 (L 4)
+-0.59 V. Gate capacitance on ``x`` works but slows start-up, because M7's 1 uA must charge it:
+
+- 50 um2 (nfet W 5 L 10): -0.11 V, and ``bias_startup`` of the macro at ss_cold rose from 0.399 to
+  0.842 us against its 1 us limit.
+- 32 um2 (nfet W 4 L 8), kept as M14: -0.17 V at tt, -0.13 V at ss and -0.18 V at ff in the scratch
+  deck, and 0.703 us for ``bias_startup`` at ss_cold (``signoff sim signoff/fuse_macro.toml
+  bias_startup --corner ss_cold``, core extracted).
+
+M14 is drawn in the free end of the NMOS row of ``mag/fuse_bias.tcl``, and ``fuse_bias`` and
+``fuse_read`` pass DRC and LVS with it. The worst node of ``program_verify`` at tt is now ``mid_n`` of
+``fuse_schmitt``, 0.284 V below ``VSS`` during the verify read (``signoff sim signoff/fuse_bank32.toml
+program_verify --corner tt``, schematic), 0.237 V at ss_hot and 0.326 V at ff_cold. When ``SRST``
+resets the sense node after a blown bit, the Schmitt's input falls fast while the stack node between
+M4 and M5 floats, and their gates pull it down. ``thin_oxide_program_verify`` stays open for it. A
+capacitor on ``mid_n`` would change the drawn Schmitt and the pocket that it fills in ``fuse_read``,
+and has not been tried.

@@ -170,6 +170,15 @@ foreach {name w l drain gate} {m8 1 1 X NB m9 1 0.5 PB X m10 1 0.15 X PD m12 1 0
     set x [expr {$x + $wd + 1.0}]
 }
 
+# M14 gate capacitor on X, both columns to VSS
+set cx [expr {$x + 8.58 / 2.0}]
+set cy [expr {$y_n - 2.5 + 2.0}]
+nmos xm14 sky130_fd_pr__nfet_01v8 4 8 1 $cx $cy
+column $cx $cy 4 8 1 0 $ring_y 0
+column $cx $cy 4 8 1 1 $ring_y 0
+set bar [gate_bar top $cx $cy 4 8 1 0 0]
+gate_drop $bar $cx $nchan(X)
+
 # PMOS ROW
 # Dummy, M3 M4 M4 M3 (one four-finger device whose outer columns are M3's drain, middle one M4's,
 # sources between), dummy, M5, M11, M7. Every device has its gates at the bottom.

@@ -320,7 +320,26 @@ C {lab_pin.sym} -20 1680 0 0 {name=l81 lab=PD}
 C {lab_pin.sym} 20 1710 0 1 {name=l82 lab=VSS}
 C {lab_pin.sym} 20 1680 0 1 {name=l83 lab=VSS}
 T {disables the injector in power-down} -40 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 1680 0 0 {name=M11
+C {sky130_fd_pr/nfet_01v8.sym} 320 1680 0 0 {name=M14
+L=8
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 340 1650 0 1 {name=l84 lab=VSS}
+C {lab_pin.sym} 300 1680 0 0 {name=l85 lab=X}
+C {lab_pin.sym} 340 1710 0 1 {name=l86 lab=VSS}
+C {lab_pin.sym} 340 1680 0 1 {name=l87 lab=VSS}
+T {gate capacitor on X, 32 um2: holds X within 0.2 V of VSS against the PD edge, start-up still under 1 us} 280 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1680 0 0 {name=M11
 L=0.35
 W=1
 nf=1
@@ -334,12 +353,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 340 1710 0 1 {name=l84 lab=PB}
-C {lab_pin.sym} 300 1680 0 0 {name=l85 lab=PDB}
-C {lab_pin.sym} 340 1650 0 1 {name=l86 lab=VDD}
-C {lab_pin.sym} 340 1680 0 1 {name=l87 lab=VDD}
-T {mirror gate to VDD, L 0.35 since L 0.15 leaks 0.2 uA at ff_hot} 280 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1680 0 0 {name=M12
+C {lab_pin.sym} 660 1710 0 1 {name=l88 lab=PB}
+C {lab_pin.sym} 620 1680 0 0 {name=l89 lab=PDB}
+C {lab_pin.sym} 660 1650 0 1 {name=l90 lab=VDD}
+C {lab_pin.sym} 660 1680 0 1 {name=l91 lab=VDD}
+T {mirror gate to VDD, L 0.35 since L 0.15 leaks 0.2 uA at ff_hot} 600 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1680 0 0 {name=M12
 L=0.15
 W=1
 nf=1
@@ -353,12 +372,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 660 1650 0 1 {name=l88 lab=NB}
-C {lab_pin.sym} 620 1680 0 0 {name=l89 lab=PD}
-C {lab_pin.sym} 660 1710 0 1 {name=l90 lab=VSS}
-C {lab_pin.sym} 660 1680 0 1 {name=l91 lab=VSS}
-T {NMOS gate to VSS} 600 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1680 0 0 {name=M13
+C {lab_pin.sym} 980 1650 0 1 {name=l92 lab=NB}
+C {lab_pin.sym} 940 1680 0 0 {name=l93 lab=PD}
+C {lab_pin.sym} 980 1710 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 980 1680 0 1 {name=l95 lab=VSS}
+T {NMOS gate to VSS} 920 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1960 0 0 {name=M13
 L=0.15
 W=2
 nf=1
@@ -372,11 +391,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 980 1650 0 1 {name=l92 lab=VCLAMP}
-C {lab_pin.sym} 940 1680 0 0 {name=l93 lab=PD}
-C {lab_pin.sym} 980 1710 0 1 {name=l94 lab=VSS}
-C {lab_pin.sym} 980 1680 0 1 {name=l95 lab=VSS}
-T {VCLAMP to VSS} 920 1740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1930 0 1 {name=l96 lab=VCLAMP}
+C {lab_pin.sym} -20 1960 0 0 {name=l97 lab=PD}
+C {lab_pin.sym} 20 1990 0 1 {name=l98 lab=VSS}
+C {lab_pin.sym} 20 1960 0 1 {name=l99 lab=VSS}
+T {VCLAMP to VSS} -40 2020 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=PD}

@@ -44,6 +44,8 @@ bias.mos('M7', 'pfet_01v8', 'X', 'PD', 'VDD', 'VDD', 0.42, 15, 1, 'long: about 1
 bias.mos('M8', 'nfet_01v8', 'X', 'NB', 'VSS', 'VSS', 1, 1, 1, 'detects bias running')
 bias.mos('M9', 'nfet_01v8', 'PB', 'X', 'VSS', 'VSS', 1, 0.5, 1, 'injector')
 bias.mos('M10', 'nfet_01v8', 'X', 'PD', 'VSS', 'VSS', 1, 0.15, 1, 'disables the injector in power-down')
+bias.mos('M14', 'nfet_01v8', 'VSS', 'X', 'VSS', 'VSS', 4, 8, 1,
+         'gate capacitor on X, 32 um2: holds X within 0.2 V of VSS against the PD edge, start-up still under 1 us')
 
 # POWER-DOWN
 bias.mos('M11', 'pfet_01v8', 'PB', 'PDB', 'VDD', 'VDD', 1, 0.35, 1, 'mirror gate to VDD, L 0.35 since L 0.15 leaks 0.2 uA at ff_hot')
