@@ -33,6 +33,10 @@ writer (`schematic.py`), and each is drawn by one Magic Tcl script in `mag/`. Th
 GDS with hand-placed straps and writes its LEF, and sign-off simulates the whole core from that
 layout, extracted. The sequencer is `rtl/fuse_seq.sv`.
 
+A second macro, the 32-bit programmable bank `fuse_bank32` with its sequencer `fuse_seq32`, reads
+32 fuses on the same sense path and can blow each of them from a program supply `VPP` of 3.0 to 3.6 V.
+It is judged on schematics and is not drawn yet (below).
+
 The datasheet with the read sequence, the margin-read procedure, the results and the read model is
 [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -176,6 +180,43 @@ the sense stage's own row -2.62 to 2.65% over 30 samples at each crossing, the c
 bias 0.171 to 0.211 V and the switch at most 48.05 Ohm. Only the stretch window is missed, as at the
 sign-off corners.
 
+The bank's benches ran at the same crossings with `VPP` at the other end of its range (3.6 V with
+slow transistors, 3.0 V with fast ones), from schematics. Its normal trip spans 1677.9 to 2275.0 Ohm,
+the program current 7.75 to 15.77 mA, the detector's threshold 2.216 to 2.740 V and the fuse voltage
+at most 0.358 V. The thin-oxide excursion in `prog_supply` is missed there as at the sign-off
+corners, 0.321 to 0.364 V at the three cold crossings.
+
+## The 32-bit programmable bank
+
+Every device that the top terminal of a fuse reaches is a g5v0d10v5 device, because that terminal
+rises to `VPP` in a pulse. Each `fuse_bit` holds an HV read switch, an HV PMOS program driver (W 98
+L 0.5) with a gate drive that cannot latch, an idle bleed and the buffers of `SEL` and `PGM`. The
+ladder taps use the same HV switch (`fuse_switch_hv`), and `fuse_vppdet` tells the sequencer whether
+`VPP` is above about 2.45 V. `spice/fuse_bank32.spice` places the 32 bits along `SL`, fed from the
+middle of the array, beside the signed-off bias, sense stage, ladder, Schmitt, latch and buffers.
+It is typed out by `tools/gen_fuse_bank32.py` and carries 2 Ohm of `SL` to each end bit until it is
+drawn.
+
+A program request is a rising edge of `prog` with `prog_key` at 0xA5, after a completed read. The
+sequencer enables the detector, refuses the request while `VPP` is low, then drives one 10 us pulse
+on `pgm` of the bit with the sense path powered down, and verifies the bit with a margin-high read,
+up to three pulses. The datasheet gives the sequence and `doc/margin_read.rst` the tester's
+procedure.
+
+| Port of `fuse_bank32` | Direction | Description |
+|---|---|---|
+| `VDD`, `VSS` | supply | 1.62 to 1.98 V |
+| `VPP` | supply | 3.0 to 3.6 V while programming, else `VDD` or 3.0 to 3.6 V |
+| `FUSE0` to `FUSE31` | analog | Top terminal of each fuse, whose other terminal is `VSS` |
+| `SEL0` to `SEL31`, `PGM0` to `PGM31` | input | One-hot read select, one-hot program select |
+| `VPPDET_EN`, `VPP_OK` | input, output | Enables the `VPP` detector, and its result |
+| `TAP_LO`, `TAP_NOM`, `TAP_HI`, `PD`, `SRST`, `STROBE`, `DOUT` | | As on `fuse_read` |
+
+`fuse_seq32` adds `prog`, `prog_addr[4:0]`, `prog_key[7:0]`, `prog_busy`, `prog_done`, `prog_fail`
+and `prog_refused` to the ports of `fuse_seq`, with `trim` 32 bits wide.
+
+BANK_README_RESULTS
+
 ## Use
 
 The main job reads the alternating 500 Ohm and 5 kOhm pattern at the typical corner in all four
@@ -224,7 +265,7 @@ Verilog, Yosys and OpenROAD with the stock OpenROAD flow scripts under `FLOW_HOM
 Python 3.11 with pytest, numpy, scipy and matplotlib, and the SKY130 kit (sky130A) under
 `PDK_ROOT`. `.ci/run` installs the Python packages and checks that the rest is present.
 
-Sign-off needs the `signoff` command, which judges every row of `signoff/fuse_macro.limits.toml`
-and of the drawn blocks' own configurations at the corners of `signoff/corners.limits.toml`, and
-checks the LEF that Magic writes for `fuse_read`. Its last line is the verdict. Only SIGNOFF PASS is
+Sign-off needs the `signoff` command, which judges every row of `signoff/fuse_macro.limits.toml`,
+of the drawn blocks' own configurations and of the bank's `signoff/fuse_bank32.toml` at the corners
+of `signoff/corners.limits.toml`, and checks the LEF that Magic writes for `fuse_read`. Its last line is the verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
