@@ -70,8 +70,8 @@ Netlists extracted: ``fuse_read``; schematic: ``sky130_fd_sc_hd__buf_2``.
    * - ``beta_loop_gain``
      - ss_cold_1v98
      - 1
-     - 0.4811 
-     - 0.4811 
+     - 0.4943 
+     - 0.4943 
      - at most 0.8
      - configured
      - met
@@ -95,7 +95,7 @@ Netlists extracted: ``fuse_read``; schematic: ``sky130_fd_sc_hd__buf_2``.
      - ff_hot_1v62
      - 3
      - 0 us
-     - 0.187 us
+     - 0.4022 us
      - at most 1
      - schematic
      - met
@@ -103,7 +103,7 @@ Netlists extracted: ``fuse_read``; schematic: ``sky130_fd_sc_hd__buf_2``.
      - ff_rchigh_cold
      - 3
      - 0 us
-     - 0.2718 us
+     - 0.3759 us
      - at most 1
      - schematic
      - met
@@ -111,7 +111,7 @@ Netlists extracted: ``fuse_read``; schematic: ``sky130_fd_sc_hd__buf_2``.
      - ff_rchigh_hot
      - 3
      - 0 us
-     - 0.2185 us
+     - 0.3312 us
      - at most 1
      - schematic
      - met
@@ -119,7 +119,7 @@ Netlists extracted: ``fuse_read``; schematic: ``sky130_fd_sc_hd__buf_2``.
      - ss_cold_1v98
      - 3
      - 0 us
-     - 0.2972 us
+     - 0.4134 us
      - at most 1
      - schematic
      - met
@@ -127,7 +127,7 @@ Netlists extracted: ``fuse_read``; schematic: ``sky130_fd_sc_hd__buf_2``.
      - ss_rclow_cold
      - 3
      - 0 us
-     - 0.2691 us
+     - 0.5743 us
      - at most 1
      - schematic
      - met
@@ -135,7 +135,7 @@ Netlists extracted: ``fuse_read``; schematic: ``sky130_fd_sc_hd__buf_2``.
      - ss_rclow_hot
      - 3
      - 0 us
-     - 0.2143 us
+     - 0.5298 us
      - at most 1
      - schematic
      - met
@@ -166,7 +166,7 @@ Netlists extracted: ``fuse_read``; schematic: ``sky130_fd_sc_hd__buf_2``.
    * - ``fuse_voltage``
      - ss_cold_1v98
      - 8
-     - 0.06567 V
+     - 0.06568 V
      - 0.294 V
      - at most 0.4
      - schematic
@@ -190,16 +190,16 @@ Netlists extracted: ``fuse_read``; schematic: ``sky130_fd_sc_hd__buf_2``.
    * - ``loop_phase_margin``
      - ff_hot_1v62
      - 3
-     - 72.88 deg
-     - 73.44 deg
+     - 72.87 deg
+     - 73.43 deg
      - at least 45
      - configured
      - met
    * - ``loop_phase_margin``
      - ff_rchigh_cold
      - 3
-     - 76.2 deg
-     - 76.65 deg
+     - 76.17 deg
+     - 76.62 deg
      - at least 45
      - configured
      - met
@@ -214,16 +214,16 @@ Netlists extracted: ``fuse_read``; schematic: ``sky130_fd_sc_hd__buf_2``.
    * - ``loop_phase_margin``
      - ss_cold_1v98
      - 3
-     - 76.79 deg
-     - 77.22 deg
+     - 76.82 deg
+     - 77.25 deg
      - at least 45
      - configured
      - met
    * - ``loop_phase_margin``
      - ss_rclow_cold
      - 3
-     - 75.37 deg
-     - 75.92 deg
+     - 75.36 deg
+     - 75.91 deg
      - at least 45
      - configured
      - met
@@ -231,7 +231,7 @@ Netlists extracted: ``fuse_read``; schematic: ``sky130_fd_sc_hd__buf_2``.
      - ss_rclow_hot
      - 3
      - 73.48 deg
-     - 74.02 deg
+     - 74.01 deg
      - at least 45
      - configured
      - met
@@ -310,7 +310,7 @@ Netlists extracted: ``fuse_read``; schematic: ``sky130_fd_sc_hd__buf_2``.
    * - ``ref_sat_margin``
      - ss_cold_1v98
      - 3
-     - 0.5694 V
+     - 0.5695 V
      - 0.6879 V
      - at least 0.05
      - schematic
@@ -375,7 +375,7 @@ Netlists extracted: ``fuse_read``; schematic: ``sky130_fd_sc_hd__buf_2``.
      - ss_rclow_hot
      - 4
      - 1.47 ns
-     - 11.51 ns
+     - 11.52 ns
      - at most 40
      - schematic
      - met
@@ -462,8 +462,8 @@ Netlists extracted: ``fuse_read``; schematic: ``sky130_fd_sc_hd__buf_2``.
    * - ``trip_margin_low``
      - ss_rclow_cold
      - 1
-     - 850.3 Ohm
-     - 850.3 Ohm
+     - 850.5 Ohm
+     - 850.5 Ohm
      - 750 to 1250
      - schematic
      - met
@@ -502,8 +502,8 @@ Netlists extracted: ``fuse_read``; schematic: ``sky130_fd_sc_hd__buf_2``.
    * - ``trip_normal``
      - ss_cold_1v98
      - 1
-     - 2170 Ohm
-     - 2170 Ohm
+     - 2171 Ohm
+     - 2171 Ohm
      - 1500 to 2500
      - schematic
      - met
@@ -518,8 +518,8 @@ Netlists extracted: ``fuse_read``; schematic: ``sky130_fd_sc_hd__buf_2``.
    * - ``trip_normal``
      - ss_rclow_hot
      - 1
-     - 1769 Ohm
-     - 1769 Ohm
+     - 1768 Ohm
+     - 1768 Ohm
      - 1500 to 2500
      - schematic
      - met
@@ -550,8 +550,8 @@ Netlists extracted: ``fuse_read``; schematic: ``sky130_fd_sc_hd__buf_2``.
    * - ``trip_normal_stretch``
      - ss_cold_1v98
      - 1
-     - 2170 Ohm
-     - 2170 Ohm
+     - 2171 Ohm
+     - 2171 Ohm
      - 1800 to 2200
      - schematic
      - stretch, met
@@ -566,8 +566,8 @@ Netlists extracted: ``fuse_read``; schematic: ``sky130_fd_sc_hd__buf_2``.
    * - ``trip_normal_stretch``
      - ss_rclow_hot
      - 1
-     - 1769 Ohm
-     - 1769 Ohm
+     - 1768 Ohm
+     - 1768 Ohm
      - 1800 to 2200
      - schematic
      - stretch, missed
@@ -1049,7 +1049,7 @@ Netlists schematic: ``fuse_bias``, ``fuse_bit``, ``fuse_buf``, ``fuse_ladder``, 
      - ff_hot_1v62_vpp30
      - 3
      - 0 us
-     - 0.1156 us
+     - 0.3524 us
      - at most 1
      - schematic
      - met
@@ -1057,7 +1057,7 @@ Netlists schematic: ``fuse_bias``, ``fuse_bit``, ``fuse_buf``, ``fuse_ladder``, 
      - ff_rchigh_cold_vpp30
      - 3
      - 0 us
-     - 0.241 us
+     - 0.3562 us
      - at most 1
      - schematic
      - met
@@ -1065,7 +1065,7 @@ Netlists schematic: ``fuse_bias``, ``fuse_bit``, ``fuse_buf``, ``fuse_ladder``, 
      - ff_rchigh_hot_vpp30
      - 3
      - 0 us
-     - 0.1609 us
+     - 0.3081 us
      - at most 1
      - schematic
      - met
@@ -1073,7 +1073,7 @@ Netlists schematic: ``fuse_bias``, ``fuse_bit``, ``fuse_buf``, ``fuse_ladder``, 
      - ss_cold_1v98_vpp36
      - 3
      - 0 us
-     - 0.254 us
+     - 0.3826 us
      - at most 1
      - schematic
      - met
@@ -1081,7 +1081,7 @@ Netlists schematic: ``fuse_bias``, ``fuse_bit``, ``fuse_buf``, ``fuse_ladder``, 
      - ss_rclow_cold_vpp36
      - 3
      - 0 us
-     - 0.1791 us
+     - 0.4909 us
      - at most 1
      - schematic
      - met
@@ -1089,7 +1089,7 @@ Netlists schematic: ``fuse_bias``, ``fuse_bit``, ``fuse_buf``, ``fuse_ladder``, 
      - ss_rclow_hot_vpp36
      - 3
      - 0 us
-     - 0.1278 us
+     - 0.4544 us
      - at most 1
      - schematic
      - met
@@ -2016,8 +2016,8 @@ Netlists schematic: ``fuse_bias``, ``fuse_bit``, ``fuse_buf``, ``fuse_ladder``, 
    * - ``trip_margin_high``
      - ff_rchigh_cold_vpp30
      - 1
-     - 3772 Ohm
-     - 3772 Ohm
+     - 3771 Ohm
+     - 3771 Ohm
      - 2625 to 4375
      - schematic
      - met
@@ -2048,16 +2048,16 @@ Netlists schematic: ``fuse_bias``, ``fuse_bit``, ``fuse_buf``, ``fuse_ladder``, 
    * - ``trip_margin_high``
      - ss_rclow_hot_vpp36
      - 1
-     - 3076 Ohm
-     - 3076 Ohm
+     - 3075 Ohm
+     - 3075 Ohm
      - 2625 to 4375
      - schematic
      - met
    * - ``trip_margin_low``
      - ff_hot_1v62_vpp30
      - 1
-     - 890.8 Ohm
-     - 890.8 Ohm
+     - 891.2 Ohm
+     - 891.2 Ohm
      - 750 to 1250
      - schematic
      - met
@@ -2096,8 +2096,8 @@ Netlists schematic: ``fuse_bias``, ``fuse_bit``, ``fuse_buf``, ``fuse_ladder``, 
    * - ``trip_margin_low``
      - ss_rclow_hot_vpp36
      - 1
-     - 897.5 Ohm
-     - 897.5 Ohm
+     - 897.6 Ohm
+     - 897.6 Ohm
      - 750 to 1250
      - schematic
      - met

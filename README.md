@@ -175,13 +175,13 @@ The leaves' pictures are in `doc/` (`fuse_sense.png`, `fuse_ladder.png`, `fuse_b
 Each block's shortest bench was run once outside CI at the crossings of the specification's
 ranges: slow and cold at 1.98 V, fast and hot at 1.62 V, and passives against transistors at both
 temperature ends. `doc/crossings.rst` lists every figure (`make crossings`, with the core extracted
-and each drawn leaf alone). Every row holds there, the normal trip spanning 1679.1 to 2271.9 Ohm,
+and each drawn leaf alone). Every row holds there, the normal trip spanning 1679.3 to 2271.9 Ohm,
 the sense stage's own row -2.62 to 2.65% over 30 samples at each crossing, the clamp voltage of the
 bias 0.171 to 0.211 V and the switch at most 48.05 Ohm. Only the stretch window is missed, as at the
 sign-off corners.
 
 The bank's benches ran at the same crossings with `VPP` at the other end of its range (3.6 V with
-slow transistors, 3.0 V with fast ones), from schematics. Its normal trip spans 1677.9 to 2275.0 Ohm,
+slow transistors, 3.0 V with fast ones), from schematics. Its normal trip spans 1677.8 to 2275.0 Ohm,
 the program current 7.75 to 15.77 mA, the detector's threshold 2.216 to 2.740 V and the fuse voltage
 at most 0.358 V. The thin-oxide excursion in `prog_supply` is missed there as at the sign-off
 corners, 0.321 to 0.364 V at the three cold crossings.
