@@ -169,7 +169,7 @@ which left 2.5 V across the injector's gate. It costs about 0.3 us of settling a
      - 0.369 uA
      - at most 5 uA
    * - Settling after ``PD`` falls or a 10 ns supply ramp (``bias_startup``)
-     - 0.399 us at ss_cold
+     - 0.703 us at ss_cold
      - at most 1 us
    * - Settling after a 100 us supply ramp, from its 99% point (``bias_startup``)
      - 0 at every corner (settled by then)
@@ -470,7 +470,7 @@ are the project's own.
    * - ``core_trip_normal`` (``fuse_read``): normal trip of the core alone
      - 1500 to 2500 Ohm
      - The specification's normal trip
-     - 1640.0 to 2325.0 Ohm
+     - 1639.8 to 2325.0 Ohm
 
 .. figure:: fuse_sense.png
 
@@ -578,7 +578,7 @@ that its row names, and rows marked own are the project's rows beside the specif
    * - ``trip_normal``
      - ``trip``
      - 1500 to 2500 Ohm
-     - 1639.9 (ff_cold) to 2324.8 Ohm (ss_hot), 1957.7 at tt
+     - 1639.8 (ff_cold) to 2324.3 Ohm (ss_hot), 1957.8 at tt
      - core extracted
    * - ``trip_normal_wc``
      - ``trip_wc``
@@ -588,7 +588,7 @@ that its row names, and rows marked own are the project's rows beside the specif
    * - ``trip_normal_mismatch``
      - ``trip``, 30 fixed-seed samples
      - 1500 to 2500 Ohm
-     - 1610.7 (ff_cold) to 2369.4 Ohm (ss_hot)
+     - 1616.8 (ff_cold) to 2356.8 Ohm (ss_hot)
      - core extracted
    * - ``trip_normal_stretch`` (stretch)
      - ``trip``
@@ -628,7 +628,7 @@ that its row names, and rows marked own are the project's rows beside the specif
    * - ``bias_startup``
      - ``bias_startup``
      - at most 1 us
-     - 0.399 us (ss_cold); the 100 us ramp is settled by its 99% point at every corner
+     - 0.703 us (ss_cold); the 100 us ramp is settled by its 99% point at every corner
      - core extracted
    * - ``model_trip``
      - ``model``
@@ -643,7 +643,7 @@ that its row names, and rows marked own are the project's rows beside the specif
    * - ``flow_violations``, ``flow_setup_slack``, ``flow_hold_slack``
      - ``flow``
      - 0, at least 0 ns, at least 0 ns
-     - 0 violations, setup 37.23 ns (slow), hold 0.185 ns (fast)
+     - 0 violations, setup 37.06 ns (slow), hold 0.183 ns (fast)
      - stock flow, sky130hd
    * - ``ref_sat_margin`` (own)
      - ``trip``
@@ -663,7 +663,7 @@ that its row names, and rows marked own are the project's rows beside the specif
    * - ``core_trip_normal`` (own, ``fuse_read``)
      - ``trip``
      - 1500 to 2500 Ohm
-     - 1640.0 (ff_cold) to 2325.0 Ohm (ss_hot)
+     - 1639.8 (ff_cold) to 2325.0 Ohm (ss_hot)
      - core extracted
    * - ``sl_rl_strap_difference`` (own, ``fuse_read``)
      - ``wiring``
@@ -743,12 +743,12 @@ CI run gave:
    * - Normal trip, lower set (Ohm)
      - 2116.0
      - 1601.5
-     - TT_LOWER
+     - 1865.1
      - at least 1500
    * - Normal trip, upper set (Ohm)
      - 2379.4
      - 1798.2
-     - TT_UPPER
+     - 2095.5
      - at most 2500
    * - Schmitt hysteresis, lower set (mV)
      - 148.6
@@ -762,7 +762,9 @@ with 300 samples at ss_hot and ff_cold. With 300 samples each set agrees
 with the Monte Carlo: mean + 3 sigma is 2382.7 Ohm at ss_hot against the upper set's 2379.4 Ohm, and
 mean - 3 sigma 1598.4 Ohm at ff_cold against the lower set's 1601.5 Ohm. The 30-sample comparison at
 ff_cold differs by 0.2 Ohm beyond its allowance, because those 30 seeds have a sigma of 16.88 Ohm
-against 13.61 Ohm from 300.
+against 13.61 Ohm from 300. The table was run before the bias gained its start-up
+capacitor M14, which adds one mismatch draw, so the fixed seeds of the CI run land on other devices
+than there, and it has not been run again since.
 
 
 32-bit programmable bank

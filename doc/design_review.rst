@@ -247,7 +247,7 @@ row names another run.
      - The four remaining leaves are drawn, each with its own analog configuration and row, and
        ``mag/fuse_read.tcl`` assembles the core from their GDS with hand-placed straps and a LEF.
        The estimated wire loads are gone, and the macro's configuration simulates the whole core
-       extracted. Every locked row holds there: normal trip 1639.9 to 2324.8 Ohm, strobe to valid
+       extracted. Every locked row holds there: normal trip 1639.8 to 2324.3 Ohm, strobe to valid
        24.03 ns, fuse voltage 0.297 V. The core takes 13188 um2, ``SL`` 84.2 fF.
      - Every row of ``signoff/fuse_macro.toml`` on the extracted core; ``signoff/fuse_read.toml``
        (DRC, LVS, LEF, ``core_trip_normal``, the ``wiring`` rows and the reversed fuse pins fault);

@@ -53,9 +53,9 @@ leaves' rows come from their own configurations, each on the extracted leaf alon
 | Row | Bench | Limit | Result | Netlist |
 |---|---|---|---|---|
 | `read_typical`, `read_corners` | `read_pattern` | 32 reads | 32 at every corner | core extracted |
-| `trip_normal` | `trip` | 1500 to 2500 Ohm | 1639.9 (ff_cold) to 2324.8 Ohm (ss_hot) | core extracted |
+| `trip_normal` | `trip` | 1500 to 2500 Ohm | 1639.8 (ff_cold) to 2324.3 Ohm (ss_hot) | core extracted |
 | `trip_normal_wc` | `trip_wc` | 1500 to 2500 Ohm | 1601.5 (ff corners) to 2379.4 Ohm (ss corners) | core extracted |
-| `trip_normal_mismatch` | `trip`, 30 samples | 1500 to 2500 Ohm | 1610.7 (ff_cold) to 2369.4 Ohm (ss_hot) | core extracted |
+| `trip_normal_mismatch` | `trip`, 30 samples | 1500 to 2500 Ohm | 1616.8 (ff_cold) to 2356.8 Ohm (ss_hot) | core extracted |
 | `trip_normal_stretch` (stretch) | `trip` | 1800 to 2200 Ohm | missed at ss_cold, ss_hot, ff_cold and ff_hot | core extracted |
 | `trip_margin_low` | `trip` | 750 to 1250 Ohm | 824.6 (ff_cold) to 1174.6 Ohm (ss_hot) | core extracted |
 | `trip_margin_high` | `trip` | 2625 to 4375 Ohm | 2860.4 (ff_cold) to 4049.2 Ohm (ss_hot) | core extracted |
@@ -63,14 +63,14 @@ leaves' rows come from their own configurations, each on the extracted leaf alon
 | `fuse_voltage` | `fuse_stress` | at most 0.4 V | 0.297 V (ff_hot) | core extracted |
 | `read_current` | `read_current` | at most 1.5 mA | 0.291 mA (tt) | core extracted |
 | `powerdown_current` | `powerdown` | at most 5 uA | 0.369 uA (ff_hot) | core extracted |
-| `bias_startup` | `bias_startup` | at most 1 us | 0.399 us (ss_cold) | core extracted |
+| `bias_startup` | `bias_startup` | at most 1 us | 0.703 us (ss_cold) | core extracted |
 | `model_trip` | `model` | at most 10% | 1.05% (ss_cold) | model against core extracted |
 | `logic_failures`, `logic_reads_checked`, `logic_reset` | `logic` | 0, at least 24, 0 | 0 failures, 168 bits, 0 unknown outputs | RTL in Icarus |
-| `flow_violations`, `flow_setup_slack`, `flow_hold_slack` | `flow` | 0, at least 0 ns, at least 0 ns | 0, 37.23 ns, 0.185 ns | stock flow, sky130hd |
+| `flow_violations`, `flow_setup_slack`, `flow_hold_slack` | `flow` | 0, at least 0 ns, at least 0 ns | 0, 37.06 ns, 0.183 ns | stock flow, sky130hd |
 | `ref_sat_margin` (own) | `trip` | at least 0.05 V | 0.224 V (ss_cold) | core extracted |
 | `loop_phase_margin` (own) | `loop` | at least 45 degrees | 71.9 degrees (ff_hot) | core extracted |
 | `beta_loop_gain` (own) | `loop` | at most 0.8 | 0.527 (ff_hot) | core extracted |
-| `core_trip_normal` (own, `fuse_read`) | `trip` | 1500 to 2500 Ohm | 1640.0 to 2325.0 Ohm | core extracted |
+| `core_trip_normal` (own, `fuse_read`) | `trip` | 1500 to 2500 Ohm | 1639.8 to 2325.0 Ohm | core extracted |
 | `sl_rl_strap_difference` (own, `fuse_read`) | `wiring` | at most 1 Ohm | 0.476 Ohm | drawn geometry |
 | `sl_capacitance` (own, `fuse_read`) | `wiring` | at most 250 fF | 84.2 fF | core extracted |
 | `out_control_coupling` (own, `fuse_read`) | `wiring` | at most 0.5 fF | 0.266 fF (`srst_buf`) | core extracted |
@@ -113,16 +113,18 @@ corner for the two trip bounds and 27 to 29 for the hysteresis.
 
 | Figure (same CI run) | ss corners | ff corners | tt | Limit |
 |---|---|---|---|---|
-| Normal trip, lower set (Ohm) | 2116.0 | 1601.5 | TT_LOWER | at least 1500 |
-| Normal trip, upper set (Ohm) | 2379.4 | 1798.2 | TT_UPPER | at most 2500 |
+| Normal trip, lower set (Ohm) | 2116.0 | 1601.5 | 1865.1 | at least 1500 |
+| Normal trip, upper set (Ohm) | 2379.4 | 1798.2 | 2095.5 | at most 2500 |
 | Schmitt hysteresis, lower set (mV) | 148.6 | 117.9 | 131.2 | at least 100 |
 
 Lower trip sets land at -40 C and 1.98 V, upper ones at 125 C and 1.62 V, and the hysteresis sets
 at 125 C and 1.62 V. `doc/worst_case.rst` (`make worst-case-table`) compares them with 30
 fixed-seed Monte Carlo samples at ss_cold, ss_hot, ff_cold and ff_hot, and with 300 samples at
 ss_hot and ff_cold, where the trip's extremes lie. With 300 samples each set agrees with the Monte Carlo: mean + 3 sigma is 2382.7 Ohm at ss_hot against the upper set's 2379.4 Ohm, and mean - 3 sigma 1598.4 Ohm at ff_cold against the lower set's 1601.5 Ohm. The 30-sample comparison at ff_cold differs by 0.2 Ohm beyond its allowance only because those 30 seeds have a sigma of 16.88 Ohm against 13.61 Ohm from 300. The slow and fast corners alone
-understate the spread: the normal trip reads 2324.8 Ohm at ss_hot, its 30 samples there reach
-2369.4 Ohm, and its upper worst-case set 2379.4 Ohm.
+understate the spread: the normal trip reads 2324.3 Ohm at ss_hot, its 30 samples there reach
+2356.8 Ohm, and its upper worst-case set 2379.4 Ohm. The worst-case table was run before the
+bias gained its start-up capacitor M14, which adds one mismatch draw, so the fixed seeds of the CI run
+land on other devices than in that table, and it has not been run again since.
 
 ## Layout
 
