@@ -906,7 +906,136 @@ Two planted faults come with the bank: a cross-coupled level shifter in place of
 Results of the bank
 ~~~~~~~~~~~~~~~~~~~
 
-BANK_RESULTS
+The bank's rows come from the same CI run as the results table above, simulated from schematics
+(``signoff/fuse_bank32.toml``, SIGNOFF OPEN). The read benches select bit 0, the farthest from the
+``SL`` feed, and every read row takes the limit of the specification's row of the same name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 22 32
+
+   * - Row
+     - Bench
+     - Limit
+     - Result
+   * - ``read_typical``, ``read_corners``
+     - ``read_pattern32``
+     - 128 reads
+     - 128 at every corner
+   * - ``trip_normal``
+     - ``trip``
+     - 1500 to 2500 Ohm
+     - 1638.5 (ff_cold) to 2324.5 Ohm (ss_hot)
+   * - ``trip_normal_wc``
+     - ``trip_wc``
+     - 1500 to 2500 Ohm
+     - 1600.8 to 2379.7 Ohm
+   * - ``trip_margin_low``
+     - ``trip``
+     - 750 to 1250 Ohm
+     - 823.4 to 1173.5 Ohm
+   * - ``trip_margin_high``
+     - ``trip``
+     - 2625 to 4375 Ohm
+     - 2858.7 to 4050.4 Ohm
+   * - ``strobe_to_valid``
+     - ``strobe``
+     - at most 40 ns
+     - 29.55 ns (ss_hot)
+   * - ``fuse_voltage``
+     - ``fuse_stress``
+     - at most 0.4 V
+     - 0.361 V (ff_cold)
+   * - ``read_current``
+     - ``read_current``
+     - at most 1.5 mA
+     - 0.289 mA (tt)
+   * - ``powerdown_current``
+     - ``powerdown``
+     - at most 5 uA
+     - 0.452 uA (ff_hot, ``VPP`` at 3.6 V)
+   * - ``bias_startup``
+     - ``bias_startup``
+     - at most 1 us
+     - 0.618 us (ss_cold)
+   * - ``model_trip``
+     - ``model``
+     - at most 10%
+     - 1.02% (ss_cold)
+   * - ``ref_sat_margin``
+     - ``trip``
+     - at least 0.05 V
+     - 0.225 V (ss_cold)
+   * - ``switch_hv_ron``
+     - ``switch_hv_ron``
+     - at most 100 Ohm
+     - 89.95 Ohm (ss_hot)
+   * - ``vppdet_trip``, at 1.62 V and 1.98 V
+     - ``vppdet``
+     - 2.2 to 2.8 V
+     - 2.423 to 2.488 V
+   * - ``vppdet_low_at_vdd``, ``vppdet_low_disabled``
+     - ``vppdet``
+     - 0
+     - 0
+   * - ``vppdet_disabled_current``
+     - ``vppdet``
+     - at most 100 nA
+     - 19.2 nA (ff_hot)
+   * - ``program_current_100``, ``program_current_250``
+     - ``program``
+     - 6 to 20 mA
+     - 7.25 (ss_hot, 250 Ohm) to 17.37 mA (ff_cold, 100 Ohm)
+   * - ``program_blow_100``, ``program_blow_250``
+     - ``program``
+     - blown
+     - blown by one 10 us pulse at every corner
+   * - ``program_peak_current``
+     - ``program``
+     - at most 25 mA
+     - 17.38 mA (ff_cold)
+   * - ``unselected_fuse``
+     - ``program``
+     - at most 50 mV
+     - 0.019 mV
+   * - ``pulse_with_vpp_at_vdd``, ``no_blow_with_vpp_at_vdd``
+     - ``program``
+     - at most 5 mA, none blown
+     - 4.75 mA (ff_cold), none blown
+   * - ``thin_oxide_program``
+     - ``program``
+     - at most 0.3 V
+     - 0.115 V (ss_cold)
+   * - ``fuse_current_*``, four sequences and ``VDD`` lost in a pulse
+     - ``prog_supply``
+     - at most 100 uA
+     - at most 0.223 uA
+   * - ``thin_oxide_prog_supply``
+     - ``prog_supply``
+     - at most 0.3 V
+     - missed: 0.360 V (ss_cold), 0.321 V (ff_cold)
+   * - ``program_verify_*`` at tt, ss_hot, ff_cold
+     - ``program_verify``
+     - refused, at most 100 uA, blown, done, at most 3 pulses, at most 25 mA
+     - refused, at most 0.0001 uA in any fuse; then blown in one pulse, verified with prog_done, peak 7.25 (ss_hot) to 11.19 mA (ff_cold)
+   * - ``thin_oxide_program_verify``
+     - ``program_verify``
+     - at most 0.3 V
+     - missed: 0.326 V (ff_cold)
+   * - ``logic32_failures``, ``logic32_requests``, ``logic32_reset``, ``logic32_pgm_in_reset``
+     - ``logic32``
+     - 0, at least 9, 0, 0
+     - 0, 19, 0, 0 (RTL in Icarus)
+   * - ``flow32_violations``, ``flow32_setup_slack``, ``flow32_hold_slack``
+     - ``flow32``
+     - 0, at least 0 ns, at least 0 ns
+     - 0, 27.83 ns, 0.085 ns
+
+
+The two planted faults of the bank were caught in the same run: the latching gate drive by
+``fuse_current_vdd_lost_in_pulse`` (296.9 to 358.0 uA), and the controller that no longer samples
+``vpp_ok`` by ``logic32_failures`` (3 failed checks). The three missed or unbuilt items, the two
+thin-oxide rows and the bank's layout, are in ``signoff/pending`` with their reasons.
 
 
 Open items
@@ -920,3 +1049,12 @@ Open items
   pass it. ``read_pattern`` drives the real core with the sequencer's own two-cycle strobe, and a
   one-cycle strobe was not simulated on the core.
 - Noise is an estimate from ``.noise`` at the DC trip.
+- The bank is judged on schematics. ``fuse_bit`` is not drawn, nor arrayed with its ``SL`` trunk, so
+  the 2 Ohm of the trunk and the wire capacitance are estimates, and the geometry calculation of
+  ``SL`` waits for that layout.
+- The bank misses its thin-oxide excursion limit of 0.3 V in two rows. ``prog_supply`` reaches
+  0.360 V at ss_cold, where the program buffer's nodes are stranded by a junction drop when ``VDD``
+  collapses in 1 us in a pulse. ``program_verify`` reaches 0.326 V at ff_cold on the Schmitt's
+  stack node, which a 10 fF capacitor not yet drawn would hold to about 0.1 V.
+- The whole-bank ``program_verify`` runs at tt, ss_hot and ff_cold in CI, because the bank's
+  configuration already takes longer than its 10-minute share of CI.

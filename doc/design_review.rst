@@ -300,7 +300,11 @@ judged on schematics, in the CI run of the datasheet's results unless the row na
        reaches a thin-oxide device.
      - The figure is the largest excursion of any thin-oxide terminal above ``VDD`` or below ``VSS``,
        at most 0.3 V, measured by ``sector_fuse.excursion`` over every thin-oxide device of the
-       netlist. B1_RESULT
+       netlist. The program bench stays at 0.115 V, and the supply
+       sequences reach 0.360 V at ss_cold when ``VDD`` collapses in 1 us in a pulse, the buffer's own
+       nodes stranded by a junction drop with no ``VPP`` on them. The whole bank through
+       ``program_verify`` first showed 0.741 V on the bias start-up node, now held by M14, and reads
+       0.326 V at ff_cold on the Schmitt's stack node. Both rows are open in ``signoff/pending``.
      - ``thin_oxide_program`` and ``thin_oxide_prog_supply`` at every corner, and
        ``tests/test_excursion.py``.
    * - B2
@@ -308,21 +312,25 @@ judged on schematics, in the CI run of the datasheet's results unless the row na
      - A static ``VDD`` to ``VPP`` level shifter latches, so a ``VDD`` collapse in a pulse leaves the
        driver on with no reset able to reach it.
      - The gate drive of ``fuse_bit`` does not latch: a weak HV PMOS holds the driver gate at ``VPP``
-       and only an HV NMOS driven from the ``VDD`` side pulls it down. B2_RESULT
+       and only an HV NMOS driven from the ``VDD`` side pulls it down. One us after ``VDD`` is lost in a pulse the fuse carries at most
+       0.0012 uA, and the planted latching shifter leaves 296.9 to 358.0 uA.
      - ``fuse_current_vdd_lost_in_pulse`` at every corner, and the planted fault
        ``latching_gate_drive``.
    * - B3
      - medium
      - The first program-current budget and driver range missed, since the lowest current is at
        ss_hot into 250 Ohm and the highest at ff_cold into 100 Ohm.
-     - The driver is W 98 L 0.5, sized at those two corners. B3_RESULT
+     - The driver is W 98 L 0.5, sized at those two corners. The fresh-fuse current is 7.25 mA at ss_hot into 250 Ohm and
+       17.37 mA at ff_cold into 100 Ohm, and every fresh fuse blows in one pulse.
      - ``program_current_100`` and ``program_current_250`` at every corner.
    * - B4
      - medium
      - The controller never checked ``VPP``, so a request with ``VPP`` tied to ``VDD`` would pulse a
        fuse at 1.6 to 5 mA and leave it partly programmed.
      - ``fuse_vppdet`` enabled only during a request, and a controller that refuses a request while
-       ``vpp_ok`` is low and ends a pulse with ``prog_fail`` when it falls. B4_RESULT
+       ``vpp_ok`` is low and ends a pulse with ``prog_fail`` when it falls. The threshold is 2.423 to 2.488 V at every corner and at 1.62
+       and 1.98 V. With ``VPP`` tied to ``VDD`` the bank refuses the keyed request and no fuse carries
+       more than 0.001 uA, and the controller without its ``vpp_ok`` sample fails its testbench.
      - ``vppdet_trip`` and its rows at 1.62 and 1.98 V, ``program_verify``, ``logic32_failures`` and
        the planted fault ``vpp_unchecked``.
    * - B5
@@ -331,6 +339,7 @@ judged on schematics, in the CI run of the datasheet's results unless the row na
        extraction cannot see, and moves the far bits' trip by several percent.
      - ``SL`` is fed from the middle of the array, at most 2 Ohm to the farthest bit, with the
        ``RL`` strap matched to its mid-length. The schematic carries that 2 Ohm split along the
-       array until the bank is drawn. B5_RESULT
+       array until the bank is drawn. The normal trip of bit 0, at the end of the trunk, lies 1.7 to
+       2.1 Ohm (0.1%) below that of bit 15 next to the feed at the five corners.
      - The trip rows at the farthest bit (bit 0). The geometry calculation waits for the bank's
        layout, which is listed in ``signoff/pending``.

@@ -438,5 +438,8 @@ M14 is drawn in the free end of the NMOS row of ``mag/fuse_bias.tcl``, and ``fus
 program_verify --corner tt``, schematic), 0.237 V at ss_hot and 0.326 V at ff_cold. When ``SRST``
 resets the sense node after a blown bit, the Schmitt's input falls fast while the stack node between
 M4 and M5 floats, and their gates pull it down. ``thin_oxide_program_verify`` stays open for it. A
-capacitor on ``mid_n`` would change the drawn Schmitt and the pocket that it fills in ``fuse_read``,
-and has not been tried.
+capacitor on ``mid_n`` is the fix. In a scratch deck of ``fuse_schmitt`` alone at ff_cold, with its
+input falling in 0.1 ns, ``mid_n`` fell to -0.295 V; 10 fF on it gave -0.100 V and 30 fF -0.055 V, and
+the 10 fF delayed the output's fall by only 0.02 ns. The capacitor has to be drawn into the Schmitt
+and into the pocket that it fills in ``fuse_read``, under the ``VSS`` plate that shields ``OUT``, and
+that is not done yet.

@@ -43,8 +43,9 @@ The datasheet with the read sequence, the margin-read procedure, the results and
 ## Results
 
 The last run of `.ci/run` on a clean clone ran `signoff run` on each configuration in `signoff/` in
-CI_SECONDS s on 8 cores, and every configuration ended SIGNOFF PASS. Every figure below comes from that
-run. The macro's rows simulate the whole core `fuse_read` extracted from its layout as one cell
+CI_SECONDS s on 8 cores (the bank's configuration BANK_SECONDS s of it). The macro's configuration and
+the drawn blocks' own ended SIGNOFF PASS, and the bank's SIGNOFF OPEN, with only the rows of
+`signoff/pending` failing. Every figure below comes from that run. The macro's rows simulate the whole core `fuse_read` extracted from its layout as one cell
 (capacitance only), with the sequencer in d_cosim (Icarus) where a bench reads and the kit's
 sky130_fd_sc_hd__buf_2 at transistor level as the logic's driver. signoff's own table calls that
 netlist "schematic", because a configuration of kind models names no layout of its own. The drawn
@@ -217,7 +218,47 @@ procedure.
 `fuse_seq32` adds `prog`, `prog_addr[4:0]`, `prog_key[7:0]`, `prog_busy`, `prog_done`, `prog_fail`
 and `prog_refused` to the ports of `fuse_seq`, with `trim` 32 bits wide.
 
-BANK_README_RESULTS
+### Results of the bank
+
+The bank's rows come from the same CI run as the table above, simulated from schematics
+(`signoff/fuse_bank32.toml`, SIGNOFF OPEN). The read benches select bit 0, the farthest from the
+`SL` feed, and every read row takes the limit of the specification's row of the same name.
+
+| Row | Bench | Limit | Result |
+|---|---|---|---|
+| `read_typical`, `read_corners` | `read_pattern32` | 128 reads | 128 at every corner |
+| `trip_normal` | `trip` | 1500 to 2500 Ohm | 1638.5 (ff_cold) to 2324.5 Ohm (ss_hot) |
+| `trip_normal_wc` | `trip_wc` | 1500 to 2500 Ohm | 1600.8 to 2379.7 Ohm |
+| `trip_margin_low` | `trip` | 750 to 1250 Ohm | 823.4 to 1173.5 Ohm |
+| `trip_margin_high` | `trip` | 2625 to 4375 Ohm | 2858.7 to 4050.4 Ohm |
+| `strobe_to_valid` | `strobe` | at most 40 ns | 29.55 ns (ss_hot) |
+| `fuse_voltage` | `fuse_stress` | at most 0.4 V | 0.361 V (ff_cold) |
+| `read_current` | `read_current` | at most 1.5 mA | 0.289 mA (tt) |
+| `powerdown_current` | `powerdown` | at most 5 uA | 0.452 uA (ff_hot, `VPP` at 3.6 V) |
+| `bias_startup` | `bias_startup` | at most 1 us | 0.618 us (ss_cold) |
+| `model_trip` | `model` | at most 10% | 1.02% (ss_cold) |
+| `ref_sat_margin` | `trip` | at least 0.05 V | 0.225 V (ss_cold) |
+| `switch_hv_ron` | `switch_hv_ron` | at most 100 Ohm | 89.95 Ohm (ss_hot) |
+| `vppdet_trip`, at 1.62 V and 1.98 V | `vppdet` | 2.2 to 2.8 V | 2.423 to 2.488 V |
+| `vppdet_low_at_vdd`, `vppdet_low_disabled` | `vppdet` | 0 | 0 |
+| `vppdet_disabled_current` | `vppdet` | at most 100 nA | 19.2 nA (ff_hot) |
+| `program_current_100`, `program_current_250` | `program` | 6 to 20 mA | 7.25 (ss_hot, 250 Ohm) to 17.37 mA (ff_cold, 100 Ohm) |
+| `program_blow_100`, `program_blow_250` | `program` | blown | blown by one 10 us pulse at every corner |
+| `program_peak_current` | `program` | at most 25 mA | 17.38 mA (ff_cold) |
+| `unselected_fuse` | `program` | at most 50 mV | 0.019 mV |
+| `pulse_with_vpp_at_vdd`, `no_blow_with_vpp_at_vdd` | `program` | at most 5 mA, none blown | 4.75 mA (ff_cold), none blown |
+| `thin_oxide_program` | `program` | at most 0.3 V | 0.115 V (ss_cold) |
+| `fuse_current_*`, four sequences and `VDD` lost in a pulse | `prog_supply` | at most 100 uA | at most 0.223 uA |
+| `thin_oxide_prog_supply` | `prog_supply` | at most 0.3 V | missed: 0.360 V (ss_cold), 0.321 V (ff_cold) |
+| `program_verify_*` at tt, ss_hot, ff_cold | `program_verify` | refused, at most 100 uA, blown, done, at most 3 pulses, at most 25 mA | refused, at most 0.0001 uA in any fuse; then blown in one pulse, verified with prog_done, peak 7.25 (ss_hot) to 11.19 mA (ff_cold) |
+| `thin_oxide_program_verify` | `program_verify` | at most 0.3 V | missed: 0.326 V (ff_cold) |
+| `logic32_failures`, `logic32_requests`, `logic32_reset`, `logic32_pgm_in_reset` | `logic32` | 0, at least 9, 0, 0 | 0, 19, 0, 0 (RTL in Icarus) |
+| `flow32_violations`, `flow32_setup_slack`, `flow32_hold_slack` | `flow32` | 0, at least 0 ns, at least 0 ns | 0, 27.83 ns, 0.085 ns |
+
+The two planted faults of the bank were caught in the same run: the latching gate drive by
+`fuse_current_vdd_lost_in_pulse` (296.9 to 358.0 uA), and the controller that no longer samples
+`vpp_ok` by `logic32_failures` (3 failed checks). The three missed or unbuilt items, the two
+thin-oxide rows and the bank's layout, are in `signoff/pending` with their reasons.
 
 ## Use
 
@@ -236,7 +277,7 @@ make test
 ```
 
 Three longer runs stay outside CI and rewrite their pages or plots in `doc/`: `make crossings`
-(about 20 minutes on 4 cores), `make worst-case-table` (about 70 minutes with WC_JOBS=4, most of it
+(about 25 minutes with CROSSING_CORES=8, the bank included), `make worst-case-table` (about 70 minutes with WC_JOBS=4, most of it
 the 300-sample runs) and `make plots` (about 3 minutes on two cores), which reruns the trip bench at
 five temperatures at tt, ss and ff, one read's waveforms at tt, the read model at tt and the timed
 read at ss_cold, and redraws the datasheet's plots and the layout pictures.
