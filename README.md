@@ -42,8 +42,8 @@ The datasheet with the read sequence, the margin-read procedure, the results and
 
 ## Results
 
-The last run of `.ci/run` on a clean clone ran `signoff run` on each configuration in `signoff/` in
-CI_SECONDS s on 8 cores (the bank's configuration BANK_SECONDS s of it). The macro's configuration and
+The last run of `.ci/run` on a clean clone took 1568 s on 8 cores, with `signoff run` on each
+configuration in `signoff/` (the bank's configuration 968 s of it, over its 10-minute share). The macro's configuration and
 the drawn blocks' own ended SIGNOFF PASS, and the bank's SIGNOFF OPEN, with only the rows of
 `signoff/pending` failing. Every figure below comes from that run. The macro's rows simulate the whole core `fuse_read` extracted from its layout as one cell
 (capacitance only), with the sequencer in d_cosim (Icarus) where a bench reads and the kit's
@@ -297,7 +297,7 @@ read at ss_cold, and redraws the datasheet's plots and the layout pictures.
 
 The sequencer, the read sequence and the read model are described in the datasheet, and the
 tester's margin-read procedure in `doc/margin_read.rst`. The design reviews of the plan, of the
-first cut and of the signed-off macro are in `doc/design_review.rst`, and the design failures met
+first cut, of the signed-off macro and of the bank's plan are in `doc/design_review.rst`, and the design failures met
 so far, with their causes and fixes, are in `doc/failures.rst`.
 
 ## Tools
