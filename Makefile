@@ -22,8 +22,9 @@ all: netlists cosim cosim32 layout
 # xschem exits 1 with no netlist where HOME has no .xschem folder.
 netlists: $(NETLISTS)
 
-# The bank's leaves are typed out again whenever their generator changes.
-$(TYPED_CELLS:%=xschem/%.sch): xschem/%.sch: xschem/gen_%.py xschem/schematic.py
+# Every leaf is typed out again whenever its generator changes. The bank's generators write the
+# symbol too; the older leaves' symbols are drawn by hand.
+$(CELLS:%=xschem/%.sch): xschem/%.sch: xschem/gen_%.py xschem/schematic.py
 	cd xschem && $(PYTHON) gen_$*.py
 
 $(TYPED_CELLS:%=xschem/%.sym): xschem/%.sym: xschem/%.sch

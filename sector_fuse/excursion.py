@@ -61,24 +61,6 @@ def read_waveforms(path):
 
 # DEVICES
 
-def local_text(path, depth=0):
-    """A run deck with the includes of its own folder expanded, the kit's model files left out."""
-    if depth > 4:
-        raise ExcursionError(f"{path}: includes nested too deep")
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        words = line.split(None, 1)
-        if words and words[0].lower() == ".include" and len(words) == 2:
-            name = words[1].strip().strip("'\"")
-            if not os.path.isabs(name):
-                lines.append(local_text(Path(path).parent / name, depth + 1))
-            continue
-        if words and words[0].lower() == ".lib":
-            continue
-        lines.append(line)
-    return "\n".join(lines)
-
-
 def thin_devices(text):
     subckts, top = netlist.parse(text)
     devices = netlist.flatten(subckts, top)
@@ -134,7 +116,7 @@ def main(argv):
     files = sorted(folder.glob("excursion*.txt"))
     if not files:
         raise ExcursionError(f"no excursion*.txt in {folder}")
-    devices = thin_devices(local_text(deck))
+    devices = thin_devices(netlist.read_text(deck, local=True))
     waveforms = {path.name: read_waveforms(path) for path in files}
     found = worst(devices, waveforms, vdd=vdd)
     print(f"excursion: {len(devices)} thin-oxide devices, worst {found.device} net {found.net} "

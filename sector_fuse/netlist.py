@@ -106,20 +106,29 @@ def parse_params(tokens):
     return params
 
 
-def read_text(path, depth=0):
-    """A netlist file with its .include lines replaced by the files they name."""
+def read_text(path, depth=0, local=False):
+    """A netlist file with its .include lines replaced by the files they name.
+
+    local keeps only the includes of relative paths and drops .lib lines, so that a run deck is read
+    without the kit's model files.
+    """
     if depth > 8:
         raise NetlistError(f"{path}: includes nested too deep")
     lines = []
     for line in open(path).read().splitlines():
         words = line.split(None, 1)
-        if words and words[0].lower() == ".include":
+        keyword = words[0].lower() if words else ""
+        if keyword == ".include":
             if len(words) < 2:
                 raise NetlistError(f"{path}: .include with no file")
             name = words[1].strip().strip("'\"")
+            if os.path.isabs(name) and local:
+                continue
             if not os.path.isabs(name):
                 name = os.path.join(os.path.dirname(os.path.abspath(path)), name)
-            lines.append(read_text(name, depth + 1))
+            lines.append(read_text(name, depth + 1, local))
+        elif keyword == ".lib" and local:
+            continue
         else:
             lines.append(line)
     return "\n".join(lines)
