@@ -157,7 +157,8 @@ When ``pd`` falls, or when the supply ramps with the core enabled, the beta mult
 branch pulls it out of its zero-current state, and the bias and ``VCLAMP`` settle within 2%. The
 sequencer waits 2 us before the first bit. The start-up node carries a 32 um2 gate capacitor (M14),
 because the fast edge of ``PD`` coupled it 0.75 V below ``VSS`` through the long gate of its pull-up,
-which left 2.5 V across the injector's gate. It costs about 0.3 us of settling at ss_cold.
+which left 2.5 V across the injector's gate. It costs about 0.3 us of settling at ss_cold (0.399
+us before it, 0.703 us with it, ``bias_startup`` with the core extracted, the latter in the CI run).
 
 .. list-table::
    :header-rows: 1

@@ -443,3 +443,14 @@ input falling in 0.1 ns, ``mid_n`` fell to -0.295 V; 10 fF on it gave -0.100 V a
 the 10 fF delayed the output's fall by only 0.02 ns. The capacitor has to be drawn into the Schmitt
 and into the pocket that it fills in ``fuse_read``, under the ``VSS`` plate that shields ``OUT``, and
 that is not done yet.
+
+Bank's configuration over its share of CI (fuse_bank32)
+-------------------------------------------------------
+
+The first clean-clone run with the bank took 1811 s, over the 30 minutes of CI, and the bank's
+configuration 1099 s of it. ``read_pattern32`` takes 8 to 9 minutes a corner and ``program_verify``
+6 to 8 minutes under full load, and signoff starts a configuration's benches in the order of its
+file, so the five ``program_verify`` runs started only after 650 s. ``program_verify`` now runs at
+tt, ss_hot and ff_cold, where the program current is lowest and highest, and the two benches stand
+first in ``signoff/fuse_bank32.toml``. The run then took 1568 s, the bank 968 s, which is still over
+its 10-minute share.

@@ -195,7 +195,7 @@ Every device that the top terminal of a fuse reaches is a g5v0d10v5 device, beca
 rises to `VPP` in a pulse. Each `fuse_bit` holds an HV read switch, an HV PMOS program driver (W 98
 L 0.5) with a gate drive that cannot latch, an idle bleed and the buffers of `SEL` and `PGM`. The
 ladder taps use the same HV switch (`fuse_switch_hv`), and `fuse_vppdet` tells the sequencer whether
-`VPP` is above about 2.45 V. `spice/fuse_bank32.spice` places the 32 bits along `SL`, fed from the
+`VPP` is above 2.42 to 2.49 V (`vppdet` in the CI run, schematic). `spice/fuse_bank32.spice` places the 32 bits along `SL`, fed from the
 middle of the array, beside the signed-off bias, sense stage, ladder, Schmitt, latch and buffers.
 It is typed out by `tools/gen_fuse_bank32.py` and carries 2 Ohm of `SL` to each end bit until it is
 drawn.
