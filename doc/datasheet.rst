@@ -554,7 +554,7 @@ simulated from its layout:
 Results
 -------
 
-Every figure in this table comes from one run of ``.ci/run`` on a clean clone, which took 1568 s on
+Every figure in this table comes from one run of ``.ci/run`` on a clean clone, which took 1414 s on
 8 cores with ``signoff run`` on each configuration in ``signoff/``. The macro's rows
 simulate the whole core ``fuse_read`` extracted from its layout as one cell (capacitance only), with
 the sequencer in d_cosim (Icarus) where a bench reads and the kit's sky130_fd_sc_hd__buf_2 at

@@ -452,5 +452,5 @@ configuration 1099 s of it. ``read_pattern32`` takes 8 to 9 minutes a corner and
 6 to 8 minutes under full load, and signoff starts a configuration's benches in the order of its
 file, so the five ``program_verify`` runs started only after 650 s. ``program_verify`` now runs at
 tt, ss_hot and ff_cold, where the program current is lowest and highest, and the two benches stand
-first in ``signoff/fuse_bank32.toml``. The run then took 1568 s, the bank 968 s, which is still over
-its 10-minute share.
+first in ``signoff/fuse_bank32.toml``. The next run took 1568 s, the bank 968 s, and the last one
+1414 s, the bank 843 s, which is still over its 10-minute share.

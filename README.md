@@ -42,8 +42,8 @@ The datasheet with the read sequence, the margin-read procedure, the results and
 
 ## Results
 
-The last run of `.ci/run` on a clean clone took 1568 s on 8 cores, with `signoff run` on each
-configuration in `signoff/` (the bank's configuration 968 s of it, over its 10-minute share). The macro's configuration and
+The last run of `.ci/run` on a clean clone took 1414 s on 8 cores, with `signoff run` on each
+configuration in `signoff/` (the bank's configuration 843 s of it, over its 10-minute share). The macro's configuration and
 the drawn blocks' own ended SIGNOFF PASS, and the bank's SIGNOFF OPEN, with only the rows of
 `signoff/pending` failing. Every figure below comes from that run. The macro's rows simulate the whole core `fuse_read` extracted from its layout as one cell
 (capacitance only), with the sequencer in d_cosim (Icarus) where a bench reads and the kit's
