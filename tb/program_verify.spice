@@ -49,7 +49,6 @@ rfuse31 FUSE31 0 5k
 * TESTER
 * Reset release reads in mode 00, which ends near 8.7 us. Both requests are for bit 5 with the key 0xA5,
 * the first at 9.2 us with VPP at VDD and the second at 11.3 us with VPP up.
-vclk clk 0 pulse(0 {vdd} 25n 200p 200p 24.8n 50n)
 vrst rst_n 0 pwl(0 0 100n 0 100.2n {vdd})
 vmode1 mode1 0 0
 vmode0 mode0 0 0

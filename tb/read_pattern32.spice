@@ -1,4 +1,4 @@
-* read_pattern32: alternating 500 Ohm and 5 kOhm fuses of the 32-bit bank read in all four mode codes
+* read_pattern32: alternating 500 Ohm and 5 kOhm fuses of the 32-bit bank read in one mode code
 .include ../spice/fuse_bank32.spice
 .include bank_rig.spice
 .include bank_seq_rig.spice
@@ -43,19 +43,20 @@ rfuse30 FUSE30 0 500
 rfuse31 FUSE31 0 5k
 
 * TESTER
-* Reset release reads in mode 00, and modes 01, 10 and 11 follow on short read pulses. A read of
-* 32 bits takes about 8.6 us, so each mode is set 200 ns before its pulse and after the last read ends.
-vclk clk 0 pulse(0 {vdd} 25n 200p 200p 24.8n 50n)
+* The mode pins hold the code given by the parameter mode (0 to 3), and reset release starts the read, so
+* each mode code is its own run. A read of 32 bits ends near 8.7 us.
+.param mode = 0
 vrst rst_n 0 pwl(0 0 100n 0 100.2n {vdd})
-vmode1 mode1 0 pwl(0 0 18.4u 0 18.4002u {vdd})
-vmode0 mode0 0 pwl(0 0 9u 0 9.0002u {vdd} 18.4u {vdd} 18.4002u 0 27.8u 0 27.8002u {vdd})
-vread read 0 pwl(0 0 9.2u 0 9.2002u {vdd} 9.4u {vdd} 9.4002u 0 18.6u 0 18.6002u {vdd} 18.8u {vdd} 18.8002u 0
-+ 28u 0 28.0002u {vdd} 28.2u {vdd} 28.2002u 0)
+vmode1 mode1 0 {vdd * floor(mode / 2)}
+vmode0 mode0 0 {vdd * (mode - 2 * floor(mode / 2))}
+vread read 0 0
 
-.tran 1n 37.2u
+* The sequencer's events lie on clock edges, which are breakpoints, so a 10 ns step between them keeps
+* every read and halves the steps of the idle stretches.
+.tran 1n 9.3u 0 10n
 .control
 set num_threads=1
-save STROBE DOUT TAP_LO TAP_NOM TAP_HI valid vdda
+save STROBE DOUT TAP_LO TAP_NOM TAP_HI valid vdda mode1 mode0
 save trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15
 save trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31
 run
@@ -65,18 +66,17 @@ let vhalf = 0.5 * mean(vdda)
 let vhi = 0.7 * mean(vdda)
 let vlo = 0.3 * mean(vdda)
 let correct = 0
+let read_no = 2 * (mean(v(mode1)) gt vhalf) + (mean(v(mode0)) gt vhalf)
 
 * BITS
 * Bit k is read with the k-th strobe. DOUT is taken just before the sequencer captures it, the tap
-* lines in the middle of the strobe, and trim once valid has risen after that read.
+* lines in the middle of the strobe, and trim once valid has risen after the read.
+meas tran t_valid when v(valid)=$&vhalf rise=1
 let k = 0
-while k lt 128
-  let read_no = floor(k / 32)
-  let bit_no = k - 32 * read_no
+while k lt 32
+  let bit_no = k
   let edge = k + 1
-  let done = read_no + 1
   meas tran t_strobe when v(STROBE)=$&vhalf rise=$&edge
-  meas tran t_valid when v(valid)=$&vhalf rise=$&done
   let t_dout = t_strobe + 140n
   let t_tap = t_strobe + 50n
   let t_trim = t_valid + 50n

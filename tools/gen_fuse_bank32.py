@@ -196,13 +196,23 @@ def seq_rig(program=False):
         f"* 32-bit sequencer in d_cosim between the tester's pins and the drivers of {rig_name}",
         GENERATED,
         "",
+    ]
+    lines += [
+        "* CLOCK",
+        "* 20 MHz, rising at 25 ns and every 50 ns after. It feeds only the sequencer, so it is a digital source: an analog",
+        "* pulse through the tester's bridge would stop the analog solver at both ends of every edge.",
+        "aclock clock_control d_clk clock",
+        ".model clock d_osc cntl_array=[0 1] freq_array=[20e6 20e6] duty_cycle=0.5 init_phase=0",
+        "+ rise_delay=1e-12 fall_delay=1e-12",
+        "vclock_control clock_control 0 0",
+        "",
         "* TESTER PINS INTO THE SEQUENCER",
     ]
     if program:
         lines += [
             "* The program request comes from the tester, and VPP_OK from the bank.",
-            "atester [clk rst_n mode1 mode0 read dout_l VPP_OK]",
-            "+ [d_clk d_rst_n d_mode1 d_mode0 d_read d_dout d_vpp_ok] tester_in",
+            "atester [rst_n mode1 mode0 read dout_l VPP_OK]",
+            "+ [d_rst_n d_mode1 d_mode0 d_read d_dout d_vpp_ok] tester_in",
             f"arequest [{' '.join(request)}]",
             f"+ [{' '.join(f'd_{pin}' for pin in request)}] tester_in",
             ".model tester_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p",
@@ -216,7 +226,7 @@ def seq_rig(program=False):
     else:
         lines += [
             "* The program request pins are held low, and VPP_OK comes from the bank.",
-            "atester [clk rst_n mode1 mode0 read dout_l VPP_OK] [d_clk d_rst_n d_mode1 d_mode0 d_read d_dout d_vpp_ok] tester_in",
+            "atester [rst_n mode1 mode0 read dout_l VPP_OK] [d_rst_n d_mode1 d_mode0 d_read d_dout d_vpp_ok] tester_in",
             ".model tester_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p",
             "aprog_low d_low hold_low",
             ".model hold_low d_pulldown load=1f",
