@@ -454,3 +454,62 @@ file, so the five ``program_verify`` runs started only after 650 s. ``program_ve
 tt, ss_hot and ff_cold, where the program current is lowest and highest, and the two benches stand
 first in ``signoff/fuse_bank32.toml``. The next run took 1568 s, the bank 968 s, and the last one
 1414 s, the bank 843 s, which is still over its 10-minute share.
+
+VPP detector at the skewed corners (fuse_vppdet)
+------------------------------------------------
+
+The detector of the entry above compared 5/9 of ``VPP`` with the gate of an HV NMOS whose reference
+current came from ``VPP`` through 100 kOhm. Its trip followed that NMOS's threshold and, through the
+reference current, the absolute poly resistance, and since the reference current rose with ``VPP`` as
+well, a shift of that threshold reached the trip about 2.4 times over, by a first-order estimate. At
+the sign-off corners the two cancel, because slow transistors come with high resistance. The skewed
+corners pair them the other way: in this kit sf lowers the HV NMOS threshold by about 50 mV against
+tt, and fs raises it by as much.
+
+We ran ``vppdet`` on the bank's configuration with 16 skewed corners added, sf and fs at -40 and
+125 C, at 1.62 and 1.98 V, each with res and cap high and with both low (``vpp`` 3.0 V at 1.62 V,
+3.6 V at 1.98 V). The trip spanned 2.194 V (sf, 125 C, res high, ``VDD`` at 1.98 V) to 2.772 V (fs,
+125 C, res low, ``VDD`` at 1.62 V), against the 2.2 to 2.8 V window, while the five sign-off corners
+gave 2.42 to 2.49 V (``signoff sim CONFIG vppdet --corner CORNER``, CONFIG that configuration or
+``signoff/fuse_bank32.toml`` for the five, schematic). The spread alone was
+0.58 V of the 0.6 V window, so moving the centre could not help.
+
+The detector is now a bandgap comparator (a Brokaw cell). Half of ``VPP`` drives the bases of one NPN
+(npn_05v5) and of eight in parallel, the eight with 50 kOhm in their emitter, both over a common
+225 kOhm to ``VSS``. Their collector currents are equal only where the bases sit at Vbe plus a PTAT
+term that cancels its slope, about 1.22 V, so the trip is set by Vbe and by ratios of equal poly
+units. Each collector has a diode load, the two currents meet on ``compare`` through 1:1 copies, and
+``compare`` swings from ``VSS`` to ``VPP`` into the old level-down and NOR. A thick-oxide PMOS at the
+top of the divider, held off by a weak pull-up while ``EN`` is low, takes every branch off ``VPP``, so
+the bases then sit at ``VSS`` and no collector junction is forward biased.
+
+The first version pulsed ``VPP_OK`` high for 0.3 us after ``EN`` rose with ``VPP`` at ``VDD``, because
+the diode of the eight collectors settles last, and for that time the copy of Q1 outweighed the copy
+of Q2. A 0.3 pF MIM capacitor from the diode of Q1 to ``VPP`` now slows that side past the other. In a
+scratch deck of the detector alone with the kit's models (not kept), ``VPP_OK`` stayed low with
+``VPP`` at 1.62 and 1.98 V and rose within 0.21 us of ``EN`` with ``VPP`` at 3.0 and 3.6 V, at tt, ss,
+ff, sf and fs with res high and low, at -40 and 125 C. The controller samples it after 1 us.
+
+``vppdet`` now gives 2.439 to 2.479 V over the five sign-off corners and the 16 skewed ones, at both
+ends of ``VDD``, never high with ``VPP`` at ``VDD`` and never while disabled, and at most 22.1 nA with
+``EN`` low (fs, 125 C, res high) (``signoff sim signoff/fuse_bank32.toml vppdet --corner CORNER`` and
+the same with the skewed corners added, schematic).
+
+Select edge kick on an open fuse (fuse_bit)
+-------------------------------------------
+
+The bank's ``fuse_voltage`` reached 0.394 V at fs, 1.98 V, -40 C with res and cap high and ``vpp`` at
+3.6 V, on the open fuse of bit 3, against 0.309 V for the 8-bit macro at that corner. The waveforms of
+that run showed that the peak is not on ``SL``. When ``SEL3`` rose, at the same edge as ``SRST``, the
+open ``FUSE3`` rose from 0 to 0.39 V in 0.3 ns while ``SL`` sat at 0.17 V, and fell to ``SL`` within
+1 ns. The same kick took a 5 kOhm fuse to 0.336 V and a 20 kOhm one to 0.383 V. The bleed's gate is
+``sel_bar``, so the bleed is already off when the read switch's gate starts to rise, and the gate
+overlap and forming channel of the W 100 switch couple the 2 V edge onto the floating fuse before the
+channel can drain it into ``SL``.
+
+In a copy of that run, 150 fF on ``FUSE`` and a narrow MS3 each brought the peak down to 0.30 V, the
+steady level of an open fuse. MS3 is now W 0.42 (it was W 6, nf 2), which costs no area and turns the
+switch on in about 10 ns at that corner, inside the cycle before ``SRST`` falls. The fuse voltage is
+0.261 to 0.301 V at the five sign-off corners and at sf 1.62 V 125 C, fs 1.62 V 125 C and fs 1.98 V
+-40 C (``signoff sim CONFIG fuse_stress --corner CORNER``, as above, schematic), and
+``strobe_to_valid`` is 24.86 ns at ss_cold and 29.80 ns at ss_hot.

@@ -45,8 +45,8 @@ C {lab_pin.sym} 340 0 0 1 {name=l8 lab=VSS}
 T {as fuse_buf M2} 280 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=MS3
 L=0.35
-W=6
-nf=2
+W=0.42
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -61,7 +61,7 @@ C {lab_pin.sym} 660 30 0 1 {name=l9 lab=sel_buf}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=sel_bar}
 C {lab_pin.sym} 660 -30 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 660 0 0 1 {name=l12 lab=VDD}
-T {W 6 nf 2: drives the read switch gate, about 0.2 pF} 600 60 0 0 0.2 0.2 {}
+T {narrow: a slow turn-on lets the forming channel drain its own kick off FUSE} 600 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MS4
 L=0.15
 W=3
@@ -175,7 +175,7 @@ C {lab_pin.sym} 20 590 0 1 {name=l33 lab=pgm_buf}
 C {lab_pin.sym} -20 560 0 0 {name=l34 lab=pgm_bar}
 C {lab_pin.sym} 20 530 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 20 560 0 1 {name=l36 lab=VDD}
-T {as MS3: loads pgm_bar, so the edge of PGM does not kick it past the rails} -40 620 0 0 0.2 0.2 {}
+T {W 6 nf 2: loads pgm_bar, so the edge of PGM does not kick it past the rails} -40 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 560 0 0 {name=MP4
 L=0.15
 W=3

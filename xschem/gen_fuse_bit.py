@@ -6,10 +6,12 @@ bit = Schematic('fuse_bit', {'VDD': 'inout', 'VSS': 'inout', 'VPP': 'inout', 'FU
                              'SEL': 'in', 'PGM': 'in'})
 
 # SELECT BUFFER
+# MS3 turns the read switch on slowly on purpose. The bleed is already off when the switch's gate
+# rises, and a fast edge couples enough charge onto an open FUSE to reach 0.39 V before the channel forms.
 bit.mos('MS1', 'pfet_01v8', 'sel_bar', 'SEL', 'VDD', 'VDD', 2, 0.35, 1, 'as fuse_buf M1: low leakage')
 bit.mos('MS2', 'nfet_01v8', 'sel_bar', 'SEL', 'VSS', 'VSS', 1, 0.15, 1, 'as fuse_buf M2')
-bit.mos('MS3', 'pfet_01v8', 'sel_buf', 'sel_bar', 'VDD', 'VDD', 6, 0.35, 2,
-        'W 6 nf 2: drives the read switch gate, about 0.2 pF')
+bit.mos('MS3', 'pfet_01v8', 'sel_buf', 'sel_bar', 'VDD', 'VDD', 0.42, 0.35, 1,
+        'narrow: a slow turn-on lets the forming channel drain its own kick off FUSE')
 bit.mos('MS4', 'nfet_01v8', 'sel_buf', 'sel_bar', 'VSS', 'VSS', 3, 0.15, 2,
         'W 3 nf 2: holds the read switch off while FUSE swings to VPP')
 
@@ -28,7 +30,7 @@ bit.mos('MP1', 'pfet_01v8', 'pgm_bar', 'PGM', 'VDD', 'VDD', 0.84, 0.35, 1,
         'narrow: a slow pgm_bar edge keeps the kick on pgm_buf inside the rails')
 bit.mos('MP2', 'nfet_01v8', 'pgm_bar', 'PGM', 'VSS', 'VSS', 0.42, 0.35, 1, 'as MP1')
 bit.mos('MP3', 'pfet_01v8', 'pgm_buf', 'pgm_bar', 'VDD', 'VDD', 6, 0.35, 2,
-        'as MS3: loads pgm_bar, so the edge of PGM does not kick it past the rails')
+        'W 6 nf 2: loads pgm_bar, so the edge of PGM does not kick it past the rails')
 bit.mos('MP4', 'nfet_01v8', 'pgm_buf', 'pgm_bar', 'VSS', 'VSS', 3, 0.15, 2, 'as MS4')
 
 # DRIVER GATE

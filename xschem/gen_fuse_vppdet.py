@@ -13,43 +13,62 @@ def poly_length(ohm, width):
 
 UNIT = 'res_high_po_0p35'
 UNIT_LENGTH = poly_length(25000, WIDTH)
+NPN = 'npn_05v5_W1p00L1p00'
+
+
+def chain(detector, prefix, top, bottom, count, inner, note):
+    """count equal units in series from top to bottom."""
+    nodes = [top] + [f'{inner}{k}' for k in range(1, count)] + [bottom]
+    for k in range(count):
+        detector.res(f'{prefix}{k + 1}', UNIT, nodes[k], nodes[k + 1], 'VSS', note if k == 0 else f'as {prefix}1',
+                     L=UNIT_LENGTH)
+
 
 detector = Schematic('fuse_vppdet', {'VDD': 'inout', 'VSS': 'inout', 'VPP': 'inout', 'EN': 'in', 'VPP_OK': 'out'})
-detector.text('VPP_OK rises where MN draws the reference current: 5/9 of VPP against a Vgs near the zero-temperature point')
-detector.text('Every branch from VPP has its own footer, so the detector draws only leakage while EN is low')
+detector.text('VPP_OK rises where Q1 and the eight Q2 carry equal currents, which puts the bases at a bandgap voltage')
+detector.text('of about 1.22 V, half of VPP. No MOS threshold and no absolute resistance sets the trip')
+detector.text('MT feeds every branch from VPP, so while EN is low the bases sit at VSS and nothing draws')
 
 # ENABLE BUFFER
 detector.mos('ME1', 'pfet_01v8', 'en_bar', 'EN', 'VDD', 'VDD', 2, 0.35, 1, 'as fuse_buf M1: low leakage')
 detector.mos('ME2', 'nfet_01v8', 'en_bar', 'EN', 'VSS', 'VSS', 1, 0.15, 1, 'as fuse_buf M2')
-detector.mos('ME3', 'pfet_01v8', 'en_buf', 'en_bar', 'VDD', 'VDD', 2, 0.35, 1, 'drives three footer gates')
+detector.mos('ME3', 'pfet_01v8', 'en_buf', 'en_bar', 'VDD', 'VDD', 2, 0.35, 1, 'drives the gate of MG')
 detector.mos('ME4', 'nfet_01v8', 'en_buf', 'en_bar', 'VSS', 'VSS', 1, 0.15, 1, 'as ME3')
 
+# VPP SWITCH
+detector.mos('MG', 'nfet_g5v0d10v5', 'en_hv', 'en_buf', 'VSS', 'VSS', 2, 0.5, 1,
+             'pulls the gate of MT to VSS while EN is high')
+detector.mos('MH', 'pfet_g5v0d10v5', 'en_hv', 'VSS', 'VPP', 'VPP', 1, 4, 1,
+             'weak hold as in fuse_bit: keeps MT off while EN is low')
+detector.mos('MT', 'pfet_g5v0d10v5', 'vpp_on', 'en_hv', 'VPP', 'VPP', 20, 0.5, 1,
+             'W 20: about 1.5 kOhm, under 1.5% of the upper divider leg')
+
 # DIVIDER
-# Nine equal units, four over five, so the ratio holds over the resistor corners and temperature.
-chain = ['VPP'] + [f'div{k}' for k in range(1, 4)] + ['tap'] + [f'div{k}' for k in range(5, 9)] + ['div_foot']
-for k in range(9):
-    note = '25 kOhm unit; four above tap and five below set it to 5/9 of VPP' if k == 0 else 'as RD1'
-    detector.res(f'RD{k + 1}', UNIT, chain[k], chain[k + 1], 'VSS', note, L=UNIT_LENGTH)
-detector.mos('MF1', 'nfet_g5v0d10v5', 'div_foot', 'en_buf', 'VSS', 'VSS', 4, 0.5, 1,
-             'footer: about 1 kOhm, under 0.5% of the lower leg')
+chain(detector, 'RD', 'vpp_on', 'base', 5, 'upper', '25 kOhm unit; five over five put the bases at half of VPP')
+chain(detector, 'RL', 'base', 'VSS', 5, 'lower', 'as RD1')
 
-# COMPARATOR
-detector.mos('MN', 'nfet_g5v0d10v5', 'mirror', 'tap', 'sense_foot', 'VSS', 3.2, 4, 1,
-             'W 3.2 L 4: near its zero-temperature point at the trip current, so the trip holds over temperature')
-detector.mos('MF2', 'nfet_g5v0d10v5', 'sense_foot', 'en_buf', 'VSS', 'VSS', 4, 0.5, 1, 'footer, as MF1')
-detector.mos('MM1', 'pfet_g5v0d10v5', 'mirror', 'mirror', 'VPP', 'VPP', 4, 2, 1, 'mirror diode of MN current')
-detector.mos('MM2', 'pfet_g5v0d10v5', 'compare', 'mirror', 'VPP', 'VPP', 4, 2, 1, 'copy onto compare, 1:1')
+# BANDGAP PAIR
+detector.bjt('Q1', NPN, 'col1', 'base', 'emit', 'VSS', 'unit emitter')
+for k in range(8):
+    detector.bjt(f'Q2_{k + 1}', NPN, 'col2', 'base', 'q2_emit', 'VSS',
+                 'eight units, each its own instance for its own mismatch draw' if k == 0 else 'as Q2_1')
+chain(detector, 'RP', 'q2_emit', 'emit', 2, 'ptat',
+      '50 kOhm carries the 54 mV of dVbe: about 1.1 uA a side at the trip')
+chain(detector, 'RT', 'emit', 'VSS', 9, 'tail', 'nine units over two: the PTAT rise cancels the fall of Vbe')
 
-# REFERENCE CURRENT
-# The reference is taken from VPP, not VDD, so at the trip it is about (2.5 V - Vgs) / 100 kOhm at any VDD.
-chain = ['VPP'] + [f'ref{k}' for k in range(1, 4)] + ['ref_gate']
-for k in range(4):
-    note = 'four units of the divider resistor, 100 kOhm' if k == 0 else 'as RR1'
-    detector.res(f'RR{k + 1}', UNIT, chain[k], chain[k + 1], 'VSS', note, L=UNIT_LENGTH)
-detector.mos('MR1', 'nfet_g5v0d10v5', 'ref_gate', 'ref_gate', 'ref_foot', 'VSS', 2, 2, 1, 'reference diode')
-detector.mos('MF3', 'nfet_g5v0d10v5', 'ref_foot', 'en_buf', 'VSS', 'VSS', 4, 0.5, 1, 'footer, as MF1')
-detector.mos('MR2', 'nfet_g5v0d10v5', 'compare', 'ref_gate', 'VSS', 'VSS', 2, 2, 1,
-             'sinks the reference from compare; holds it low while EN is low')
+# CURRENT COMPARISON
+# Both collectors see a diode load, so their voltages match, and compare swings from VSS to VPP.
+# col2 carries eight collectors and settles last when EN rises. CS slows col1 past it, so that compare
+# starts low; without it VPP_OK pulsed high for 0.3 us with VPP at VDD.
+detector.mos('MM1', 'pfet_g5v0d10v5', 'col1', 'col1', 'VPP', 'VPP', 8, 2, 1,
+             'W 8 L 2: close to its threshold, so Q1 keeps out of saturation at 2.2 V (Vbc at most 0.15 V)')
+detector.mim('CS', 'col1', 'VPP', 12, '12 x 12 um, about 0.3 pF: holds MM3 off until the slower col2 has settled')
+detector.mos('MM3', 'pfet_g5v0d10v5', 'compare', 'col1', 'VPP', 'VPP', 8, 2, 1, 'copy of Q1 onto compare, 1:1')
+detector.mos('MM2', 'pfet_g5v0d10v5', 'col2', 'col2', 'VPP', 'VPP', 8, 2, 1, 'as MM1, for Q2')
+detector.mos('MM4', 'pfet_g5v0d10v5', 'q2_copy', 'col2', 'VPP', 'VPP', 8, 2, 1, 'copy of Q2, 1:1')
+detector.mos('MN1', 'nfet_g5v0d10v5', 'q2_copy', 'q2_copy', 'VSS', 'VSS', 4, 2, 1, 'turns the copy of Q2 down')
+detector.mos('MN2', 'nfet_g5v0d10v5', 'compare', 'q2_copy', 'VSS', 'VSS', 4, 2, 1, 'sinks the copy of Q2 from compare')
+detector.mos('MK', 'nfet_g5v0d10v5', 'compare', 'en_bar', 'VSS', 'VSS', 0.42, 1, 1, 'holds compare low while EN is low')
 
 # LEVEL DOWN
 # compare swings to VPP, so it reaches the VDD side only through the gate of MO.

@@ -63,6 +63,15 @@ class Schematic:
         if note:
             self._note(x - 40, y + 60, note)
 
+    def bjt(self, name, model, c, b, e, s, note):
+        x, y = self._slot()
+        self.lines.append(f'C {{sky130_fd_pr/npn_05v5.sym}} {x} {y} 0 0 {{name={name}\nmodel={model}\nm=1\nspiceprefix=X\n}}')
+        self._label(x + 20, y - 30, c, flip=1)
+        self._label(x - 20, y, b)
+        self._label(x + 20, y + 30, e, flip=1)
+        self._label(x + 20, y, s, flip=1)
+        self._note(x - 40, y + 60, note)
+
     def mim(self, name, top, bottom, side, note):
         x, y = self._slot()
         self.lines.append(f'C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 '
