@@ -454,3 +454,37 @@ file, so the five ``program_verify`` runs started only after 650 s. ``program_ve
 tt, ss_hot and ff_cold, where the program current is lowest and highest, and the two benches stand
 first in ``signoff/fuse_bank32.toml``. The next run took 1568 s, the bank 968 s, and the last one
 1414 s, the bank 843 s, which is still over its 10-minute share.
+
+Program lines through the kit buffer stranded further (prog_supply, open)
+--------------------------------------------------------------------------
+
+``program`` and ``prog_supply`` now drive ``SEL`` and ``PGM`` of their two bits through the kit
+buffer and route of the bank's rigs, supplied from the bench's ``VDD``. In ``prog_supply`` these
+buffers collapse with ``VDD``, and their nodes are stranded as the bit's own buffer nodes are.
+``thin_oxide_prog_supply`` went from 0.275 to 0.328 V at tt, from 0.360 to 0.441 V at ss_cold and from
+0.321 to 0.444 V at ff_cold (0.244 V at ss_hot, 0.164 V at ff_hot), so it now misses at tt too
+(``signoff sim signoff/fuse_bank32.toml prog_supply --corner CORNER``, schematic). The worst nodes are
+``pgm_buf`` of a bit and the buffer's output ``PGM0``, both left above ``VDD`` once it reaches 0 in the
+middle of the pulse (41.5 us). When ``VDD`` falls with ``PGM`` low (31 us), the buffer's inner node is
+left 0.311 V above it at ss_cold.
+
+The stress figure tells these nodes apart from a leak of ``VPP``. From 41.5 us on, no more than
+0.71 V stands between two terminals of any thin-oxide device (ss_cold, 0.58 V at tt), and the largest
+stress of the bench, 1.66 to 2.03 V, comes from the pulse edge with ``VDD`` up
+(``thin_oxide_stress_prog_supply`` in the same runs). The excursion row stays open.
+
+The buffered edge also moved ``thin_oxide_program`` at ss_cold from 0.115 to 0.201 V, which is
+``pgm_buf`` of bit 1 kicked below ``VSS`` as ``PGM1`` rises (``signoff sim
+signoff/fuse_bank32.toml program --corner ss_cold``, schematic). That run's deck, rerun in ngspice
+with a 20 ps maximum step, gave 0.191 V, so the kick is not a time-step artifact. The row is met but
+the 0.1 V budget is not.
+
+Schmitt stack node over the stress limit (fuse_schmitt, open)
+-------------------------------------------------------------
+
+``thin_oxide_stress_program_verify`` gives 2.306 V at ff_cold against its 2.28 V limit (``signoff sim
+signoff/fuse_bank32.toml program_verify --corner ff_cold``, schematic). It is the event that the
+excursion row already misses: ``mid_n`` of ``fuse_schmitt`` falls 0.326 V below ``VSS`` when the
+sense node is reset after the verify read (25.63 us), while M6 holds its drain at ``VDD``, 1.98 V. The
+10 fF on ``mid_n`` that held it to 0.100 V in the scratch deck of the Schmitt would leave about
+2.08 V there. Both rows stay open until that capacitor is drawn.

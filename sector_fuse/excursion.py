@@ -5,6 +5,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from sector_fuse import netlist
 
 THIN_OXIDE = netlist.MOS_MODELS
@@ -23,6 +25,20 @@ class Excursion:
     rail: str          # above vdd or below vss
     time: float
     source: str        # file that holds it
+
+
+@dataclass
+class Stress:
+    volts: float
+    device: str
+    high: str          # terminal on the positive side
+    low: str
+    time: float
+    source: str
+
+
+TERMINALS = ("drain", "gate", "source", "body")
+PAIRS = ((1, 2), (1, 0), (1, 3), (0, 2), (0, 3), (2, 3))
 
 
 # WAVEFORMS
@@ -102,6 +118,44 @@ def worst(devices, waveforms, vdd="vdd", vss="0"):
     return found
 
 
+def net_volts(columns, cache, net, length, where):
+    if net in GROUND:
+        return np.zeros(length)
+    if net not in columns:
+        raise ExcursionError(f"{where}: no column for {net}")
+    if net not in cache:
+        cache[net] = np.asarray(columns[net], dtype=float)
+    return cache[net]
+
+
+def stress(devices, waveforms):
+    """The largest voltage between two terminals of one device, over every file and time point."""
+    if not devices:
+        raise ExcursionError("no thin-oxide device in the netlist")
+    if not waveforms:
+        raise ExcursionError("no waveform file")
+    found = None
+    for source, (scale, columns) in waveforms.items():
+        cache, measured = {}, {}
+        for device in devices:
+            # Devices on the same four nets give the same answer, so each set is measured once.
+            if device.nets not in measured:
+                terminals = [net_volts(columns, cache, net, len(scale), f"{source}: {device.path}")
+                             for net in device.nets]
+                best = None
+                for first, second in PAIRS:
+                    difference = terminals[first] - terminals[second]
+                    index = int(np.argmax(np.abs(difference)))
+                    if best is None or abs(difference[index]) > abs(best[0]):
+                        best = (float(difference[index]), first, second, index)
+                measured[device.nets] = best
+            value, first, second, index = measured[device.nets]
+            if found is None or abs(value) > found.volts:
+                high, low = (first, second) if value >= 0 else (second, first)
+                found = Stress(abs(value), device.path, TERMINALS[high], TERMINALS[low], scale[index], source)
+    return found
+
+
 # A deck that runs this after itself writes its transients with wrdata into excursion*.txt in its run
 # folder (set wr_singlescale, set wr_vecnames). Every net of every thin-oxide device in run.sp must
 # be a column there or a rail, so a node left out of the deck stops the run.
@@ -119,11 +173,15 @@ def main(argv):
     devices = thin_devices(netlist.read_text(deck, local=True))
     waveforms = {path.name: read_waveforms(path) for path in files}
     found = worst(devices, waveforms, vdd=vdd)
+    stressed = stress(devices, waveforms)
     print(f"excursion: {len(devices)} thin-oxide devices, worst {found.device} net {found.net} "
           f"{found.volts:.4f} V {found.rail} at {found.time:.4g} s in {found.source}")
+    print(f"stress: worst {stressed.device} {stressed.high} {stressed.volts:.4f} V above {stressed.low} "
+          f"at {stressed.time:.4g} s in {stressed.source}")
     print(f"thin_oxide_devices = {len(devices)}")
     # Inside both rails everywhere, the figure is zero rather than the negative distance to the nearer rail.
     print(f"thin_oxide_excursion = {max(found.volts, 0.0):.4f}")
+    print(f"thin_oxide_stress = {stressed.volts:.4f}")
 
 
 if __name__ == "__main__":

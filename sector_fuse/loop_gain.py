@@ -6,12 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
+from . import rig
 from .netlist import logical_lines, read_text
+from .trip_wc import core_of
 
 ROOT = Path(__file__).resolve().parent.parent
-CORE = ROOT / 'spice' / 'fuse_read.spice'
-CORE_CELL = 'fuse_read'
-FLAT_COPY = 'fuse_read_loop'
+CORE = Path(rig.READ.path)
 VCLAMP_NET = 'vclamp'        # core net, as the flat extraction keeps it
 SWEEP = 'dec 40 1 10g'
 
@@ -257,36 +257,40 @@ def read_columns(path, names):
 
 # DECK
 
-def deck(header, netlist, copy, bias_instance, driving, vdd):
+def deck(header, netlist, copy, bias_instance, driving, vdd, core=rig.READ):
     """The AC deck. copy is the bias cut open, put into the core's schematic in place of bias_instance's
     cell, or with bias_instance None the whole flat core cut open, which the deck then instantiates."""
-    core = []
+    schematic = []
     if bias_instance is not None:
-        for line in CORE.read_text().splitlines():
+        for line in Path(core.path).read_text().splitlines():
             words = line.split()
             if words and words[0].lower() == bias_instance.lower():
                 line = line.rsplit(None, 1)[0] + ' fuse_bias_loop'
-            core.append(line)
+            schematic.append(line)
 
-    pins = {'SEL0': 1, 'SEL1': 0, 'SEL2': 0, 'SEL3': 0, 'SEL4': 0, 'SEL5': 0, 'SEL6': 0, 'SEL7': 0,
-            'TAP_LO': 0, 'TAP_NOM': 1, 'TAP_HI': 0, 'PD': 0, 'SRST': 1, 'STROBE': 1}
+    # Bit 0 is read against the normal tap. On the bank it is the farthest bit from the SL feed.
+    pins = {f'SEL{i}': int(i == 0) for i in range(core.bits)}
+    pins.update({'TAP_LO': 0, 'TAP_NOM': 1, 'TAP_HI': 0, 'PD': 0, 'SRST': 1, 'STROBE': 1})
     prefix = probe_prefix(bias_instance)
     text = ['* loop: loop gain of the VCLAMP regulator and of the beta multiplier, Tian probes',
-            f'.include {header}', f'.include {netlist}', copy, *core, '',
+            f'.include {header}', f'.include {netlist}', copy, *schematic, '',
             '* SUPPLY AND PINS',
             '* The pins are static in an AC run: each is a logic level behind 1 kOhm.',
             f'vdda vdda 0 {vdd}']
+    if core.supplies:
+        text.append(core.supplies)
     for pin, level in pins.items():
         text.append(f'vl_{pin.lower()} l_{pin.lower()} 0 {level * vdd}')
         text.append(f'rl_{pin.lower()} l_{pin.lower()} {pin} 1k')
     text += ['', '* FUSES']
-    for i in range(8):
+    for i in range(core.bits):
         text.append(f'rfuse{i} FUSE{i} 0 500')
         text.append(f'cf{i} FUSE{i} 0 50f')
-    text += ['', '* CORE',
-             'xdut vdda 0 FUSE0 FUSE1 FUSE2 FUSE3 FUSE4 FUSE5 FUSE6 FUSE7',
-             '+ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 TAP_LO TAP_NOM TAP_HI PD SRST STROBE DOUT '
-             + ('fuse_read' if bias_instance is not None else FLAT_COPY),
+    cell = core.cell if bias_instance is not None else flat_copy(core)
+    fuses = ' '.join(['xdut vdda 0', *core.before_fuses] + [f'FUSE{i}' for i in range(core.bits)])
+    selects = ' '.join(['+'] + [f'SEL{i}' for i in range(core.bits)] + list(core.after_selects))
+    text += ['', '* CORE', *rig.wrap(fuses), *rig.wrap(selects),
+             f'+ TAP_LO TAP_NOM TAP_HI PD SRST STROBE DOUT {cell}',
              'cl_dout DOUT 0 20f', '',
              '.control', 'set wr_singlescale', 'set wr_vecnames']
     for state, fuse, reset in STATES:
@@ -304,16 +308,20 @@ def deck(header, netlist, copy, bias_instance, driving, vdd):
     return '\n'.join(text)
 
 
+def flat_copy(core):
+    return f'{core.cell}_loop'
+
+
 def probe_prefix(bias_instance):
     return 'xdut' if bias_instance is None else f'xdut.{bias_instance}'.lower()
 
 
-def bias_instance():
-    for line in logical_lines(CORE.read_text()):
+def bias_instance(core=rig.READ):
+    for line in logical_lines(Path(core.path).read_text()):
         words = line.split()
         if words[0][0].lower() == 'x' and words[-1] == 'fuse_bias':
             return words[0]
-    raise ValueError(f'{CORE}: no instance of fuse_bias')
+    raise ValueError(f'{core.path}: no instance of fuse_bias')
 
 
 def report(key, state, frequency, gain):
@@ -334,7 +342,7 @@ def report(key, state, frequency, gain):
           f'phase margin {margin:.1f} deg')
 
 
-def cut_loops(cells):
+def cut_loops(cells, core=rig.READ):
     """The circuit cut open at both loops, the driving node of each cut, and the bias instance it replaces.
 
     Where the cells hold the core drawn and extracted as one flat cell, the cut is made in a copy of
@@ -342,25 +350,25 @@ def cut_loops(cells):
     and there is no instance to replace.
     """
     by_name = {name.lower(): name for name in cells}
-    if CORE_CELL in by_name:
-        ports, body = cells[by_name[CORE_CELL]]
-        copy, driving = broken_cell(FLAT_COPY, ports, body, find_loops(ports, body, VCLAMP_NET))
+    if core.cell in by_name:
+        ports, body = cells[by_name[core.cell]]
+        copy, driving = broken_cell(flat_copy(core), ports, body, find_loops(ports, body, VCLAMP_NET))
         return copy, driving, None
     if 'fuse_bias' not in by_name:
-        raise ValueError('the cells define neither fuse_read nor fuse_bias')
+        raise ValueError(f'the cells define neither {core.cell} nor fuse_bias')
     ports, body = cells[by_name['fuse_bias']]
     copy, driving = broken_cell('fuse_bias_loop', ports, body, find_loops(ports, body))
-    return copy, driving, bias_instance()
+    return copy, driving, bias_instance(core)
 
 
-def main():
+def main(core=rig.READ):
     header = os.environ['SIGNOFF_HEADER']
     netlist = os.environ['SIGNOFF_NETLIST']
     work = Path(os.environ['SIGNOFF_DIR'])
     vdd = float(os.environ['SIGNOFF_VDD'])
 
-    copy, driving, instance = cut_loops(subcircuits(read_text(netlist)))
-    (work / 'loop.spice').write_text(deck(header, netlist, copy, instance, driving, vdd))
+    copy, driving, instance = cut_loops(subcircuits(read_text(netlist)), core)
+    (work / 'loop.spice').write_text(deck(header, netlist, copy, instance, driving, vdd, core))
     (work / '.spiceinit').write_text('set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n')
     for old in work.glob('*_[vi].txt'):
         old.unlink()
@@ -388,7 +396,7 @@ def main():
 
 if __name__ == '__main__':
     try:
-        main()
+        main(core_of(sys.argv[1:]))
     except (OSError, KeyError, ValueError, RuntimeError) as error:
         print(f'loop_gain: {error}', file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,6 @@
 * program: program current, blow in one pulse, unselected fuse, and a pulse with VPP tied to VDD
 .include prog_fuse.spice
+.include bit_pair_rig.spice
 
 * SUPPLIES
 * VPP is the corner's program supply. The second run ties it to VDD.
@@ -18,11 +19,12 @@ rshunt SL VSS 10k
 csl SL VSS 2p
 
 * CONTROL
-* Logic levels with 200 ps edges. PGM0 is high from 1 to 11 us, PGM1 from 14 to 24 us.
-vsel0 SEL0 0 0
-vsel1 SEL1 0 0
-vpgm0 PGM0 0 pwl(0 0 1u 0 1.0002u {vdd} 11u {vdd} 11.0002u 0)
-vpgm1 PGM1 0 pwl(0 0 14u 0 14.0002u {vdd} 24u {vdd} 24.0002u 0)
+* Logic levels with 200 ps edges into the kit buffers of bit_pair_rig.spice. PGM0 is high from 1 to
+* 11 us, PGM1 from 14 to 24 us.
+vl_sel0 l_sel0 0 0
+vl_sel1 l_sel1 0 0
+vl_pgm0 l_pgm0 0 pwl(0 0 1u 0 1.0002u {vdd} 11u {vdd} 11.0002u 0)
+vl_pgm1 l_pgm1 0 pwl(0 0 14u 0 14.0002u {vdd} 24u {vdd} 24.0002u 0)
 
 .tran 5n 27u
 .control
@@ -31,6 +33,7 @@ set wr_vecnames
 set wr_singlescale
 save VDD VSS VPP FUSE0 FUSE1 SEL0 SEL1 PGM0 PGM1 xfuse0.current xfuse1.current xfuse0.heat xfuse1.heat
 + xbit0.sel_bar xbit0.sel_buf xbit0.pgm_bar xbit0.pgm_buf xbit1.sel_bar xbit1.sel_buf xbit1.pgm_bar xbit1.pgm_buf
++ l_sel0 l_sel1 l_pgm0 l_pgm1 xdrv_sel0.a_27_47# xdrv_sel1.a_27_47# xdrv_pgm0.a_27_47# xdrv_pgm1.a_27_47#
 run
 
 * FRESH FUSE CURRENT
@@ -61,10 +64,12 @@ if unselected1 gt unselected0
 end
 print v_unselected
 
-* THIN-OXIDE EXCURSION
-* Every node on a thin-oxide device, for sector_fuse.excursion, which runs after the deck.
+* THIN-OXIDE EXCURSION AND STRESS
+* Every node on a thin-oxide device, for sector_fuse.excursion, which runs after the deck. The kit
+* buffers' inner net is a_27_47#.
 wrdata excursion_program.txt VDD VSS SEL0 SEL1 PGM0 PGM1 xbit0.sel_bar xbit0.sel_buf xbit0.pgm_bar xbit0.pgm_buf
-+ xbit1.sel_bar xbit1.sel_buf xbit1.pgm_bar xbit1.pgm_buf
++ xbit1.sel_bar xbit1.sel_buf xbit1.pgm_bar xbit1.pgm_buf l_sel0 l_sel1 l_pgm0 l_pgm1
++ xdrv_sel0.a_27_47# xdrv_sel1.a_27_47# xdrv_pgm0.a_27_47# xdrv_pgm1.a_27_47#
 
 * VPP TIED TO VDD
 * The same two pulses with VPP at VDD. The current must stay under the bench fuse's 5 mA blow current.
@@ -82,6 +87,7 @@ let heat1 = v(xfuse1.heat)
 let blown_vpp_at_vdd = (heat0[length(heat0) - 1] ge 2) + (heat1[length(heat1) - 1] ge 2)
 print i_vpp_at_vdd blown_vpp_at_vdd
 wrdata excursion_vpp_at_vdd.txt VDD VSS SEL0 SEL1 PGM0 PGM1 xbit0.sel_bar xbit0.sel_buf xbit0.pgm_bar xbit0.pgm_buf
-+ xbit1.sel_bar xbit1.sel_buf xbit1.pgm_bar xbit1.pgm_buf
++ xbit1.sel_bar xbit1.sel_buf xbit1.pgm_bar xbit1.pgm_buf l_sel0 l_sel1 l_pgm0 l_pgm1
++ xdrv_sel0.a_27_47# xdrv_sel1.a_27_47# xdrv_pgm0.a_27_47# xdrv_pgm1.a_27_47#
 .endc
 .end

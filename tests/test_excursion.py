@@ -122,3 +122,101 @@ def test_inside_the_rails_prints_zero(tmp_path, capsys):
     waveform(tmp_path, "excursion_read.txt", COLUMNS, [[0, 1.8, 0.2, 1.6, 0.2, 3.3]])
     excursion.main(["excursion", str(tmp_path)])
     assert "thin_oxide_excursion = 0.0000" in capsys.readouterr().out
+
+
+# OXIDE STRESS
+
+# A thin NMOS with its own nets, a thin PMOS on VDD, and an HV device whose larger voltage is not counted
+STRESS_NETLIST = """* stress
+xn dn gn sn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xp dp gp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xhv dh gp 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
+"""
+STRESS_COLUMNS = ["time", "v(vdd)", "v(dn)", "v(gn)", "v(sn)", "v(dp)", "v(gp)", "v(dh)"]
+QUIET = [0, 1.8, 0.9, 0.9, 0.0, 0.9, 0.9, 0.0]
+
+
+def stress_of(tmp_path, rows, text=STRESS_NETLIST, columns=STRESS_COLUMNS):
+    path = waveform(tmp_path, "excursion_stress.txt", columns, rows)
+    return excursion.stress(excursion.thin_devices(text), {path.name: excursion.read_waveforms(path)})
+
+
+def test_known_stress_is_found(tmp_path):
+    # At 3 ns the NMOS gate is 2.05 V above its source, which is 0.25 V below VSS. The HV drain's 3.3 V
+    # at 4 ns is not counted.
+    rows = [QUIET, [2e-9, 1.8, 1.2, 1.9, 0.1, 0.9, 0.9, 0.0], [3e-9, 1.8, 0.9, 1.8, -0.25, 0.9, 0.9, 0.0],
+            [4e-9, 1.8, 0.9, 0.9, 0.0, 0.9, 0.9, 3.3]]
+    found = stress_of(tmp_path, rows)
+    assert found.volts == pytest.approx(2.05, abs=1e-9)
+    assert found.device == "xn"
+    assert (found.high, found.low) == ("gate", "source")
+    assert found.time == pytest.approx(3e-9)
+
+
+def test_stress_keeps_the_sign_of_the_pair(tmp_path):
+    # The PMOS drain sits 2.1 V below its body and source at VDD
+    rows = [QUIET, [1e-9, 1.8, 0.9, 0.9, 0.0, -0.3, 0.9, 0.0]]
+    found = stress_of(tmp_path, rows)
+    assert found.volts == pytest.approx(2.1, abs=1e-9)
+    assert found.device == "xp"
+    assert found.high in ("source", "body") and found.low == "drain"
+
+
+def test_junction_to_body_on_vss_is_counted(tmp_path):
+    # The NMOS source 1.95 V above the grounded body, with no column for VSS
+    rows = [QUIET, [1e-9, 1.8, 1.9, 1.9, 1.95, 0.9, 0.9, 0.0]]
+    found = stress_of(tmp_path, rows)
+    assert found.volts == pytest.approx(1.95, abs=1e-9)
+    assert (found.high, found.low) == ("source", "body")
+
+
+@pytest.mark.parametrize("order", [["xn", "xp"], ["xp", "xn"]])
+def test_larger_stress_of_two_devices_in_either_order(tmp_path, order):
+    lines = {line.split()[0]: line for line in STRESS_NETLIST.splitlines()[1:]}
+    text = "* stress\n" + "\n".join(lines[name] for name in order + ["xhv"]) + "\n"
+    # xn: gate 1.7 V above VSS; xp: gate 2.2 V below its source
+    rows = [[0, 1.8, 0.9, 1.7, 0.0, 0.9, -0.4, 0.0]]
+    found = stress_of(tmp_path, rows, text)
+    assert found.volts == pytest.approx(2.2, abs=1e-9)
+    assert found.device == "xp"
+    assert found.low == "gate"
+
+
+def test_stress_over_several_files(tmp_path):
+    devices = excursion.thin_devices(STRESS_NETLIST)
+    first = waveform(tmp_path, "excursion_a.txt", STRESS_COLUMNS, [QUIET, [1e-9, 1.8, 0.9, 2.0, 0.0, 0.9, 0.9, 0.0]])
+    second = waveform(tmp_path, "excursion_b.txt", STRESS_COLUMNS, [QUIET, [5e-9, 1.8, 0.9, 2.15, 0.0, 0.9, 0.9, 0.0]])
+    for names in ([first, second], [second, first]):
+        found = excursion.stress(devices, {path.name: excursion.read_waveforms(path) for path in names})
+        assert found.volts == pytest.approx(2.15, abs=1e-9)
+        assert found.source == "excursion_b.txt"
+
+
+def test_stress_without_a_net_column_fails(tmp_path):
+    columns = [name for name in STRESS_COLUMNS if name != "v(sn)"]
+    rows = [[value for name, value in zip(STRESS_COLUMNS, QUIET) if name != "v(sn)"]]
+    with pytest.raises(excursion.ExcursionError, match="no column for sn"):
+        stress_of(tmp_path, rows, columns=columns)
+
+
+def test_stress_without_thin_devices_fails(tmp_path):
+    text = "* hv only\nxhv d g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5\n"
+    with pytest.raises(excursion.ExcursionError, match="no thin-oxide device"):
+        stress_of(tmp_path, [QUIET], text)
+
+
+def test_run_folder_prints_the_stress(tmp_path, capsys):
+    (tmp_path / "run.sp").write_text(STRESS_NETLIST)
+    waveform(tmp_path, "excursion_program.txt", STRESS_COLUMNS, [QUIET, [1e-9, 1.8, 1.9, 0.9, 0.0, 0.9, 0.9, 0.0]])
+    excursion.main(["excursion", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "thin_oxide_stress = 1.9000" in out
+    assert "xn drain 1.9000 V above source" in out
+
+
+def test_run_folder_with_a_garbled_waveform_fails(tmp_path):
+    (tmp_path / "run.sp").write_text(STRESS_NETLIST)
+    path = waveform(tmp_path, "excursion_program.txt", STRESS_COLUMNS, [QUIET])
+    path.write_text(path.read_text() + "1e-9 1.8 0.9 nan 0 0.9 0.9 0\n")
+    with pytest.raises(excursion.ExcursionError, match="not finite"):
+        excursion.main(["excursion", str(tmp_path)])

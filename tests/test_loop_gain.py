@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from sector_fuse import loop_gain
+from sector_fuse import loop_gain, netlist, rig
 
 FREQUENCY = np.logspace(0, 10, 401)
 
@@ -208,6 +208,31 @@ def test_deck_puts_the_broken_copy_into_the_core():
     line = next(line for line in text.splitlines() if line.split()[:1] == [instance])
     assert line.endswith(" fuse_bias_loop")
     assert text.count("alter @v.xdut.%s.vloop_vclamp[acmag] = 1" % instance.lower()) == len(loop_gain.STATES)
+
+
+def test_bank_deck_puts_the_broken_copy_into_the_bank():
+    ports, body = loop_gain.subcircuits(BIAS)["fuse_bias"]
+    copy, driving = loop_gain.broken_cell("fuse_bias_loop", ports, body, loop_gain.find_loops(ports, body))
+    instance = loop_gain.bias_instance(rig.BANK32)
+    text = loop_gain.deck("header.spice", "cells.spice", copy, instance, driving, 1.62, rig.BANK32)
+    subckts, top = netlist.parse(text)
+    assert [child.target for child in subckts["fuse_bank32"].instances if child.name == instance.lower()] == [
+        "fuse_bias_loop"]
+    dut = [child for child in top if child.name == "xdut"][0]
+    assert dut.target == "fuse_bank32" and len(dut.nodes) == len(subckts["fuse_bank32"].ports)
+    named = dict(zip(subckts["fuse_bank32"].ports, dut.nodes))
+    assert named["vpp"] == "vpp" and "vvpp vpp 0 {vpp}" in text
+    assert {named[f"pgm{i}"] for i in range(32)} == {"0"} and named["vppdet_en"] == "0"
+    # Bit 0, the farthest from the SL feed, is the one selected
+    assert "vl_sel0 l_sel0 0 1.62" in text and "vl_sel31 l_sel31 0 0" in text
+    assert sum(line.startswith("vl_sel") for line in text.splitlines()) == 32
+    assert text.count("\nrfuse") == 32
+    assert text.count(f"alter @v.xdut.{instance.lower()}.vloop_vclamp[acmag] = 1") == len(loop_gain.STATES)
+
+
+def test_bank_cells_without_bias_fail():
+    with pytest.raises(ValueError, match="neither fuse_bank32 nor fuse_bias"):
+        loop_gain.cut_loops(loop_gain.subcircuits(".subckt fuse_sense a b\n.ends\n"), rig.BANK32)
 
 
 # FLAT CORE

@@ -1,4 +1,5 @@
-"""Types out the 32-bit bank core spice/fuse_bank32.spice and its bench rigs in tb/, for reading and for programming."""
+"""Types out the 32-bit bank core spice/fuse_bank32.spice and its bench rigs in tb/, for reading and for programming,
+and the drivers of the two-bit program benches."""
 
 import os
 import sys
@@ -122,6 +123,34 @@ def bank():
     return lines
 
 
+# DRIVERS AND ROUTES
+# Shared by the bank's rigs and the two-bit program benches, so every bench drives SEL and PGM alike.
+
+def drivers(pins, supply):
+    return [f"xdrv_{pin} l_{pin} 0 0 {supply} {supply} {pin.upper()} sky130_fd_sc_hd__buf_2" for pin in pins]
+
+
+def routes(pins):
+    return [f"cr_{pin} {pin.upper()} 0 {'60f' if pin.startswith(('sel', 'pgm')) else '20f'}" for pin in pins]
+
+
+def pair_rig():
+    pins = ["sel0", "sel1", "pgm0", "pgm1"]
+    return [
+        "* Drivers of SEL and PGM of the two-bit program benches, fed at the nodes l_* by the bench.",
+        GENERATED,
+        "* The buffers and the routes are those of bank_prog_rig.spice. They run from the bench's VDD, as",
+        "* the logic that drives the bank does, so they fall with it when VDD collapses.",
+        "",
+        "* DRIVERS",
+        *drivers(pins, "VDD"),
+        "",
+        "* ROUTES FROM THE LOGIC",
+        *routes(pins),
+        "",
+    ]
+
+
 def rig(program=False):
     controls = [f"sel{index}" for index in range(BITS)] + ["tap_lo", "tap_nom", "tap_hi", "pd", "srst", "strobe"]
     if program:
@@ -145,17 +174,15 @@ def rig(program=False):
     lines += [
         "* DRIVERS",
         "* One kit buffer for each control pin, as the synthesised logic drives it, then the route to the bank.",
+        *drivers(controls, "vddl"),
+        "",
+        "* ROUTES FROM THE LOGIC",
     ]
-    for pin in controls:
-        lines.append(f"xdrv_{pin} l_{pin} 0 0 vddl vddl {pin.upper()} sky130_fd_sc_hd__buf_2")
-    lines += ["", "* ROUTES FROM THE LOGIC"]
     if program:
         lines.append("* About 100 um each, estimated, and the select and program lines about 300 um across the array.")
     else:
         lines.append("* About 100 um each, estimated, and the select lines about 300 um across the array.")
-    for pin in controls:
-        load = "60f" if pin.startswith(("sel", "pgm")) else "20f"
-        lines.append(f"cr_{pin} {pin.upper()} 0 {load}")
+    lines += routes(controls)
     lines.append("cr_dout DOUT 0 20f")
     lines += ["", "* FUSE ARRAY WIRING"]
     for index in range(BITS):
@@ -265,6 +292,7 @@ def main():
         os.path.join(ROOT, "tb", "bank_seq_rig.spice"): seq_rig(),
         os.path.join(ROOT, "tb", "bank_prog_rig.spice"): rig(program=True),
         os.path.join(ROOT, "tb", "bank_prog_seq_rig.spice"): seq_rig(program=True),
+        os.path.join(ROOT, "tb", "bit_pair_rig.spice"): pair_rig(),
     }
     check = "--check" in sys.argv[1:]
     stale = []
