@@ -90,10 +90,11 @@ set probes = ( $probes xdut.xvppdet.en_bar xdut.xvppdet.en_buf xdut.xvppdet.nor_
 let k = 0
 while k lt 32
   set bit = $&k
-  set probes = ( $probes sel{$bit} pgm{$bit} l_sel{$bit} l_pgm{$bit} xdrv_sel{$bit}.a_27_47# xdrv_pgm{$bit}.a_27_47# )
+  set probes = ( $probes sel{$bit} pgm{$bit} l_sel{$bit} xdrv_sel{$bit}.a_27_47# )
   set probes = ( $probes xdut.xbit{$bit}.sel_bar xdut.xbit{$bit}.sel_buf xdut.xbit{$bit}.pgm_bar xdut.xbit{$bit}.pgm_buf )
   let k = k + 1
 end
+set probes = ( $probes l_pgm5 xdrv_pgm5.a_27_47# )
 save $probes
 run
 

@@ -106,15 +106,31 @@ def vectors(text, name):
     return [group.split() for group in line.replace("]", "[").split("[")[1::2]]
 
 
-def test_program_rig_drives_every_program_line():
+def held_low(text):
+    lines = [line.split() for line in netlist.logical_lines(text)]
+    return {words[1].lower() for words in lines if words[0].startswith("rhold_") and words[2] == "0"}
+
+
+def test_program_rig_drives_the_programmed_bit_and_holds_the_rest():
     text = open(os.path.join(ROOT, "tb", "bank_prog_rig.spice")).read()
     _, top = netlist.parse(text)
     dut = [instance for instance in top if instance.name == "xdut"][0]
     named = dict(zip(PORTS, dut.nodes))
     assert [named[f"pgm{i}"] for i in range(32)] == [f"pgm{i}" for i in range(32)]
     driven = {instance.nodes[5] for instance in top if instance.target == "sky130_fd_sc_hd__buf_2"}
-    assert {f"pgm{i}" for i in range(32)} | {"vppdet_en"} <= driven
+    assert {"pgm5", "vppdet_en"} <= driven
+    assert held_low(text) == {f"pgm{i}" for i in range(32) if i != 5}
+    assert not driven & held_low(text)
     assert "vvpp" not in text and "vl_vppdet_en" not in text
+
+
+def test_read_rig_holds_every_program_line_low():
+    text = open(os.path.join(ROOT, "tb", "bank_rig.spice")).read()
+    _, top = netlist.parse(text)
+    dut = [instance for instance in top if instance.name == "xdut"][0]
+    named = dict(zip(PORTS, dut.nodes))
+    assert [named[f"pgm{i}"] for i in range(32)] == [f"pgm{i}" for i in range(32)]
+    assert held_low(text) == {f"pgm{i}" for i in range(32)}
 
 
 def drive_of(path):
@@ -131,9 +147,11 @@ def test_two_bit_benches_drive_as_the_bank_rig():
     bank, bank_caps = drive_of("bank_prog_rig.spice")
     assert sorted(pair) == ["pgm0", "pgm1", "sel0", "sel1"]
     for pin in pair:
+        # the bank's programmed bit stands in for both program lines of the pair
+        bank_pin = "pgm5" if pin.startswith("pgm") else pin
         assert pair[pin] == (f"l_{pin}", "VDD", "VDD")
-        assert bank[pin] == (f"l_{pin}", "vddl", "vddl")
-        assert pair_caps[pin] == bank_caps[pin]
+        assert bank[bank_pin] == (f"l_{bank_pin}", "vddl", "vddl")
+        assert pair_caps[pin] == bank_caps[bank_pin]
     for bench in ("program.spice", "prog_supply.spice"):
         text = open(os.path.join(ROOT, "tb", bench)).read()
         assert ".include bit_pair_rig.spice" in text
@@ -150,7 +168,8 @@ def test_program_request_in_the_port_order_of_fuse_seq32():
     assert len(outputs) == 1 + 32 + 3 + 2 + 32 + 1 + 32 + 1 + 4
     assert vectors(text, "arequest")[1] == request
     control = vectors(text, "acontrol")[0]
-    assert {f"d_pgm{i}" for i in range(32)} | {"d_vppdet_en"} <= set(control)
+    assert {"d_pgm5", "d_vppdet_en"} <= set(control)
+    assert not {f"d_pgm{i}" for i in range(32) if i != 5} & set(control)
     assert vectors(text, "aobserve")[1][-4:] == ["prog_busy", "prog_done", "prog_fail", "prog_refused"]
 
 

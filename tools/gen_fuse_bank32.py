@@ -125,6 +125,10 @@ def bank():
 
 # DRIVERS AND ROUTES
 # Shared by the bank's rigs and the two-bit program benches, so every bench drives SEL and PGM alike.
+# A PGM line that stays low through a whole bench is held by the kit buffer's pull-down alone, 1.3 kOhm
+# at ss_hot where it is weakest (742 Ohm at tt), which saves the buffer's four transistors.
+PROGRAMMED_BIT = 5
+HOLD_LOW = "1.3k"
 
 def drivers(pins, supply):
     return [f"xdrv_{pin} l_{pin} 0 0 {supply} {supply} {pin.upper()} sky130_fd_sc_hd__buf_2" for pin in pins]
@@ -151,10 +155,14 @@ def pair_rig():
     ]
 
 
+def held_pgm(program):
+    return [f"pgm{index}" for index in range(BITS) if not (program and index == PROGRAMMED_BIT)]
+
+
 def rig(program=False):
     controls = [f"sel{index}" for index in range(BITS)] + ["tap_lo", "tap_nom", "tap_hi", "pd", "srst", "strobe"]
     if program:
-        controls += [f"pgm{index}" for index in range(BITS)] + ["vppdet_en"]
+        controls += [f"pgm{PROGRAMMED_BIT}", "vppdet_en"]
     lines = [
         "* Drivers and loads around the 32-bit bank, fed at the nodes l_* by the logic or by the bench.",
         GENERATED,
@@ -162,7 +170,7 @@ def rig(program=False):
         "",
     ]
     if program:
-        lines += ["* The bench drives vpp, and PGM and VPPDET_EN come from the logic like the select lines.", ""]
+        lines += [f"* The bench drives vpp, and PGM{PROGRAMMED_BIT} and VPPDET_EN come from the logic like the select lines.", ""]
     else:
         lines += [
             "* SUPPLY",
@@ -184,10 +192,13 @@ def rig(program=False):
         lines.append("* About 100 um each, estimated, and the select lines about 300 um across the array.")
     lines += routes(controls)
     lines.append("cr_dout DOUT 0 20f")
+    lines += ["", "* PGM LINES HELD LOW"]
+    for pin in held_pgm(program):
+        lines += [f"rhold_{pin} {pin.upper()} 0 {HOLD_LOW}", *routes([pin])]
     lines += ["", "* FUSE ARRAY WIRING"]
     for index in range(BITS):
         lines.append(f"cf{index} FUSE{index} 0 50f")
-    program_lines = names("PGM") if program else " ".join("0" for _ in range(BITS))
+    program_lines = names("PGM")
     lines += [
         "",
         "* BANK",
@@ -212,7 +223,7 @@ def seq_rig(program=False):
     controls = [f"sel{index}" for index in range(BITS)] + ["tap_lo", "tap_nom", "tap_hi", "srst", "strobe"]
     observed = [f"trim{index}" for index in range(BITS)] + ["valid"]
     if program:
-        controls += [f"pgm{index}" for index in range(BITS)] + ["vppdet_en"]
+        controls += [f"pgm{PROGRAMMED_BIT}", "vppdet_en"]
         observed += ["prog_busy", "prog_done", "prog_fail", "prog_refused"]
         request = ["prog"] + [f"prog_addr{index}" for index in range(4, -1, -1)]
         request += [f"prog_key{index}" for index in range(7, -1, -1)]
@@ -276,6 +287,8 @@ def seq_rig(program=False):
     ]
     if program:
         lines.append("* 200 ps edges into the kit's buffers. trim, valid and the program status are only observed.")
+        lines.append(f"* Only pgm{PROGRAMMED_BIT} reaches the bank, since the rig holds the other PGM lines low. The logic's")
+        lines.append("* testbench checks that no other pgm line rises.")
     else:
         lines.append("* 200 ps edges into the kit's buffers; trim and valid are only observed.")
     lines += [
