@@ -51,9 +51,11 @@ vmode1 mode1 0 {vdd * floor(mode / 2)}
 vmode0 mode0 0 {vdd * (mode - 2 * floor(mode / 2))}
 vread read 0 0
 
-* The sequencer's events lie on clock edges, which are breakpoints, so a 10 ns step between them keeps
-* every read and halves the steps of the idle stretches.
-.tran 1n 9.3u 0 10n
+* A 5 ns step between events holds every read. At 10 ns the analog solver rejected steps after the
+* sequencer had run ahead of it, which Icarus reports as a time reversal, at ss_cold. Bypass and KLU
+* change no read and save about a third of the time.
+.option bypass=1 klu
+.tran 1n 9.3u 0 5n
 .control
 set num_threads=1
 save STROBE DOUT TAP_LO TAP_NOM TAP_HI valid vdda mode1 mode0
