@@ -440,9 +440,62 @@ resets the sense node after a blown bit, the Schmitt's input falls fast while th
 M4 and M5 floats, and their gates pull it down. ``thin_oxide_program_verify`` stays open for it. A
 capacitor on ``mid_n`` is the fix. In a scratch deck of ``fuse_schmitt`` alone at ff_cold, with its
 input falling in 0.1 ns, ``mid_n`` fell to -0.295 V; 10 fF on it gave -0.100 V and 30 fF -0.055 V, and
-the 10 fF delayed the output's fall by only 0.02 ns. The capacitor has to be drawn into the Schmitt
-and into the pocket that it fills in ``fuse_read``, under the ``VSS`` plate that shields ``OUT``, and
-that is not done yet.
+the 10 fF delayed the output's fall by only 0.02 ns. The capacitor is drawn as the next entry tells.
+
+Schmitt's stack node pulled below VSS by the sense node's reset (fuse_schmitt)
+------------------------------------------------------------------------------
+
+With ``x`` of ``fuse_bias`` held, ``mid_n`` of ``fuse_schmitt`` was the worst node of
+``program_verify``: 0.326 V below ``VSS`` at ff_cold and 0.284 V at tt (``signoff sim
+signoff/fuse_bank32.toml program_verify --corner CORNER``, schematic), against 0.3 V. When ``SRST``
+resets the sense node after the verify read of a blown bit, the Schmitt's input falls from 1.87 to
+0.3 V in about 0.05 ns at ff_cold. M4 and M5 turn off together while M6 is still off, since ``OUTB``
+has not risen yet, so ``mid_n`` floats, and the falling gates of M4 and M5 pull it down until M5's
+drain junction catches it.
+
+The capacitor has to hold at and below ``VSS``, which decides its polarity. In a scratch deck of the
+Schmitt alone at ff_cold (input falling from ``VDD`` in 0.1 ns, 5 fF on ``OUTB``; -0.266 V without a
+capacitor where the earlier deck gave -0.295 V), an ideal 10 fF gave -0.086 V. An nfet_01v8 of W 1
+L 1 with its gate on ``mid_n`` and its source and drain on ``VSS`` gave only -0.154 V, because near and
+below 0 V its channel is depleted. The same device with its gate on ``VDD`` and its source and drain
+on ``mid_n`` gave -0.079 V: its channel stays inverted while ``mid_n`` is below ``VDD`` less a
+threshold, and its junctions add to it. A pfet with its gate on ``mid_n`` gave -0.095 V, but needs an
+n-well in the NMOS row and stays inverted when ``mid_n`` sits high, where it would load the feedback.
+M7 is the nfet with its gate on ``VDD``, W 2 L 0.8: an AC deck gives 19 fF at ``VSS``, 20 fF at 0.3 V
+below and 5 to 12 fF at 1.2 V, near the node's high level. Alone at ff_cold it holds ``mid_n`` to
+-0.061 V (-0.070 V at tt, -0.073 V at ss_hot). W 2 L 0.5 (13 fF) gave -0.076 V alone but 0.109 V
+below ``VSS`` in the bank at ff_cold, over the 0.1 V budget: the bank's edge is twice as fast as the
+scratch deck's, and the node falls about 1.4 times as far there. So M7 was lengthened. Its oxide sees
+``VDD`` and the node's dip, 2.07 V at ff_cold.
+
+M7 is drawn in the free end of the NMOS row of ``mag/fuse_schmitt.tcl``, under M3, between M6 and the
+``VDD`` riser. Its gate contact runs on metal 1 to the riser, and its source and drain drop to the
+``mid_n`` track, which now runs on to them. The cell keeps its bounding box (11.48 x 11.26 um, 129 um2),
+so ``fuse_read`` places it in the same pocket with no change to its floorplan, pins, the ``OUT``
+shield or its straps. Both pass DRC, LVS and the LEF check (``signoff run
+signoff/fuse_schmitt.toml``, ``signoff run signoff/fuse_read.toml``, SIGNOFF PASS). The Schmitt's
+worst-case hysteresis is 117.995 mV at the ff corners and 148.73 mV at the ss corners (117.903 and
+148.63 mV before). ``fuse_read`` keeps its trip (1639.8 to 2324.8 Ohm), 0.476 Ohm between the legs,
+84.17 fF on ``SL``, 0.266 fF from ``srst_buf`` onto ``OUT`` and 13188 um2. Magic's netlist puts all
+1.86 um2 of ``mid_n``'s diffusion on M7's source besides the areas on the other devices, so the
+extracted node carries about 1.3 um2 more junction than is drawn; the bank simulates the schematic.
+
+On the 8-bit macro with the core extracted, ``strobe_to_valid`` is 24.25 ns at ss_hot (24.03 ns
+before). ``trip_normal`` at tt is 1957.8 Ohm, as before, and ``fuse_voltage`` 0.297 V at ff_hot
+(``signoff sim signoff/fuse_macro.toml strobe --corner ss_hot``, ``trip --corner tt``,
+``fuse_stress --corner ff_hot``). The 30 mismatch samples of ``trip`` move a little (1930.9 to
+1989.0 Ohm at tt, 1930.1 to 1984.1 before), with one more device in the sampled netlist. In
+``program_verify``, ``mid_n`` now falls 0.087 V below ``VSS`` at ff_cold, 0.074 V at tt and 0.062 V at
+ss_hot, and ``thin_oxide_program_verify`` is met, 0.2665 V at ff_cold, 0.2251 V at tt and
+0.174 V at ss_hot (``signoff sim signoff/fuse_bank32.toml program_verify --corner CORNER``,
+schematic). Every other ``program_verify`` row still holds.
+
+The row is still over its 0.1 V budget. Its worst node is now ``nr`` of ``fuse_bias``, at all three
+corners, at the first rising edge of ``PD``, 27 ns into the bench, as large as before the capacitor
+(0.2664 V at ff_cold and 0.2252 V at tt in runs of the previous commit). M12 pulls ``NB`` from 0.72 V
+to ``VSS`` in about 0.1 ns, and the gate of M2 (W 20 L 1, four fingers) kicks its source ``NR`` down,
+which only R1 (6.8 kOhm) holds to ``VSS``. It is back within 1 mV of ``VSS`` 0.6 ns later. That is
+open.
 
 Bank's configuration over its share of CI (fuse_bank32)
 -------------------------------------------------------

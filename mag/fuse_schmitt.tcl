@@ -30,6 +30,8 @@ device M3 pfet_01v8_lvt 5.925 $yp w 0.42 l 2    topc 0 botc 1
 device M5 nfet_01v8     0     0   w 1    l 0.15 topc 1 botc 0
 device M4 nfet_01v8     2.35  0   w 1    l 0.15 topc 1 botc 0
 device M6 nfet_01v8     4.775 0   w 0.42 l 0.3  topc 1 botc 0
+# M7, the capacitor on mid_n (gate on VDD), in the free end of the NMOS row under M3
+device M7 nfet_01v8     7.525 0   w 2    l 0.8  topc 1 botc 0
 
 rect nwell -1.155 2.67 7.905 4.93
 
@@ -50,7 +52,7 @@ track outb_top    -2.0   2.985
 track mid_p        0.205 4.895
 track in          -0.155 2.705
 track outb_mid    -2.0   6.06
-track mid_n        0.105 4.595
+track mid_n        0.105 8.26
 track outb_bottom -2.0   2.685
 track vdd_bottom   4.955 8.8
 track vss         -0.85  9.4
@@ -87,6 +89,7 @@ terminals 5.925 2    $yp_pad mid_p vss_top
 terminals 0     0.15 -0.155  vss   mid_n
 terminals 2.35  0.15 -0.155  mid_n outb_bottom
 terminals 4.775 0.3  -0.155  mid_n vdd_bottom
+terminals 7.525 0.8  -0.155  mid_n mid_n
 
 # GATES
 proc gate {x y net} {
@@ -99,6 +102,9 @@ gate 5.925 $yp_gate outb_mid
 gate 0     0.62     in
 gate 2.35  0.62     in
 gate 4.775 0.33     outb_mid
+# M7's gate rises from its contact and runs right to the VDD riser on metal1.
+rect metal1 7.38 1.12 7.67 1.75
+rect metal1 7.38 1.46 8.8 1.75
 
 # GUARD RINGS
 # One li-to-metal1 contact on each ring, at the left end of its outer row. A ring's side lies
@@ -115,6 +121,7 @@ tie vdd 5.925 2    $yp_ring [expr {$yp_ring - 0.03}]
 tie vss 0     0.15 -1.215 -1.015
 tie vss 2.35  0.15 -1.215 -1.015
 tie vss 4.775 0.3  -0.925 -0.725
+tie vss 7.525 0.8  -1.715 -1.515
 
 # EDGE RISERS
 # Join the pieces of OUTB, VDD and VSS that sit above and below the rows.

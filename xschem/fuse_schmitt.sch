@@ -119,6 +119,25 @@ C {lab_pin.sym} 300 280 0 0 {name=l22 lab=OUTB}
 C {lab_pin.sym} 340 310 0 1 {name=l23 lab=mid_n}
 C {lab_pin.sym} 340 280 0 1 {name=l24 lab=VSS}
 T {W 0.42 L 0.3: weak feedback, sets VT+} 280 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 280 0 0 {name=M7
+L=0.8
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 660 250 0 1 {name=l25 lab=mid_n}
+C {lab_pin.sym} 620 280 0 0 {name=l26 lab=VDD}
+C {lab_pin.sym} 660 310 0 1 {name=l27 lab=mid_n}
+C {lab_pin.sym} 660 280 0 1 {name=l28 lab=VSS}
+T {W 2 L 0.8, gate on VDD: 19 fF on mid_n at VSS and 20 fF at 0.3 V below, channel inverted there; the Schmitt alone at ff_cold with a 0.1 ns fall of IN: mid_n -0.061 V, -0.266 V without it} 600 340 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=IN}

@@ -16,6 +16,17 @@ schmitt.mos('M4', 'nfet_01v8', 'OUTB', 'IN', 'mid_n', 'VSS', 1, 0.15, 1, 'W 1 L 
 schmitt.mos('M5', 'nfet_01v8', 'mid_n', 'IN', 'VSS', 'VSS', 1, 0.15, 1, 'W 1 L 0.15: as M4')
 schmitt.mos('M6', 'nfet_01v8', 'VDD', 'OUTB', 'mid_n', 'VSS', 0.42, 0.3, 1, 'W 0.42 L 0.3: weak feedback, sets VT+')
 
+# CAPACITOR ON MID_N
+# A fast fall of IN pulls mid_n below VSS through the gates of M4 and M5 while the node floats (0.326 V
+# at ff_cold in the bank's program_verify, against 0.3 V). M7 has its gate on VDD and its source and
+# drain on mid_n, so its channel stays inverted while mid_n is below VDD - VT and the whole oxide
+# capacitance holds at and below VSS, where a gate on mid_n would be depleted (-0.15 V against -0.08 V
+# for W 1 L 1 in a scratch deck at ff_cold); its junctions to the substrate add to it. Near VT+, with
+# mid_n at VDD - VT, it falls to 5 to 12 fF, so the thresholds don't move.
+schmitt.mos('M7', 'nfet_01v8', 'mid_n', 'VDD', 'mid_n', 'VSS', 2, 0.8, 1,
+            'W 2 L 0.8, gate on VDD: 19 fF on mid_n at VSS and 20 fF at 0.3 V below, channel inverted there; '
+            'the Schmitt alone at ff_cold with a 0.1 ns fall of IN: mid_n -0.061 V, -0.266 V without it')
+
 schmitt.write('gen_fuse_schmitt.py')
 symbol('fuse_schmitt', [('VDD', 'inout', 'top'), ('VSS', 'inout', 'bottom'), ('IN', 'in', 'left'),
                         ('OUTB', 'out', 'right')], 80, 40)
