@@ -773,9 +773,10 @@ than there, and it has not been run again since.
 
 The bank ``fuse_bank32`` reads 32 fuses on the same sense path as ``fuse_read`` and can blow each of
 them from a program supply ``VPP`` of 3.0 to 3.6 V. Its sequencer ``fuse_seq32`` is the same RTL as
-``fuse_seq`` with ``BITS = 32`` and the program controller. The bank is judged on schematics by
+``fuse_seq`` with ``BITS = 32`` and the program controller. The bank is judged by
 ``signoff/fuse_bank32.toml``, whose read rows take the names and limits of the specification's rows
-and whose program rows are our own. It is not drawn yet.
+and whose program rows are our own. The read path's leaves are simulated there extracted from their
+layouts, and the bank's own leaves, which are not drawn yet, from schematics.
 
 Design
 ~~~~~~
@@ -787,17 +788,22 @@ on it is a g5v0d10v5 device:
 - ``fuse_bit`` holds the read switch (nfet_g5v0d10v5 W 100 L 0.5 from ``FUSE`` to ``SL``, its gate
   from a ``VDD`` buffer of ``SEL``), the program driver (pfet_g5v0d10v5 W 98 L 0.5 from ``VPP`` to
   ``FUSE``) and its gate drive, the buffers of ``SEL`` and ``PGM``, and an idle bleed (nfet_g5v0d10v5
-  W 0.42 L 1 from ``FUSE`` to ``VSS``, on while the bit is not selected). The gate drive cannot latch:
+  W 0.42 L 1 from ``FUSE`` to ``VSS``, on while the bit is not selected). The last inverter of the
+  ``SEL`` buffer is weak (MS3 W 0.42), so the read switch turns on in about 10 ns and its gate edge
+  does not kick an open fuse that the bleed has just released. The gate drive cannot latch:
   a weak HV PMOS holds the driver gate at ``VPP``, and only an HV NMOS whose gate is the buffered
   ``PGM`` pulls it down, through an HV cascode whose gate is ``VDD``. When ``VDD`` falls, both turn
   off and the driver with them, whatever the logic did last.
 - ``fuse_switch_hv`` is the read switch of ``fuse_bit`` on its own, for the three ladder taps, so
   each leg again holds one switch of one kind and size.
-- ``fuse_vppdet`` compares 5/9 of ``VPP`` (nine equal poly units) with an HV NMOS (W 3.2 L 4) whose
-  current comes from ``VPP`` through the same divider, so its threshold is set by ``VPP`` less a Vgs
-  and hardly by ``VDD``. It reaches the ``VDD`` side only through an HV NMOS gate, ``VPP_OK`` is a NOR
-  with ``VPPDET_EN``, and every branch has its own footer, so with ``VPPDET_EN`` low it draws only
-  leakage.
+- ``fuse_vppdet`` is a bandgap comparator. Half of ``VPP`` drives the bases of one npn_05v5 and of
+  eight in parallel, the eight with 50 kOhm in their emitters over a common 225 kOhm to ``VSS``. Their
+  collector currents are equal only where the bases sit near 1.22 V, so the trip, about twice that,
+  rests on Vbe and on ratios of equal poly units, not on an HV threshold or an absolute resistance.
+  The two collector currents meet through 1:1 copies on a node that swings from ``VSS`` to ``VPP``
+  into an HV level-down and a NOR with ``VPPDET_EN``. A thick-oxide PMOS at the top of the divider
+  takes every branch off ``VPP`` while ``VPPDET_EN`` is low, and a 0.3 pF MIM capacitor on the single
+  device's diode keeps ``VPP_OK`` low while the detector settles after it is enabled.
 - ``spice/fuse_bank32.spice`` (typed out by ``tools/gen_fuse_bank32.py``) places the 32 bits along
   ``SL`` with the signed-off bias, sense stage, ladder, Schmitt, latch and buffers. Until the bank is
   drawn it carries the ``SL`` trunk as 2 Ohm from the centre of the array to each end bit, in 16
@@ -872,16 +878,22 @@ keep their values. The tester's procedure is in ``doc/margin_read.rst``.
 Verification
 ~~~~~~~~~~~~
 
-The bank's configuration runs, at the five sign-off corners unless a row names fewer:
+The bank's configuration runs at the five sign-off corners unless a row names fewer. The short
+benches that rest on one polarity of HV device (``switch_hv_ron``, ``fuse_stress``, ``program``,
+``vppdet`` and ``trip``) also run at sf_hot, fs_hot and fs_cold, because the kit's skewed corners
+move the HV NMOS threshold by 45 mV and the HV PMOS by 80 mV, against 20 and 40 mV at ss and ff. The
+benches are:
 
 - the read benches of the 8-bit macro on the bank: the pattern read of 128 reads with
-  ``fuse_seq32`` in d_cosim, the trips at the farthest bit from the ``SL`` feed, their worst-case
+  ``fuse_seq32`` in d_cosim, one run of 32 reads a mode code, the trips at the farthest bit from the ``SL`` feed, their worst-case
   sets, strobe to valid, fuse voltage, read current, power-down with ``VPP`` at 3.6 V, start-up and
   the read model. The strobe, stress, current and power-down benches drive bits 0 to 7, the far end
   of the trunk, from the 8-bit sequencer with the other selects low. The bank's mismatch is judged
   by its worst-case sets alone, since 30 Monte Carlo samples at three corners would double the
-  configuration's time.
-- ``program`` on two bits with the bench fuse of ``tb/prog_fuse.spice`` (fresh 100 or 250 Ohm, blown
+  configuration's time. The ``loop`` bench gives the phase margin of the ``VCLAMP`` regulator into
+  the bank's ``SL`` with bit 0 selected.
+- ``program`` on two bits, whose ``SEL`` and ``PGM`` come through the kit buffer and route of the
+  bank's rigs from the bench's own ``VDD``, with the bench fuse of ``tb/prog_fuse.spice`` (fresh 100 or 250 Ohm, blown
   after 2 us in total above 5 mA, then 10 kOhm): fresh-fuse current, blow in one pulse, peak current,
   the voltage on the unselected fuse, and pulses with ``VPP`` tied to ``VDD``.
 - ``prog_supply``: a ``VPP`` ramp with ``VDD`` at 0, a ``VDD`` ramp and fall with ``VPP`` up,
@@ -897,7 +909,10 @@ devices. ``sector_fuse.excursion`` runs after the ``program`` and ``prog_supply`
 thin-oxide device in the run's netlist, and takes the largest excursion of any of its terminals
 above ``VDD`` or below ``VSS`` over the transients that the deck wrote. A node missing from the
 waveforms stops the run. Edge overshoot of plain logic is 50 to 90 mV, and a leak of ``VPP`` would be
-volts, so the limit is 0.3 V.
+volts, so the limit is 0.3 V. The same tool takes the largest voltage between any two terminals of
+every thin-oxide device, the oxide stress itself, held to 2.28 V (the highest ``VDD`` with the
+excursion's 0.3 V). A node stranded behind a junction after ``VDD`` has collapsed counts as an
+excursion but stands across no oxide, which only the stress figure tells.
 
 Two planted faults come with the bank: a cross-coupled level shifter in place of the gate drive of
 ``fuse_bit``, which keeps the driver on after ``VDD`` is lost and fails
@@ -907,9 +922,14 @@ Two planted faults come with the bank: a cross-coupled level shifter in place of
 Results of the bank
 ~~~~~~~~~~~~~~~~~~~
 
-The bank's rows come from the same CI run as the results table above, simulated from schematics
-(``signoff/fuse_bank32.toml``, SIGNOFF OPEN). The read benches select bit 0, the farthest from the
-``SL`` feed, and every read row takes the limit of the specification's row of the same name.
+The bank's rows come from the same CI run as the table above (``signoff/fuse_bank32.toml``, SIGNOFF
+OPEN). The bias, sense stage, ladder, Schmitt, latch and buffers are simulated extracted from their
+own layouts, as in the 8-bit macro, and the bank's own leaves, its ``SL`` trunk and its wiring from
+schematics with estimated loads. The read benches select bit 0, the farthest from the ``SL`` feed, and
+every read row takes the limit of the specification's row of the same name. The short benches
+(``switch_hv_ron``, ``fuse_stress``, ``program``, ``vppdet``, ``trip``) also run at three skewed corners:
+sf_hot (sf, 1.62 V, 125 C, res and cap high, ``VPP`` 3.0 V), fs_hot (fs, 1.62 V, 125 C, res and cap low,
+3.0 V) and fs_cold (fs, 1.98 V, -40 C, res and cap high, 3.6 V).
 
 .. list-table::
    :header-rows: 1
@@ -920,33 +940,37 @@ The bank's rows come from the same CI run as the results table above, simulated 
      - Limit
      - Result
    * - ``read_typical``, ``read_corners``
-     - ``read_pattern32``
-     - 128 reads
-     - 128 at every corner
+     - ``read_pattern32``, one run a mode code
+     - 32 reads a run, 128 a corner
+     - 32 in every run, 128 at every corner
    * - ``trip_normal``
      - ``trip``
      - 1500 to 2500 Ohm
-     - 1638.5 (ff_cold) to 2324.5 Ohm (ss_hot)
+     - 1639.4 (ff_cold) to 2340.8 Ohm (sf_hot)
    * - ``trip_normal_wc``
      - ``trip_wc``
      - 1500 to 2500 Ohm
-     - 1600.8 to 2379.7 Ohm
+     - 1600.5 to 2380.9 Ohm
    * - ``trip_margin_low``
      - ``trip``
      - 750 to 1250 Ohm
-     - 823.4 to 1173.5 Ohm
+     - 823.3 to 1177.5 Ohm (sf_hot)
    * - ``trip_margin_high``
      - ``trip``
      - 2625 to 4375 Ohm
-     - 2858.7 to 4050.4 Ohm
+     - 2860.4 to 4093.7 Ohm
+   * - ``ref_sat_margin``
+     - ``trip``
+     - at least 0.05 V
+     - 0.226 V (ss_cold)
    * - ``strobe_to_valid``
      - ``strobe``
      - at most 40 ns
-     - 29.55 ns (ss_hot)
+     - 37.42 ns (ss_hot)
    * - ``fuse_voltage``
      - ``fuse_stress``
      - at most 0.4 V
-     - 0.361 V (ff_cold)
+     - 0.303 V (fs_cold)
    * - ``read_current``
      - ``read_current``
      - at most 1.5 mA
@@ -954,27 +978,31 @@ The bank's rows come from the same CI run as the results table above, simulated 
    * - ``powerdown_current``
      - ``powerdown``
      - at most 5 uA
-     - 0.452 uA (ff_hot, ``VPP`` at 3.6 V)
+     - 0.451 uA (ff_hot, ``VPP`` at 3.6 V)
    * - ``bias_startup``
      - ``bias_startup``
      - at most 1 us
-     - 0.618 us (ss_cold)
+     - 0.704 us (ss_cold)
+   * - ``loop_phase_margin``
+     - ``loop``
+     - at least 45 degrees
+     - 71.8 degrees (ff_hot)
+   * - ``beta_loop_gain``
+     - ``loop``
+     - at most 0.8
+     - 0.527 (ff_hot)
    * - ``model_trip``
      - ``model``
      - at most 10%
      - 1.02% (ss_cold)
-   * - ``ref_sat_margin``
-     - ``trip``
-     - at least 0.05 V
-     - 0.225 V (ss_cold)
    * - ``switch_hv_ron``
      - ``switch_hv_ron``
      - at most 100 Ohm
-     - 89.95 Ohm (ss_hot)
+     - 96.55 Ohm (fs_hot)
    * - ``vppdet_trip``, at 1.62 V and 1.98 V
      - ``vppdet``
      - 2.2 to 2.8 V
-     - 2.423 to 2.488 V
+     - 2.443 (sf_hot) to 2.474 V
    * - ``vppdet_low_at_vdd``, ``vppdet_low_disabled``
      - ``vppdet``
      - 0
@@ -982,7 +1010,7 @@ The bank's rows come from the same CI run as the results table above, simulated 
    * - ``vppdet_disabled_current``
      - ``vppdet``
      - at most 100 nA
-     - 19.2 nA (ff_hot)
+     - 22.1 nA (ff_hot)
    * - ``program_current_100``, ``program_current_250``
      - ``program``
      - 6 to 20 mA
@@ -994,19 +1022,23 @@ The bank's rows come from the same CI run as the results table above, simulated 
    * - ``program_peak_current``
      - ``program``
      - at most 25 mA
-     - 17.38 mA (ff_cold)
+     - 17.37 mA (ff_cold)
    * - ``unselected_fuse``
      - ``program``
      - at most 50 mV
-     - 0.019 mV
+     - 0.016 mV (fs_hot)
    * - ``pulse_with_vpp_at_vdd``, ``no_blow_with_vpp_at_vdd``
      - ``program``
      - at most 5 mA, none blown
-     - 4.75 mA (ff_cold), none blown
+     - 4.91 mA (fs_cold), none blown
    * - ``thin_oxide_program``
      - ``program``
      - at most 0.3 V
-     - 0.115 V (ss_cold)
+     - 0.201 V (ss_cold)
+   * - ``thin_oxide_stress_program``
+     - ``program``
+     - at most 2.28 V
+     - 2.050 V (fs_cold)
    * - ``fuse_current_*``, four sequences and ``VDD`` lost in a pulse
      - ``prog_supply``
      - at most 100 uA
@@ -1014,7 +1046,11 @@ The bank's rows come from the same CI run as the results table above, simulated 
    * - ``thin_oxide_prog_supply``
      - ``prog_supply``
      - at most 0.3 V
-     - missed: 0.360 V (ss_cold), 0.321 V (ff_cold)
+     - missed: 0.524 V (ss_cold), 0.511 V (ff_cold), 0.396 V (tt)
+   * - ``thin_oxide_stress_prog_supply``
+     - ``prog_supply``
+     - at most 2.28 V
+     - 2.031 V (ff_hot)
    * - ``program_verify_*`` at tt, ss_hot, ff_cold
      - ``program_verify``
      - refused, at most 100 uA, blown, done, at most 3 pulses, at most 25 mA
@@ -1022,7 +1058,11 @@ The bank's rows come from the same CI run as the results table above, simulated 
    * - ``thin_oxide_program_verify``
      - ``program_verify``
      - at most 0.3 V
-     - missed: 0.326 V (ff_cold)
+     - 0.214 V (ff_cold)
+   * - ``thin_oxide_stress_program_verify``
+     - ``program_verify``
+     - at most 2.28 V
+     - 2.194 V (ff_cold)
    * - ``logic32_failures``, ``logic32_requests``, ``logic32_reset``, ``logic32_pgm_in_reset``
      - ``logic32``
      - 0, at least 9, 0, 0
@@ -1032,11 +1072,17 @@ The bank's rows come from the same CI run as the results table above, simulated 
      - 0, at least 0 ns, at least 0 ns
      - 0, 27.83 ns, 0.085 ns
 
+Strobe to valid, 37.42 ns at ss_hot, is within its limit but over the bank's 34 ns budget. The read
+path's extracted leaves added about 7.6 ns there against the schematic (29.80 ns in the failure note
+of the select edge), before the bank's own leaves and trunk add their capacitance to ``SL``. The
+worst excursion of ``program_verify`` is now the latch's store node, 0.214 V above ``VDD`` at ff_cold in
+a read, and that of ``program`` the buffered ``PGM`` edge at ss_cold. Both are within 0.3 V and over the
+0.1 V budget.
 
 The two planted faults of the bank were caught in the same run: the latching gate drive by
 ``fuse_current_vdd_lost_in_pulse`` (296.9 to 358.0 uA), and the controller that no longer samples
-``vpp_ok`` by ``logic32_failures`` (3 failed checks). The three missed or unbuilt items, the two
-thin-oxide rows and the bank's layout, are in ``signoff/pending`` with their reasons.
+``vpp_ok`` by ``logic32_failures`` (3 failed checks). The missed row ``thin_oxide_prog_supply`` and the
+bank's layout are in ``signoff/pending`` with their reasons.
 
 
 Open items
@@ -1050,12 +1096,14 @@ Open items
   pass it. ``read_pattern`` drives the real core with the sequencer's own two-cycle strobe, and a
   one-cycle strobe was not simulated on the core.
 - Noise is an estimate from ``.noise`` at the DC trip.
-- The bank is judged on schematics. ``fuse_bit`` is not drawn, nor arrayed with its ``SL`` trunk, so
-  the 2 Ohm of the trunk and the wire capacitance are estimates, and the geometry calculation of
-  ``SL`` waits for that layout.
-- The bank misses its thin-oxide excursion limit of 0.3 V in two rows. ``prog_supply`` reaches
-  0.360 V at ss_cold, where the program buffer's nodes are stranded by a junction drop when ``VDD``
-  collapses in 1 us in a pulse. ``program_verify`` reaches 0.326 V at ff_cold on the Schmitt's
-  stack node, which a 10 fF capacitor not yet drawn would hold to about 0.1 V.
-- The whole-bank ``program_verify`` runs at tt, ss_hot and ff_cold in CI, because the bank's
-  configuration already takes longer than its 10-minute share of CI.
+- The bank's own leaves are judged on schematics. ``fuse_bit``, ``fuse_switch_hv`` and
+  ``fuse_vppdet`` are not drawn, nor arrayed with the ``SL`` trunk, so the 2 Ohm of the trunk and the
+  wire capacitance are estimates, and the geometry calculation of ``SL`` waits for that layout.
+- ``thin_oxide_prog_supply`` is missed, 0.524 V at ss_cold, where ``sel_bar`` of a bit is stranded a
+  junction drop above ``VDD`` once it has collapsed in 1 us. The oxide stress of the same runs is at
+  most 2.031 V.
+- Strobe to valid of the bank is 37.42 ns at ss_hot, over its 34 ns budget, before the bank's own
+  leaves and trunk are extracted. The excursion of ``program_verify`` (0.214 V, the latch's store
+  node in a read) and of ``program`` (0.201 V, a buffered ``PGM`` edge) are over their 0.1 V budget.
+- The whole-bank ``program_verify`` runs at tt, ss_hot and ff_cold in CI, where the program current
+  is lowest and highest, to hold CI to its CPU budget.

@@ -328,7 +328,8 @@ judged on schematics, in the CI run of the datasheet's results unless the row na
      - The controller never checked ``VPP``, so a request with ``VPP`` tied to ``VDD`` would pulse a
        fuse at 1.6 to 5 mA and leave it partly programmed.
      - ``fuse_vppdet`` enabled only during a request, and a controller that refuses a request while
-       ``vpp_ok`` is low and ends a pulse with ``prog_fail`` when it falls. The threshold is 2.423 to 2.488 V at every corner and at 1.62
+       ``vpp_ok`` is low and ends a pulse with ``prog_fail`` when it falls. The first detector's threshold was 2.423 to 2.488 V at every corner and at 1.62 (W6 below
+       replaced it)
        and 1.98 V. With ``VPP`` tied to ``VDD`` the bank refuses the keyed request and no fuse carries
        more than 0.001 uA, and the controller without its ``vpp_ok`` sample fails its testbench.
      - ``vppdet_trip`` and its rows at 1.62 and 1.98 V, ``program_verify``, ``logic32_failures`` and
@@ -343,3 +344,95 @@ judged on schematics, in the CI run of the datasheet's results unless the row na
        2.1 Ohm (0.1%) below that of bit 15 next to the feed at the five corners.
      - The trip rows at the farthest bit (bit 0). The geometry calculation waits for the bank's
        layout, which is listed in ``signoff/pending``.
+
+Review of the programmable bank
+-------------------------------
+
+The built bank was read as a design review would, with the waveforms of a pulse into fresh fuses at
+ss_hot and ff_cold and of ``prog_supply`` at ss_cold, and run outside CI at eight skewed corners.
+Each finding was repaired before any of the bank's own leaves is drawn. The figures below come from
+the clean-clone CI run of the README unless a row names another run, with the read path's drawn
+leaves extracted and the bank's own leaves on schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 35 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Repair
+     - Test or run that covers it
+   * - W1
+     - medium
+     - ``mid_n`` of ``fuse_schmitt`` fell 0.326 V below ``VSS`` at ff_cold when the sense node was
+       reset after the verify read, over the 0.3 V of ``thin_oxide_program_verify``.
+     - M7 (nfet_01v8 W 2 L 0.8, gate on ``VDD``, source and drain on ``mid_n``) gives about 19 fF that
+       holds at and below ``VSS``. The bank's reset edge is twice as fast as the first scratch deck's,
+       so 10 fF was not enough. It sits in the free end of the Schmitt's NMOS row, so neither the cell
+       nor its pocket in ``fuse_read`` changed size. ``mid_n`` now falls 0.087 V at ff_cold. (``signoff sim signoff/fuse_bank32.toml program_verify --corner ff_cold``, schematic
+       Schmitt). With the read path extracted, the row reads 0.214 V at ff_cold on the latch's store
+       node.
+     - ``thin_oxide_program_verify``, ``fuse_schmitt`` and ``fuse_read`` SIGNOFF PASS, the 8-bit
+       macro's rows.
+   * - W2
+     - medium
+     - ``thin_oxide_prog_supply`` measures charge stranded behind junctions once ``VDD`` has
+       collapsed, and no row measured the oxide stress itself.
+     - ``sector_fuse.excursion`` also reports the largest voltage between any two terminals of every
+       thin-oxide device, with rows of at most 2.28 V. They read at most 2.050 V in
+       ``program`` (fs_cold), 2.031 V in ``prog_supply`` (ff_hot) and 2.194 V in ``program_verify``
+       (ff_cold). Once ``VDD`` has collapsed, no more than 0.71 V stands across any device. The excursion row of ``prog_supply``
+       stays open with this analysis, after its three recorded attempts.
+     - ``thin_oxide_stress_program``, ``thin_oxide_stress_prog_supply``,
+       ``thin_oxide_stress_program_verify``, and the tool's tests in ``tests/test_excursion.py``.
+   * - W3
+     - medium
+     - The bank had no stability row, although its ``SL`` carries 32 HV drains.
+     - The ``loop`` bench runs on the bank with bit 0 selected (``sector_fuse.loop_gain --bank``).
+       The phase margin is 71.8 to 78.7 degrees and the
+       beta multiplier's loop gain at most 0.527.
+     - ``loop_phase_margin`` and ``beta_loop_gain`` of the bank at the five corners.
+   * - W4
+     - high
+     - CI cost 208 CPU-minutes, which a 2-core machine can't finish in time, and drawing the bank
+       makes its decks slower.
+     - The levers of the failure note "Bank's verification over the CPU budget", each measured
+       before and after. The clean-clone figures are in the README.
+     - ``time make test`` on a clean clone, in the README.
+   * - W5
+     - low
+     - ``program`` and ``prog_supply`` drove ``SEL`` and ``PGM`` from ideal sources.
+     - The kit buffer and route of the bank's rigs (``tb/bit_pair_rig.spice``, typed out by the
+       bank's generator), supplied from the bench's own ``VDD``. The buffers' nodes now strand as the
+       bit's own do when ``VDD`` collapses, which raised ``thin_oxide_prog_supply``. It reads
+       0.524 V at ss_cold, and every other row of the two benches holds.
+     - The rows of ``program`` and ``prog_supply``, and ``tests/test_bank.py``.
+   * - W6
+     - medium
+     - The detector's threshold was 2.194 V at sf, 1.62 V, 125 C with ``VDD`` at 1.98 V. It
+       followed the HV NMOS threshold and the absolute poly resistance, and the skewed corners pair
+       them the wrong way.
+     - ``fuse_vppdet`` is a bandgap comparator (a Brokaw cell of npn_05v5 devices), whose trip rests
+       on Vbe and on ratios of equal poly units. Over the five corners and 16 skewed ones it trips at
+       2.439 to 2.479 V (failure note "VPP detector at the skewed corners"). In
+       the CI run it trips at 2.443 to 2.474 V at the eight corners of the bank, at both ends of
+       ``VDD``.
+     - The ``vppdet`` rows at the five corners and the three skewed ones.
+   * - W7
+     - medium
+     - The sign-off corners don't bound a row that rests on one polarity of HV device. The fuse
+       voltage reached 0.394 V at fs, 1.98 V, -40 C.
+     - Three skewed corners in the bank's configuration for ``switch_hv_ron``, ``fuse_stress``,
+       ``program``, ``vppdet`` and ``trip``. The read switch's gate now turns on in about 10 ns
+       (MS3 of ``fuse_bit`` W 0.42), so its edge no longer kicks an open fuse. The fuse voltage is at most
+       0.303 V (fs_cold) at the eight corners, the HV switch at most 96.55 Ohm (fs_hot), and every
+       program and trip row holds there.
+     - Those benches' rows at sf_hot, fs_hot and fs_cold.
+   * - W8
+     - medium
+     - The bank's rows simulated the read path from schematics, although it is drawn.
+     - The bias, sense stage, ladder, Schmitt, latch and buffers have their layout keys in
+       ``signoff/fuse_bank32.toml``. Strobe to valid rose to 37.42 ns at
+       ss_hot, within 40 ns and over its 34 ns budget.
+     - Every bank row, whose notes list only the bank's own leaves as schematic.

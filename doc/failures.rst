@@ -591,12 +591,67 @@ signoff/fuse_bank32.toml program --corner ss_cold``, schematic). That run's deck
 with a 20 ps maximum step, gave 0.191 V, so the kick is not a time-step artifact. The row is met but
 the 0.1 V budget is not.
 
-Schmitt stack node over the stress limit (fuse_schmitt, open)
--------------------------------------------------------------
+Schmitt stack node over the stress limit (fuse_schmitt)
+-------------------------------------------------------
 
-``thin_oxide_stress_program_verify`` gives 2.306 V at ff_cold against its 2.28 V limit (``signoff sim
-signoff/fuse_bank32.toml program_verify --corner ff_cold``, schematic). It is the event that the
-excursion row already misses: ``mid_n`` of ``fuse_schmitt`` falls 0.326 V below ``VSS`` when the
-sense node is reset after the verify read (25.63 us), while M6 holds its drain at ``VDD``, 1.98 V. The
-10 fF on ``mid_n`` that held it to 0.100 V in the scratch deck of the Schmitt would leave about
-2.08 V there. Both rows stay open until that capacitor is drawn.
+``thin_oxide_stress_program_verify`` gave 2.306 V at ff_cold against its 2.28 V limit (``signoff sim
+signoff/fuse_bank32.toml program_verify --corner ff_cold``, schematic). It was the event that the
+excursion row also missed: ``mid_n`` of ``fuse_schmitt`` fell 0.326 V below ``VSS`` when the sense
+node was reset after the verify read (25.63 us), while M6 held its drain at ``VDD``, 1.98 V. M7 on
+``mid_n``, the entry before, closes both rows. With the read path's leaves extracted, the worst
+stress of ``program_verify`` is now 2.194 V at ff_cold, on the latch's store node, as the datasheet's
+results give.
+
+Time reversal of the co-simulated sequencer at a longer step (read_pattern32, program_verify)
+---------------------------------------------------------------------------------------------
+
+A 10 ns maximum step in ``read_pattern32`` held every read at tt, but at ss_cold all four runs of
+the mode codes stopped 20 ns after reset release with ``time reversal in Icarus Shim VPI``
+(``signoff sim signoff/fuse_bank32.toml read_pattern32 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot``,
+read path extracted). ``program_verify`` stopped the same way at ff_cold with 10 ns, and at ss_hot
+and ff_cold with 5 ns. Icarus runs ahead to the time of each analog step that ngspice tries, and it
+can't go back when the analog solver then rejects that step, which a long step makes likely where the
+bias starts up or the detector switches. signoff voids a run on any ngspice error, so this is a
+failed run, not a warning.
+
+``read_pattern32`` now steps at most 5 ns, which ran all 20 runs without a reversal, and
+``program_verify`` keeps the print step as its maximum. A bank deck that adds a maximum step must
+run at every corner of its rows before it is kept.
+
+Bank's verification over the CPU budget (fuse_bank32)
+-----------------------------------------------------
+
+The review's clean-clone run took 208 CPU-minutes of user and system time, 37% of it in
+``read_pattern32`` (3243 CPU-s) and ``program_verify`` (1433 CPU-s), and drawing the bank's leaves
+will make its decks slower again. The levers were tried in the order below, each on one bench at one
+corner unless given. The machine ran other simulations beside them, so each pair of figures below
+was taken in the same window, and only the ratios carry over.
+
+- The rows of ``program_verify`` now follow those of ``read_pattern32``, so the two longest benches
+  start first. This moves no CPU time.
+- ``read_pattern32`` is one run a mode code (the row's ``at = {mode = [0, 1, 2, 3]}``), 32 reads each,
+  so its 20 runs pack across the cores. ``program_verify`` was not split. Its refused request needs a
+  completed read first, so a deck of its own would repeat the 8.7 us read and add a third to the
+  simulated time.
+- A 10 ns maximum step took one mode code at tt from 196.9 to 157.9 CPU-s. It was brought back to
+  5 ns by the time reversal of the entry above.
+- The sequencer's clock is a digital source (``d_osc``) in the bank's sequencer rigs, since it feeds
+  only the sequencer. The analog pulse had stopped the solver at both ends of every clock edge. The
+  same run went from 163.4 to 138.5 CPU-s.
+- Bypass and KLU took the same run from 121.3 to 95.5 CPU-s (bypass) and 104.0 CPU-s (KLU), with every
+  read unchanged. They moved the margin-high trip of ``trip`` at tt by 0.7 Ohm and the refused
+  current of ``program_verify`` in its fourth digit, so only ``read_pattern32``, whose figure is a
+  count, uses them.
+- The 31 ``PGM`` lines that stay low through ``program_verify``, and all 32 in the read benches, are
+  held by the kit buffer's pull-down (1.3 kOhm at ss_hot, 742 Ohm at tt) instead of a buffer each.
+  The read benches had tied them straight to ``VSS``. With the digital clock as well,
+  ``program_verify`` at tt, ss_hot and ff_cold took 729 CPU-s against 1433 CPU-s in the review's run.
+- The read path's drawn leaves, extracted finger by finger as signoff does, took the bank's
+  ``strobe`` at tt from 134.5 CPU-s on schematics to 155.4 CPU-s. The same deck with the bias and the
+  sense stage extracted by Magic with their parallel fingers merged (signoff's extraction settings and
+  ``ext2spice merge aggressive``, given as their ``extracted`` netlists) took 149.8 CPU-s. The read path's
+  leaves keep signoff's extraction, since merging saves little there and a finger keeps its own
+  mismatch draw.
+
+With all of these, ``read_pattern32`` took 1105 CPU-s for its 20 runs at the five corners with the
+read path extracted. The totals of the clean-clone run are in the README.

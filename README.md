@@ -35,7 +35,8 @@ layout, extracted. The sequencer is `rtl/fuse_seq.sv`.
 
 A second macro, the 32-bit programmable bank `fuse_bank32` with its sequencer `fuse_seq32`, reads
 32 fuses on the same sense path and can blow each of them from a program supply `VPP` of 3.0 to 3.6 V.
-It is judged on schematics and is not drawn yet (below).
+Its read path is simulated extracted from the drawn leaves, and its own leaves, which are not drawn
+yet, from schematics (below).
 
 The datasheet with the read sequence, the margin-read procedure, the results and the read model is
 [doc/datasheet.rst](doc/datasheet.rst).
@@ -187,18 +188,24 @@ The bank's benches ran at the same crossings with `VPP` at the other end of its 
 slow transistors, 3.0 V with fast ones), from schematics. Its normal trip spans 1677.8 to 2275.0 Ohm,
 the program current 7.75 to 15.77 mA, the detector's threshold 2.216 to 2.740 V and the fuse voltage
 at most 0.358 V. The thin-oxide excursion in `prog_supply` is missed there as at the sign-off
-corners, 0.321 to 0.364 V at the three cold crossings.
+corners, 0.321 to 0.364 V at the three cold crossings. These bank crossings were run before the
+repairs of the review of the programmable bank (the bandgap detector, the weak select buffer, the
+capacitor on the Schmitt's stack node, the buffered program benches and the read path extracted),
+and have not been run again since. The detector alone was run at 16 skewed corners after its
+redesign (doc/failures.rst).
 
 ## The 32-bit programmable bank
 
 Every device that the top terminal of a fuse reaches is a g5v0d10v5 device, because that terminal
 rises to `VPP` in a pulse. Each `fuse_bit` holds an HV read switch, an HV PMOS program driver (W 98
 L 0.5) with a gate drive that cannot latch, an idle bleed and the buffers of `SEL` and `PGM`. The
-ladder taps use the same HV switch (`fuse_switch_hv`), and `fuse_vppdet` tells the sequencer whether
-`VPP` is above 2.42 to 2.49 V (`vppdet` in the CI run, schematic). `spice/fuse_bank32.spice` places the 32 bits along `SL`, fed from the
-middle of the array, beside the signed-off bias, sense stage, ladder, Schmitt, latch and buffers.
-It is typed out by `tools/gen_fuse_bank32.py` and carries 2 Ohm of `SL` to each end bit until it is
-drawn.
+read switch's gate buffer is weak (MS3 W 0.42), so the switch turns on in about 10 ns and its gate
+edge does not kick an open fuse. The ladder taps use the same HV switch (`fuse_switch_hv`).
+`fuse_vppdet` is a bandgap comparator (a Brokaw cell of npn_05v5 devices on half of `VPP`), which
+tells the sequencer whether `VPP` is above 2.44 to 2.47 V (`vppdet` in the CI run, schematic).
+`spice/fuse_bank32.spice` places the 32 bits along `SL`, fed from the middle of the array, beside the
+signed-off bias, sense stage, ladder, Schmitt, latch and buffers. It is typed out by
+`tools/gen_fuse_bank32.py` and carries 2 Ohm of `SL` to each end bit until it is drawn.
 
 A program request is a rising edge of `prog` with `prog_key` at 0xA5, after a completed read. The
 sequencer enables the detector, refuses the request while `VPP` is low, then drives one 10 us pulse
@@ -220,45 +227,62 @@ and `prog_refused` to the ports of `fuse_seq`, with `trim` 32 bits wide.
 
 ### Results of the bank
 
-The bank's rows come from the same CI run as the table above, simulated from schematics
-(`signoff/fuse_bank32.toml`, SIGNOFF OPEN). The read benches select bit 0, the farthest from the
-`SL` feed, and every read row takes the limit of the specification's row of the same name.
+The bank's rows come from the same CI run as the table above (`signoff/fuse_bank32.toml`, SIGNOFF
+OPEN). The bias, sense stage, ladder, Schmitt, latch and buffers are simulated extracted from their
+own layouts, as in the 8-bit macro, and the bank's own leaves, its `SL` trunk and its wiring from
+schematics with estimated loads. The read benches select bit 0, the farthest from the `SL` feed, and
+every read row takes the limit of the specification's row of the same name. The short benches
+(`switch_hv_ron`, `fuse_stress`, `program`, `vppdet`, `trip`) also run at three skewed corners:
+sf_hot (sf, 1.62 V, 125 C, res and cap high, `VPP` 3.0 V), fs_hot (fs, 1.62 V, 125 C, res and cap low,
+3.0 V) and fs_cold (fs, 1.98 V, -40 C, res and cap high, 3.6 V).
 
 | Row | Bench | Limit | Result |
 |---|---|---|---|
-| `read_typical`, `read_corners` | `read_pattern32` | 128 reads | 128 at every corner |
-| `trip_normal` | `trip` | 1500 to 2500 Ohm | 1638.5 (ff_cold) to 2324.5 Ohm (ss_hot) |
-| `trip_normal_wc` | `trip_wc` | 1500 to 2500 Ohm | 1600.8 to 2379.7 Ohm |
-| `trip_margin_low` | `trip` | 750 to 1250 Ohm | 823.4 to 1173.5 Ohm |
-| `trip_margin_high` | `trip` | 2625 to 4375 Ohm | 2858.7 to 4050.4 Ohm |
-| `strobe_to_valid` | `strobe` | at most 40 ns | 29.55 ns (ss_hot) |
-| `fuse_voltage` | `fuse_stress` | at most 0.4 V | 0.361 V (ff_cold) |
+| `read_typical`, `read_corners` | `read_pattern32`, one run a mode code | 32 reads a run, 128 a corner | 32 in every run, 128 at every corner |
+| `trip_normal` | `trip` | 1500 to 2500 Ohm | 1639.4 (ff_cold) to 2340.8 Ohm (sf_hot) |
+| `trip_normal_wc` | `trip_wc` | 1500 to 2500 Ohm | 1600.5 to 2380.9 Ohm |
+| `trip_margin_low` | `trip` | 750 to 1250 Ohm | 823.3 to 1177.5 Ohm (sf_hot) |
+| `trip_margin_high` | `trip` | 2625 to 4375 Ohm | 2860.4 to 4093.7 Ohm |
+| `ref_sat_margin` | `trip` | at least 0.05 V | 0.226 V (ss_cold) |
+| `strobe_to_valid` | `strobe` | at most 40 ns | 37.42 ns (ss_hot) |
+| `fuse_voltage` | `fuse_stress` | at most 0.4 V | 0.303 V (fs_cold) |
 | `read_current` | `read_current` | at most 1.5 mA | 0.289 mA (tt) |
-| `powerdown_current` | `powerdown` | at most 5 uA | 0.452 uA (ff_hot, `VPP` at 3.6 V) |
-| `bias_startup` | `bias_startup` | at most 1 us | 0.618 us (ss_cold) |
+| `powerdown_current` | `powerdown` | at most 5 uA | 0.451 uA (ff_hot, `VPP` at 3.6 V) |
+| `bias_startup` | `bias_startup` | at most 1 us | 0.704 us (ss_cold) |
+| `loop_phase_margin` | `loop` | at least 45 degrees | 71.8 degrees (ff_hot) |
+| `beta_loop_gain` | `loop` | at most 0.8 | 0.527 (ff_hot) |
 | `model_trip` | `model` | at most 10% | 1.02% (ss_cold) |
-| `ref_sat_margin` | `trip` | at least 0.05 V | 0.225 V (ss_cold) |
-| `switch_hv_ron` | `switch_hv_ron` | at most 100 Ohm | 89.95 Ohm (ss_hot) |
-| `vppdet_trip`, at 1.62 V and 1.98 V | `vppdet` | 2.2 to 2.8 V | 2.423 to 2.488 V |
+| `switch_hv_ron` | `switch_hv_ron` | at most 100 Ohm | 96.55 Ohm (fs_hot) |
+| `vppdet_trip`, at 1.62 V and 1.98 V | `vppdet` | 2.2 to 2.8 V | 2.443 (sf_hot) to 2.474 V |
 | `vppdet_low_at_vdd`, `vppdet_low_disabled` | `vppdet` | 0 | 0 |
-| `vppdet_disabled_current` | `vppdet` | at most 100 nA | 19.2 nA (ff_hot) |
+| `vppdet_disabled_current` | `vppdet` | at most 100 nA | 22.1 nA (ff_hot) |
 | `program_current_100`, `program_current_250` | `program` | 6 to 20 mA | 7.25 (ss_hot, 250 Ohm) to 17.37 mA (ff_cold, 100 Ohm) |
 | `program_blow_100`, `program_blow_250` | `program` | blown | blown by one 10 us pulse at every corner |
-| `program_peak_current` | `program` | at most 25 mA | 17.38 mA (ff_cold) |
-| `unselected_fuse` | `program` | at most 50 mV | 0.019 mV |
-| `pulse_with_vpp_at_vdd`, `no_blow_with_vpp_at_vdd` | `program` | at most 5 mA, none blown | 4.75 mA (ff_cold), none blown |
-| `thin_oxide_program` | `program` | at most 0.3 V | 0.115 V (ss_cold) |
+| `program_peak_current` | `program` | at most 25 mA | 17.37 mA (ff_cold) |
+| `unselected_fuse` | `program` | at most 50 mV | 0.016 mV (fs_hot) |
+| `pulse_with_vpp_at_vdd`, `no_blow_with_vpp_at_vdd` | `program` | at most 5 mA, none blown | 4.91 mA (fs_cold), none blown |
+| `thin_oxide_program` | `program` | at most 0.3 V | 0.201 V (ss_cold) |
+| `thin_oxide_stress_program` | `program` | at most 2.28 V | 2.050 V (fs_cold) |
 | `fuse_current_*`, four sequences and `VDD` lost in a pulse | `prog_supply` | at most 100 uA | at most 0.223 uA |
-| `thin_oxide_prog_supply` | `prog_supply` | at most 0.3 V | missed: 0.360 V (ss_cold), 0.321 V (ff_cold) |
+| `thin_oxide_prog_supply` | `prog_supply` | at most 0.3 V | missed: 0.524 V (ss_cold), 0.511 V (ff_cold), 0.396 V (tt) |
+| `thin_oxide_stress_prog_supply` | `prog_supply` | at most 2.28 V | 2.031 V (ff_hot) |
 | `program_verify_*` at tt, ss_hot, ff_cold | `program_verify` | refused, at most 100 uA, blown, done, at most 3 pulses, at most 25 mA | refused, at most 0.0001 uA in any fuse; then blown in one pulse, verified with prog_done, peak 7.25 (ss_hot) to 11.19 mA (ff_cold) |
-| `thin_oxide_program_verify` | `program_verify` | at most 0.3 V | missed: 0.326 V (ff_cold) |
+| `thin_oxide_program_verify` | `program_verify` | at most 0.3 V | 0.214 V (ff_cold) |
+| `thin_oxide_stress_program_verify` | `program_verify` | at most 2.28 V | 2.194 V (ff_cold) |
 | `logic32_failures`, `logic32_requests`, `logic32_reset`, `logic32_pgm_in_reset` | `logic32` | 0, at least 9, 0, 0 | 0, 19, 0, 0 (RTL in Icarus) |
 | `flow32_violations`, `flow32_setup_slack`, `flow32_hold_slack` | `flow32` | 0, at least 0 ns, at least 0 ns | 0, 27.83 ns, 0.085 ns |
 
+Strobe to valid, 37.42 ns at ss_hot, is within its limit but over the bank's 34 ns budget. The read
+path's extracted leaves added about 7.6 ns there against the schematic (29.80 ns in the failure note
+of the select edge), before the bank's own leaves and trunk add their capacitance to `SL`. The
+worst excursion of `program_verify` is now the latch's store node, 0.214 V above `VDD` at ff_cold in
+a read, and that of `program` the buffered `PGM` edge at ss_cold. Both are within 0.3 V and over the
+0.1 V budget.
+
 The two planted faults of the bank were caught in the same run: the latching gate drive by
 `fuse_current_vdd_lost_in_pulse` (296.9 to 358.0 uA), and the controller that no longer samples
-`vpp_ok` by `logic32_failures` (3 failed checks). The three missed or unbuilt items, the two
-thin-oxide rows and the bank's layout, are in `signoff/pending` with their reasons.
+`vpp_ok` by `logic32_failures` (3 failed checks). The missed row `thin_oxide_prog_supply` and the
+bank's layout are in `signoff/pending` with their reasons.
 
 ## Use
 
