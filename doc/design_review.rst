@@ -328,9 +328,9 @@ judged on schematics, in the CI run of the datasheet's results unless the row na
      - The controller never checked ``VPP``, so a request with ``VPP`` tied to ``VDD`` would pulse a
        fuse at 1.6 to 5 mA and leave it partly programmed.
      - ``fuse_vppdet`` enabled only during a request, and a controller that refuses a request while
-       ``vpp_ok`` is low and ends a pulse with ``prog_fail`` when it falls. The first detector's threshold was 2.423 to 2.488 V at every corner and at 1.62 (W6 below
-       replaced it)
-       and 1.98 V. With ``VPP`` tied to ``VDD`` the bank refuses the keyed request and no fuse carries
+       ``vpp_ok`` is low and ends a pulse with ``prog_fail`` when it falls. The first detector's
+       threshold was 2.423 to 2.488 V at every corner and at 1.62 and 1.98 V (W6 below replaced
+       it). With ``VPP`` tied to ``VDD`` the bank refuses the keyed request and no fuse carries
        more than 0.001 uA, and the controller without its ``vpp_ok`` sample fails its testbench.
      - ``vppdet_trip`` and its rows at 1.62 and 1.98 V, ``program_verify``, ``logic32_failures`` and
        the planted fault ``vpp_unchecked``.
