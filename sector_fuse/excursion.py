@@ -93,12 +93,16 @@ def rail(columns, name, length):
     return columns[name]
 
 
-def worst(devices, waveforms, vdd="vdd", vss="0"):
-    """The largest excursion over every device, terminal, file and time point."""
+def require(devices, waveforms):
     if not devices:
         raise ExcursionError("no thin-oxide device in the netlist")
     if not waveforms:
         raise ExcursionError("no waveform file")
+
+
+def worst(devices, waveforms, vdd="vdd", vss="0"):
+    """The largest excursion over every device, terminal, file and time point."""
+    require(devices, waveforms)
     found = None
     for source, (scale, columns) in waveforms.items():
         high = rail(columns, vdd, len(scale))
@@ -130,10 +134,7 @@ def net_volts(columns, cache, net, length, where):
 
 def stress(devices, waveforms):
     """The largest voltage between two terminals of one device, over every file and time point."""
-    if not devices:
-        raise ExcursionError("no thin-oxide device in the netlist")
-    if not waveforms:
-        raise ExcursionError("no waveform file")
+    require(devices, waveforms)
     found = None
     for source, (scale, columns) in waveforms.items():
         cache, measured = {}, {}

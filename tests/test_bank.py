@@ -111,12 +111,18 @@ def held_low(text):
     return {words[1].lower() for words in lines if words[0].startswith("rhold_") and words[2] == "0"}
 
 
-def test_program_rig_drives_the_programmed_bit_and_holds_the_rest():
-    text = open(os.path.join(ROOT, "tb", "bank_prog_rig.spice")).read()
+def rig_with_pgm_ports(name):
+    """A bank rig's text and top instances, once its xdut is checked to take PGM0 to PGM31 in order."""
+    text = open(os.path.join(ROOT, "tb", name)).read()
     _, top = netlist.parse(text)
     dut = [instance for instance in top if instance.name == "xdut"][0]
     named = dict(zip(PORTS, dut.nodes))
     assert [named[f"pgm{i}"] for i in range(32)] == [f"pgm{i}" for i in range(32)]
+    return text, top
+
+
+def test_program_rig_drives_the_programmed_bit_and_holds_the_rest():
+    text, top = rig_with_pgm_ports("bank_prog_rig.spice")
     driven = {instance.nodes[5] for instance in top if instance.target == "sky130_fd_sc_hd__buf_2"}
     assert {"pgm5", "vppdet_en"} <= driven
     assert held_low(text) == {f"pgm{i}" for i in range(32) if i != 5}
@@ -125,11 +131,7 @@ def test_program_rig_drives_the_programmed_bit_and_holds_the_rest():
 
 
 def test_read_rig_holds_every_program_line_low():
-    text = open(os.path.join(ROOT, "tb", "bank_rig.spice")).read()
-    _, top = netlist.parse(text)
-    dut = [instance for instance in top if instance.name == "xdut"][0]
-    named = dict(zip(PORTS, dut.nodes))
-    assert [named[f"pgm{i}"] for i in range(32)] == [f"pgm{i}" for i in range(32)]
+    text, _ = rig_with_pgm_ports("bank_rig.spice")
     assert held_low(text) == {f"pgm{i}" for i in range(32)}
 
 
