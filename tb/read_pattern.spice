@@ -28,7 +28,10 @@ vmode0 mode0 0 pwl(0 0 4u 0 4.0002u {vdd} 9.4u {vdd} 9.4002u 0 13.6u 0 13.6002u 
 vread read 0 pwl(0 0 4.2u 0 4.2002u {vdd} 9.2u {vdd} 9.2002u 0 9.6u 0 9.6002u {vdd} 9.8u {vdd} 9.8002u 0
 + 13.8u 0 13.8002u {vdd} 14u {vdd} 14.0002u 0)
 
-.tran 1n 18u
+* The figure is a count of reads, so bypass, KLU and a 5 ns step between events serve here. They
+* change no read and save about a third of the time.
+.option bypass=1 klu
+.tran 1n 18u 0 5n
 .control
 save STROBE DOUT TAP_LO TAP_NOM TAP_HI valid trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 vdda
 run
