@@ -127,7 +127,7 @@ on rising resistance.
 
 In that run ``DOUT`` settles 6.25 ns after ``STROBE`` rises on the blown fuse and 0.92 ns after it
 on the intact one, which the reset has already held low. The slowest case at the sign-off corners
-is 24.03 ns at ss_hot (row ``strobe_to_valid``, in the CI run of the results table), against the
+is 24.25 ns at ss_hot (row ``strobe_to_valid``, in the CI run of the results table), against the
 100 ns for which the latch is open.
 
 Margin read
@@ -467,11 +467,11 @@ are the project's own.
    * - ``schmitt_hysteresis_wc`` (``fuse_schmitt``): hysteresis at its own worst-case set
      - at least 100 mV
      - Rides out ripple on the slow sense node in the strobe window
-     - 117.9 mV (ff corners)
+     - 118.0 mV (ff corners)
    * - ``core_trip_normal`` (``fuse_read``): normal trip of the core alone
      - 1500 to 2500 Ohm
      - The specification's normal trip
-     - 1639.8 to 2325.0 Ohm
+     - 1639.8 to 2324.8 Ohm
 
 .. figure:: fuse_sense.png
 
@@ -554,8 +554,9 @@ simulated from its layout:
 Results
 -------
 
-Every figure in this table comes from one run of ``.ci/run`` on a clean clone, which took 1414 s on
-8 cores with ``signoff run`` on each configuration in ``signoff/``. The macro's rows
+Every figure in this table comes from one run of ``.ci/run`` on a clean clone with an empty HOME,
+which took 1316 s on 8 cores and 142.0 CPU-minutes of user and system time, with ``signoff run`` on
+each configuration in ``signoff/``. The macro's rows
 simulate the whole core ``fuse_read`` extracted from its layout as one cell (capacitance only), with
 the sequencer in d_cosim (Icarus) where a bench reads and the kit's sky130_fd_sc_hd__buf_2 at
 transistor level as the logic's driver. signoff's own table calls that netlist "schematic", because
@@ -579,7 +580,7 @@ that its row names, and rows marked own are the project's rows beside the specif
    * - ``trip_normal``
      - ``trip``
      - 1500 to 2500 Ohm
-     - 1639.8 (ff_cold) to 2324.3 Ohm (ss_hot), 1957.8 at tt
+     - 1640.3 (ff_cold) to 2324.8 Ohm (ss_hot), 1957.8 at tt
      - core extracted
    * - ``trip_normal_wc``
      - ``trip_wc``
@@ -589,7 +590,7 @@ that its row names, and rows marked own are the project's rows beside the specif
    * - ``trip_normal_mismatch``
      - ``trip``, 30 fixed-seed samples
      - 1500 to 2500 Ohm
-     - 1616.8 (ff_cold) to 2356.8 Ohm (ss_hot)
+     - 1618.0 (ff_cold) to 2364.2 Ohm (ss_hot)
      - core extracted
    * - ``trip_normal_stretch`` (stretch)
      - ``trip``
@@ -599,17 +600,17 @@ that its row names, and rows marked own are the project's rows beside the specif
    * - ``trip_margin_low``
      - ``trip``
      - 750 to 1250 Ohm
-     - 824.6 (ff_cold) to 1174.6 Ohm (ss_hot)
+     - 824.6 (ff_cold) to 1174.4 Ohm (ss_hot)
      - core extracted
    * - ``trip_margin_high``
      - ``trip``
      - 2625 to 4375 Ohm
-     - 2860.4 (ff_cold) to 4049.2 Ohm (ss_hot)
+     - 2860.4 (ff_cold) to 4048.5 Ohm (ss_hot)
      - core extracted
    * - ``strobe_to_valid``
      - ``strobe``
      - at most 40 ns
-     - 24.03 ns (ss_hot, margin-high read of 5 kOhm)
+     - 24.25 ns (ss_hot, margin-high read of 5 kOhm)
      - core extracted
    * - ``fuse_voltage``
      - ``fuse_stress``
@@ -664,7 +665,7 @@ that its row names, and rows marked own are the project's rows beside the specif
    * - ``core_trip_normal`` (own, ``fuse_read``)
      - ``trip``
      - 1500 to 2500 Ohm
-     - 1639.8 (ff_cold) to 2325.0 Ohm (ss_hot)
+     - 1639.8 (ff_cold) to 2324.8 Ohm (ss_hot)
      - core extracted
    * - ``sl_rl_strap_difference`` (own, ``fuse_read``)
      - ``wiring``
@@ -694,7 +695,7 @@ that its row names, and rows marked own are the project's rows beside the specif
    * - ``schmitt_hysteresis_wc`` (own, ``fuse_schmitt``)
      - ``hysteresis_wc``
      - at least 100 mV
-     - 117.9 mV (ff corners)
+     - 118.0 mV (ff corners)
      - extracted
    * - ``bias_vtrip`` (own, ``fuse_bias``)
      - ``bias_vtrip``
@@ -752,9 +753,9 @@ CI run gave:
      - 2095.5
      - at most 2500
    * - Schmitt hysteresis, lower set (mV)
-     - 148.6
-     - 117.9
-     - 131.2
+     - 148.7
+     - 118.0
+     - 131.3
      - at least 100
 
 Lower trip sets land at -40 C and 1.98 V and upper ones at 125 C and 1.62 V. ``doc/worst_case.rst``

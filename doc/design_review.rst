@@ -398,7 +398,8 @@ leaves extracted and the bank's own leaves on schematics.
      - CI cost 208 CPU-minutes, which a 2-core machine can't finish in time, and drawing the bank
        makes its decks slower.
      - The levers of the failure note "Bank's verification over the CPU budget", each measured
-       before and after. The clean-clone figures are in the README.
+       before and after. A clean clone took 142.0 CPU-minutes and
+       1316 s on 8 cores, against 150 CPU-minutes and 25 minutes.
      - ``time make test`` on a clean clone, in the README.
    * - W5
      - low

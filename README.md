@@ -43,10 +43,16 @@ The datasheet with the read sequence, the margin-read procedure, the results and
 
 ## Results
 
-The last run of `.ci/run` on a clean clone took 1414 s on 8 cores, with `signoff run` on each
-configuration in `signoff/` (the bank's configuration 843 s of it, over its 10-minute share). The macro's configuration and
-the drawn blocks' own ended SIGNOFF PASS, and the bank's SIGNOFF OPEN, with only the rows of
-`signoff/pending` failing. Every figure below comes from that run. The macro's rows simulate the whole core `fuse_read` extracted from its layout as one cell
+The last run of `.ci/run` on a clean clone with an empty HOME took 1316 s on 8 cores and 142.0
+CPU-minutes of user and system time (8360 s user, 163 s system, `time` around `.ci/run`, so the
+package installs are in it too), against the project's budget of 150 CPU-minutes and 25 minutes on
+8 cores. The review's run before the changes of the failure note "Bank's verification over the CPU
+budget" took 208 CPU-minutes and 35 minutes. `signoff run` ran on each configuration in `signoff/`,
+the bank's configuration 704 s of the wall time in its rows and the 8-bit macro's 383 s. The macro's
+configuration and the drawn blocks' own ended SIGNOFF PASS, and the bank's SIGNOFF OPEN, with only
+the rows of `signoff/pending` failing. Only 8 CPU-minutes of the budget are left for the bank's own leaves
+extracted, so their fingers must be merged or their decks made cheaper again before they are drawn
+(doc/failures.rst gives the price of extraction measured on the read path). Every figure below comes from that run. The macro's rows simulate the whole core `fuse_read` extracted from its layout as one cell
 (capacitance only), with the sequencer in d_cosim (Icarus) where a bench reads and the kit's
 sky130_fd_sc_hd__buf_2 at transistor level as the logic's driver. signoff's own table calls that
 netlist "schematic", because a configuration of kind models names no layout of its own. The drawn
@@ -55,13 +61,13 @@ leaves' rows come from their own configurations, each on the extracted leaf alon
 | Row | Bench | Limit | Result | Netlist |
 |---|---|---|---|---|
 | `read_typical`, `read_corners` | `read_pattern` | 32 reads | 32 at every corner | core extracted |
-| `trip_normal` | `trip` | 1500 to 2500 Ohm | 1639.8 (ff_cold) to 2324.3 Ohm (ss_hot) | core extracted |
+| `trip_normal` | `trip` | 1500 to 2500 Ohm | 1640.3 (ff_cold) to 2324.8 Ohm (ss_hot) | core extracted |
 | `trip_normal_wc` | `trip_wc` | 1500 to 2500 Ohm | 1601.5 (ff corners) to 2379.4 Ohm (ss corners) | core extracted |
-| `trip_normal_mismatch` | `trip`, 30 samples | 1500 to 2500 Ohm | 1616.8 (ff_cold) to 2356.8 Ohm (ss_hot) | core extracted |
+| `trip_normal_mismatch` | `trip`, 30 samples | 1500 to 2500 Ohm | 1618.0 (ff_cold) to 2364.2 Ohm (ss_hot) | core extracted |
 | `trip_normal_stretch` (stretch) | `trip` | 1800 to 2200 Ohm | missed at ss_cold, ss_hot, ff_cold and ff_hot | core extracted |
-| `trip_margin_low` | `trip` | 750 to 1250 Ohm | 824.6 (ff_cold) to 1174.6 Ohm (ss_hot) | core extracted |
-| `trip_margin_high` | `trip` | 2625 to 4375 Ohm | 2860.4 (ff_cold) to 4049.2 Ohm (ss_hot) | core extracted |
-| `strobe_to_valid` | `strobe` | at most 40 ns | 24.03 ns (ss_hot) | core extracted |
+| `trip_margin_low` | `trip` | 750 to 1250 Ohm | 824.6 (ff_cold) to 1174.4 Ohm (ss_hot) | core extracted |
+| `trip_margin_high` | `trip` | 2625 to 4375 Ohm | 2860.4 (ff_cold) to 4048.5 Ohm (ss_hot) | core extracted |
+| `strobe_to_valid` | `strobe` | at most 40 ns | 24.25 ns (ss_hot) | core extracted |
 | `fuse_voltage` | `fuse_stress` | at most 0.4 V | 0.297 V (ff_hot) | core extracted |
 | `read_current` | `read_current` | at most 1.5 mA | 0.291 mA (tt) | core extracted |
 | `powerdown_current` | `powerdown` | at most 5 uA | 0.369 uA (ff_hot) | core extracted |
@@ -72,13 +78,13 @@ leaves' rows come from their own configurations, each on the extracted leaf alon
 | `ref_sat_margin` (own) | `trip` | at least 0.05 V | 0.224 V (ss_cold) | core extracted |
 | `loop_phase_margin` (own) | `loop` | at least 45 degrees | 71.9 degrees (ff_hot) | core extracted |
 | `beta_loop_gain` (own) | `loop` | at most 0.8 | 0.527 (ff_hot) | core extracted |
-| `core_trip_normal` (own, `fuse_read`) | `trip` | 1500 to 2500 Ohm | 1639.8 to 2325.0 Ohm | core extracted |
+| `core_trip_normal` (own, `fuse_read`) | `trip` | 1500 to 2500 Ohm | 1639.8 to 2324.8 Ohm | core extracted |
 | `sl_rl_strap_difference` (own, `fuse_read`) | `wiring` | at most 1 Ohm | 0.476 Ohm | drawn geometry |
 | `sl_capacitance` (own, `fuse_read`) | `wiring` | at most 250 fF | 84.2 fF | core extracted |
 | `out_control_coupling` (own, `fuse_read`) | `wiring` | at most 0.5 fF | 0.266 fF (`srst_buf`) | core extracted |
 | `sense_trip_error` (own, `fuse_sense`) | `sense_trip`, 30 samples | -4 to 4% | -2.49 to 2.32% | extracted |
 | `ladder_ratio_error` (own, `fuse_ladder`) | `ladder_dc`, 30 samples | -2.1 to 2.1% | -1.23 to 1.38% | extracted |
-| `schmitt_hysteresis_wc` (own, `fuse_schmitt`) | `hysteresis_wc` | at least 100 mV | 117.9 mV (ff corners) | extracted |
+| `schmitt_hysteresis_wc` (own, `fuse_schmitt`) | `hysteresis_wc` | at least 100 mV | 118.0 mV (ff corners) | extracted |
 | `bias_vtrip` (own, `fuse_bias`) | `bias_vtrip` | 0.15 to 0.25 V | 0.175 (ss_hot) to 0.207 V (ff_cold) | extracted |
 | `switch_ron` (own, `fuse_switch`) | `switch_ron` | at most 60 Ohm | 48.05 Ohm (ss_hot) | extracted |
 | `buf_delay` (own, `fuse_buf`) | `buf_delay` | at most 2 ns | 0.553 ns (ss_cold) | extracted |
@@ -117,16 +123,17 @@ corner for the two trip bounds and 27 to 29 for the hysteresis.
 |---|---|---|---|---|
 | Normal trip, lower set (Ohm) | 2116.0 | 1601.5 | 1865.1 | at least 1500 |
 | Normal trip, upper set (Ohm) | 2379.4 | 1798.2 | 2095.5 | at most 2500 |
-| Schmitt hysteresis, lower set (mV) | 148.6 | 117.9 | 131.2 | at least 100 |
+| Schmitt hysteresis, lower set (mV) | 148.7 | 118.0 | 131.3 | at least 100 |
 
 Lower trip sets land at -40 C and 1.98 V, upper ones at 125 C and 1.62 V, and the hysteresis sets
 at 125 C and 1.62 V. `doc/worst_case.rst` (`make worst-case-table`) compares them with 30
 fixed-seed Monte Carlo samples at ss_cold, ss_hot, ff_cold and ff_hot, and with 300 samples at
 ss_hot and ff_cold, where the trip's extremes lie. With 300 samples each set agrees with the Monte Carlo: mean + 3 sigma is 2382.7 Ohm at ss_hot against the upper set's 2379.4 Ohm, and mean - 3 sigma 1598.4 Ohm at ff_cold against the lower set's 1601.5 Ohm. The 30-sample comparison at ff_cold differs by 0.2 Ohm beyond its allowance only because those 30 seeds have a sigma of 16.88 Ohm against 13.61 Ohm from 300. The slow and fast corners alone
-understate the spread: the normal trip reads 2324.3 Ohm at ss_hot, its 30 samples there reach
-2356.8 Ohm, and its upper worst-case set 2379.4 Ohm. The worst-case table was run before the
-bias gained its start-up capacitor M14, which adds one mismatch draw, so the fixed seeds of the CI run
-land on other devices than in that table, and it has not been run again since.
+understate the spread: the normal trip reads 2324.8 Ohm at ss_hot, its 30 samples there reach
+2364.2 Ohm, and its upper worst-case set 2379.4 Ohm. The worst-case table was run before the
+bias gained its start-up capacitor M14 and the Schmitt its capacitor M7, each of which adds one
+mismatch draw, so the fixed seeds of the CI run land on other devices than in that table, and it has
+not been run again since.
 
 ## Layout
 
