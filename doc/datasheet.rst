@@ -1106,5 +1106,8 @@ Open items
 - Strobe to valid of the bank is 37.42 ns at ss_hot, over its 34 ns budget, before the bank's own
   leaves and trunk are extracted. The excursion of ``program_verify`` (0.214 V, the latch's store
   node in a read) and of ``program`` (0.201 V, a buffered ``PGM`` edge) are over their 0.1 V budget.
+- Each run of ``read_pattern32`` starts its read at reset release, so on the bank no read is started
+  from the ``read`` pin and the mode never changes between reads. The 8-bit ``read_pattern`` on the
+  extracted core and the RTL testbenches cover both.
 - The whole-bank ``program_verify`` runs at tt, ss_hot and ff_cold in CI, where the program current
   is lowest and highest, to hold CI to its CPU budget.

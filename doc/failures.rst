@@ -630,7 +630,9 @@ was taken in the same window, and only the ratios carry over.
 - The rows of ``program_verify`` now follow those of ``read_pattern32``, so the two longest benches
   start first. This moves no CPU time.
 - ``read_pattern32`` is one run a mode code (the row's ``at = {mode = [0, 1, 2, 3]}``), 32 reads each,
-  so its 20 runs pack across the cores. ``program_verify`` was not split. Its refused request needs a
+  so its 20 runs pack across the cores. Each run starts its read at reset release, so the bank's
+  pattern read no longer starts reads from the ``read`` pin or changes the mode between reads. The
+  8-bit ``read_pattern`` on the extracted core and the logic testbenches still do. ``program_verify`` was not split. Its refused request needs a
   completed read first, so a deck of its own would repeat the 8.7 us read and add a third to the
   simulated time.
 - A 10 ns maximum step took one mode code at tt from 196.9 to 157.9 CPU-s. It was brought back to
@@ -644,7 +646,8 @@ was taken in the same window, and only the ratios carry over.
   count, uses them.
 - The 31 ``PGM`` lines that stay low through ``program_verify``, and all 32 in the read benches, are
   held by the kit buffer's pull-down (1.3 kOhm at ss_hot, 742 Ohm at tt) instead of a buffer each.
-  The read benches had tied them straight to ``VSS``. With the digital clock as well,
+  The read benches had tied them straight to ``VSS``. ``program_verify`` thus sees only ``PGM5``
+  of the sequencer, and ``logic32`` checks that no other ``pgm`` line rises. With the digital clock as well,
   ``program_verify`` at tt, ss_hot and ff_cold took 729 CPU-s against 1433 CPU-s in the review's run.
 - The read path's drawn leaves, extracted finger by finger as signoff does, took the bank's
   ``strobe`` at tt from 134.5 CPU-s on schematics to 155.4 CPU-s. The same deck with the bias and the

@@ -29,7 +29,7 @@ vread read 0 pwl(0 0 4.2u 0 4.2002u {vdd} 9.2u {vdd} 9.2002u 0 9.6u 0 9.6002u {v
 + 13.8u 0 13.8002u {vdd} 14u {vdd} 14.0002u 0)
 
 * The figure is a count of reads, so bypass, KLU and a 5 ns step between events serve here. They
-* change no read and save about a third of the time.
+* change no read at any corner and cut the run time.
 .option bypass=1 klu
 .tran 1n 18u 0 5n
 .control

@@ -53,7 +53,7 @@ vread read 0 0
 
 * A 5 ns step between events holds every read. At 10 ns the analog solver rejected steps after the
 * sequencer had run ahead of it, which Icarus reports as a time reversal, at ss_cold. Bypass and KLU
-* change no read and save about a third of the time.
+* change no read and cut the run time (doc/failures.rst).
 .option bypass=1 klu
 .tran 1n 9.3u 0 5n
 .control

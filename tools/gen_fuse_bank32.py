@@ -126,9 +126,10 @@ def bank():
 # DRIVERS AND ROUTES
 # Shared by the bank's rigs and the two-bit program benches, so every bench drives SEL and PGM alike.
 # A PGM line that stays low through a whole bench is held by the kit buffer's pull-down alone, 1.3 kOhm
-# at ss_hot where it is weakest (742 Ohm at tt), which saves the buffer's four transistors.
+# at ss_hot where it is weakest (742 Ohm at tt), which saves the buffer's six transistors.
 PROGRAMMED_BIT = 5
 HOLD_LOW = "1.3k"
+
 
 def drivers(pins, supply):
     return [f"xdrv_{pin} l_{pin} 0 0 {supply} {supply} {pin.upper()} sky130_fd_sc_hd__buf_2" for pin in pins]
