@@ -87,14 +87,28 @@ set vhalf = "$&vh"
 set r_guess = "$&reference"
 print reference
 
-* A rising sweep from 15% below the reference to 15% above it, in steps of 0.05%. The trip is taken
-* where the sense node crosses half the supply, and compared with the reference at that point.
+* A rising sweep from 15% below the reference to 15% above it, on a grid of 0.05% steps. A sweep in
+* 1% steps finds the crossing first, and the fine grid then runs only from 2% below it to 2% above, on
+* the same points as a sweep of the whole span. The trip is taken where the sense node crosses half
+* the supply, and compared with the reference at that point.
 let r_start = 0.85 * $r_guess
 let r_stop = 1.15 * $r_guess
 let r_step = 0.0005 * $r_guess
-dc rfuse $&r_start $&r_stop $&r_step
+set fine_step = "$&r_step"
+set sweep_start = "$&r_start"
+set sweep_stop = "$&r_stop"
+let r_coarse_step = 20 * r_step
+dc rfuse $&r_start $&r_stop $&r_coarse_step
 let v_out_start = v(OUT)[0]
 print v_out_start
+meas dc r_coarse when v(OUT)=$vhalf rise=1
+let k_low = floor((r_coarse - 0.02 * $r_guess - $sweep_start) / $fine_step)
+let k_high = ceil((r_coarse + 0.02 * $r_guess - $sweep_start) / $fine_step)
+let k_low = k_low * (k_low gt 0)
+let k_high = k_high - (k_high - 600) * (k_high gt 600)
+let fine_start = $sweep_start + k_low * $fine_step
+let fine_stop = $sweep_start + k_high * $fine_step
+dc rfuse $&fine_start $&fine_stop $fine_step
 let reference_leg = v(ref_top) / i(vm_ref)
 meas dc r_trip when v(OUT)=$vhalf rise=1
 meas dc r_reference find reference_leg at=$&r_trip

@@ -57,11 +57,13 @@ let vs = v(vdda)
 set vsupply = "$&vs"
 
 * RAMPS
-* One read a mode: margin-low, normal, margin-high. Each ramp spans 0.72 to 1.35 times the tap's
-* typical value, which holds the corners and 3 sigma of mismatch, and takes 40 us. Halving that rate
-* moves the normal trip by 0.5 Ohm at tt. A DC sweep can't stand in here: the sign-off runs solve
-* every point of a DC sweep afresh, so the Schmitt keeps no state and DOUT would flip near its falling
-* threshold.
+* One read a mode: margin-low, normal, margin-high. The slow ramp rises by 0.63 times the tap's typical
+* value in 40 us, and halving that rate moves the normal trip by 0.5 Ohm at tt. A ten times faster
+* ramp over 0.72 to 1.35 times the tap, which holds the corners and 3 sigma of mismatch, finds the trip
+* first, and the slow ramp then runs from 3% of the tap below that to 1% above it. Where the slow ramp
+* misses its window, it runs over the whole span. A DC sweep can't stand in here: the sign-off runs
+* solve every point of a DC sweep afresh, so the Schmitt keeps no state and DOUT would flip near its
+* falling threshold.
 foreach mode 0 1 2
   let v_lo = $vsupply * ($mode eq 0)
   let v_nom = $vsupply * ($mode eq 1)
@@ -70,32 +72,63 @@ foreach mode 0 1 2
   alter vl_tap_nom dc = $&v_nom
   alter vl_tap_hi dc = $&v_hi
   let tap = 970 + 970 * ($mode eq 1) + 2425 * ($mode eq 2)
-  let r_start = 0.72 * tap
-  let r_stop = 1.35 * tap
-  set ramp_start = "$&r_start"
-  set ramp_stop = "$&r_stop"
-  alter @vramp[pwl] = [ 0 $ramp_start 300n $ramp_start 40.3u $ramp_stop ]
-  tran 2n 40.3u 0 20n
+  set tap_ohm = "$&tap"
 
-  * A trip outside the ramp is reported at the ramp's end that it lies beyond. Both ends lie outside
-  * every row's limits, so such a read fails its row instead of voiding the run.
-  let vh = 0.5 * $vsupply
-  meas tran v_sense_start find v(xdut.out) at=290n
-  meas tran dout_start find v(DOUT) at=300n
-  meas tran dout_top max v(DOUT) from=300n
-  if dout_start gt vh
-    echo trip below the ramp in mode $mode
-    let t_trip = 300n
-    let r_trip = $ramp_start
-  end
-  if (dout_start le vh) and (dout_top le vh)
-    echo trip above the ramp in mode $mode
-    let t_trip = 40.2u
-    let r_trip = $ramp_stop
-  end
-  if (dout_start le vh) and (dout_top gt vh)
-    meas tran t_trip when v(DOUT)=$&vh rise=1 from=300n
-    meas tran r_trip find v(ramp) at=$&t_trip
+  * Vectors live in the plot of the analysis that made them, so the passes hand on set variables.
+  foreach pass 0 1 2
+    let r_start = 0.72 * $tap_ohm
+    let r_stop = 1.35 * $tap_ohm
+    let t_stop = 40.3u
+    if $pass eq 0
+      let t_stop = 4.3u
+    end
+    if $pass eq 1
+      let r_start = $r_coarse - 0.03 * $tap_ohm
+      let r_stop = $r_coarse + 0.01 * $tap_ohm
+      let t_stop = 300n + 0.04 * 40u / 0.63
+    end
+    set ramp_start = "$&r_start"
+    set ramp_stop = "$&r_stop"
+    set ramp_end = "$&t_stop"
+    alter @vramp[pwl] = [ 0 $ramp_start 300n $ramp_start $ramp_end $ramp_stop ]
+    tran 2n $ramp_end 0 20n
+
+    let vh = 0.5 * $vsupply
+    meas tran dout_start find v(DOUT) at=300n
+    meas tran dout_top max v(DOUT) from=300n
+    set inside = 0
+    if (dout_start le vh) and (dout_top gt vh)
+      set inside = 1
+      meas tran t_trip when v(DOUT)=$&vh rise=1 from=300n
+      meas tran r_trip find v(ramp) at=$&t_trip
+    end
+
+    * A trip outside the whole span is reported at the end that it lies beyond. Both ends lie outside
+    * every row's limits, so such a read fails its row instead of voiding the run.
+    if $pass eq 0
+      if $inside eq 0
+        if dout_start gt vh
+          echo trip below the ramp in mode $mode
+          let t_trip = 300n
+          let r_trip = $ramp_start
+        else
+          echo trip above the ramp in mode $mode
+          let t_trip = 40.2u
+          let r_trip = $ramp_stop
+        end
+        break
+      end
+      set r_coarse = "$&r_trip"
+    else
+      if $inside eq 1
+        break
+      end
+      if $pass eq 2
+        echo trip not found by the slow ramp in mode $mode
+        let t_trip = 40.2u
+        let r_trip = $ramp_stop
+      end
+    end
   end
   let margin = v(xdut.xsense.mg) - v(xdut.rl) - @m.xprobe.msky130_fd_pr__nfet_01v8[vdsat]
   meas tran ref_sat_margin find margin at=$&t_trip
