@@ -49,6 +49,15 @@ build/gds/%.gds: mag/%.tcl mag/layout_procs.tcl mag/cell_procs.tcl
 	  || { tail -n 20 build/gds/$*.log; exit 1; }
 	@test -s $@ || { tail -n 20 build/gds/$*.log; echo "magic wrote no $@"; exit 1; }
 
+# MERGED EXTRACTION
+# A leaf extracted with sign-off's settings but with its parallel fingers merged into one device, for the
+# bank's decks, which slow down with every finger a device of its own.
+build/merged/%.spice: build/gds/%.gds mag/extract_merged.tcl
+	@mkdir -p $(@D) && rm -f $@
+	CELL=$* magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc mag/extract_merged.tcl \
+	  </dev/null >build/merged/$*.log 2>&1 || { tail -n 20 build/merged/$*.log; exit 1; }
+	@test -s $@ || { tail -n 20 build/merged/$*.log; echo "magic wrote no $@"; exit 1; }
+
 # SEQUENCER FOR D_COSIM
 # rtl/fuse_seq.sv holds both tops, and ngspice's Icarus shim takes the first root it finds, so each
 # build names its top.

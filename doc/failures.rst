@@ -658,3 +658,21 @@ was taken in the same window, and only the ratios carry over.
 
 With all of these, ``read_pattern32`` took 1105 CPU-s for its 20 runs at the five corners with the
 read path extracted. The totals of the clean-clone run are in the README.
+
+Merged extraction of the HV switch with a single finger's mismatch (fuse_switch_hv)
+-----------------------------------------------------------------------------------
+
+Magic's ``ext2spice merge aggressive`` writes the ten fingers of ``fuse_switch_hv`` as one device,
+``w=10`` with ``M=10``. Copies made with m share one mismatch draw, and the kit sizes that draw by
+``l w mult`` of a single finger, so the whole switch varied like one 10 um finger. In 30 fixed-seed
+samples of ``switch_hv_ron`` at tt the on-resistance spread with a sigma of 0.276 Ohm, against
+0.068 Ohm with every finger a device of its own and 0.087 Ohm on the schematic. The merge also gave
+every copy the drain and source areas of its first finger, which left 2.9 um2 of the outer columns'
+diffusion off ``A`` (17.4 um2 over the fingers, 14.5 um2 merged).
+
+``mag/extract_merged.tcl`` now sets the kit's ``mult`` to the number of copies and puts back each
+net's total junction area and perimeter over the fingers. The same samples then give a sigma of
+0.087 Ohm (0.066 Ohm with ``--seed 2``, against 0.069 Ohm finger by finger), and the five corners
+agree with signoff's own extraction within 0.001 Ohm. The runs were ``signoff sim CONFIG
+switch_hv_ron --corner tt --samples 30``, extracted, with the merged netlist named as the cell's
+``extracted`` in a copy of ``signoff/fuse_switch_hv.toml``.
