@@ -11,12 +11,13 @@ CELLS := fuse_bias fuse_sense fuse_ladder fuse_switch fuse_schmitt fuse_latch fu
 TYPED_CELLS := fuse_bit fuse_switch_hv fuse_vppdet
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(patsubst mag/%.tcl,build/gds/%.gds,$(wildcard mag/fuse_*.tcl))
+MERGED_CELLS := fuse_switch_hv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists cosim cosim32 layout read test pytest signoff pending crossings worst-case-table plots clean
+.PHONY: all netlists cosim cosim32 layout merged read test pytest signoff pending crossings worst-case-table plots clean
 
-all: netlists cosim cosim32 layout
+all: netlists cosim cosim32 layout merged
 
 # LEAF NETLISTS
 # xschem exits 1 with no netlist where HOME has no .xschem folder.
@@ -50,6 +51,8 @@ build/gds/%.gds: mag/%.tcl mag/layout_procs.tcl mag/cell_procs.tcl
 	@test -s $@ || { tail -n 20 build/gds/$*.log; echo "magic wrote no $@"; exit 1; }
 
 # MERGED EXTRACTION
+merged: $(MERGED_CELLS:%=build/merged/%.spice)
+
 # A leaf extracted with sign-off's settings but with its parallel fingers merged into one device, for the
 # bank's decks, which slow down with every finger a device of its own.
 build/merged/%.spice: build/gds/%.gds mag/extract_merged.tcl

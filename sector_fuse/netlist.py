@@ -219,7 +219,9 @@ def flatten(subckts, top, cores=None):
                 raise NetlistError(f"{path} has {len(nets)} terminals, {model} takes {TERMINAL_COUNT[kind]}")
             # Sizes written in metres (5u) are taken to um, the unit of the kit's mismatch terms.
             width, length = (value * 1e6 if value < 1e-3 else value for value in (width, length))
-            mult = number(params.get("mult", 1), params) * number(params.get("m", 1), params)
+            # Only m copies a kit device. The kit's own mult sizes its mismatch draw and nothing else,
+            # and a merged extraction sets it equal to m.
+            mult = number(params.get("m", 1), params)
             devices.append(Device(path, kind, model, nets, width, length, mult, block, block_path))
             return
         if target not in subckts:

@@ -34,6 +34,14 @@ def test_fingers_of_both_orientations_form_one_transistor():
     assert len(groups[("a", frozenset(("b", "vdd")), 2.0)].devices) == 1
 
 
+def test_merged_fingers_count_their_copies_once():
+    # A merged extraction gives both m and the kit's mult the number of fingers.
+    _, top = netlist.parse("xswitch a g b 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 M=10 mult=10\n")
+    group, = netlist.mos_groups(netlist.flatten({}, top))
+    assert netlist.area(group) == pytest.approx(50.0)
+    assert mismatch.mos_variable(group).sigma == pytest.approx(8.2e-3 / math.sqrt(50))
+
+
 def test_dummies_and_metre_sizes_are_read():
     groups = netlist.mos_groups(devices())
     dummies = [g for g in groups if netlist.is_dummy(g.devices[0])]
