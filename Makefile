@@ -43,6 +43,9 @@ layout: $(LAYOUTS)
 # The core is assembled from the leaves' GDS, and writes its LEF and strap records beside its GDS.
 build/gds/fuse_read.gds: $(filter-out build/gds/fuse_read.gds,$(LAYOUTS))
 
+# The bit places the read switch from its GDS, so the two legs hold the same drawn device.
+build/gds/fuse_bit.gds: build/gds/fuse_switch_hv.gds
+
 build/gds/%.gds: mag/%.tcl mag/layout_procs.tcl mag/cell_procs.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< </dev/null >build/gds/$*.log 2>&1 \
@@ -147,7 +150,7 @@ PLOT_CORNERS := tt_m40c,tt_0c,tt_27c,tt_85c,tt_125c,ss_m40c,ss_0c,ss_27c,ss_85c,
 PLOT_CONFIG := signoff/datasheet/trip.toml
 PLOT_OUT := build/signoff/datasheet
 LAYOUT_PICTURES := fuse_read:1200 fuse_sense:900 fuse_ladder:1600 fuse_schmitt:900 fuse_bias:900 fuse_switch:500 \
-  fuse_buf:500 fuse_latch:700 fuse_switch_hv:500
+  fuse_buf:500 fuse_latch:700 fuse_switch_hv:500 fuse_bit:600
 
 plots: all
 	signoff sim $(PLOT_CONFIG) trip --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(PLOT_OUT)-trip
