@@ -676,3 +676,19 @@ net's total junction area and perimeter over the fingers. The same samples then 
 agree with signoff's own extraction within 0.001 Ohm. The runs were ``signoff sim CONFIG
 switch_hv_ron --corner tt --samples 30``, extracted, with the merged netlist named as the cell's
 ``extracted`` in a copy of ``signoff/fuse_switch_hv.toml``.
+
+Weak hold's gate left floating (fuse_bit)
+-----------------------------------------
+
+The first drawn ``fuse_bit`` failed LVS with one net more in the layout than in the schematic. The
+gate of the weak hold ``MH`` was taken up on metal 2 to the p+ ring, but the via onto the ring's
+metal 1 was missing, so the gate floated and the driver had no hold towards ``VPP``. The via was
+added, and LVS matches (``signoff run signoff/fuse_bit.toml --only drc,lvs``).
+
+Source columns too close to the FUSE spine (fuse_bit)
+-----------------------------------------------------
+
+The driver's ``VPP`` columns first ended on metal 3 0.35 um above the ``FUSE`` spine, which meets
+the 0.3 um metal 3 spacing. The spine is 3.7 um tall, and metal 3 wider than 3 um needs 0.4 um to
+unrelated metal 3 (met3.3d), so Magic found seven errors. The columns now end 0.45 um above the
+spine.
