@@ -147,7 +147,7 @@ PLOT_CORNERS := tt_m40c,tt_0c,tt_27c,tt_85c,tt_125c,ss_m40c,ss_0c,ss_27c,ss_85c,
 PLOT_CONFIG := signoff/datasheet/trip.toml
 PLOT_OUT := build/signoff/datasheet
 LAYOUT_PICTURES := fuse_read:1200 fuse_sense:900 fuse_ladder:1600 fuse_schmitt:900 fuse_bias:900 fuse_switch:500 \
-  fuse_buf:500 fuse_latch:700
+  fuse_buf:500 fuse_latch:700 fuse_vppdet:800
 
 plots: all
 	signoff sim $(PLOT_CONFIG) trip --corner $(PLOT_CORNERS) --samples 0 -j 2 --out $(PLOT_OUT)-trip
