@@ -658,3 +658,22 @@ was taken in the same window, and only the ratios carry over.
 
 With all of these, ``read_pattern32`` took 1105 CPU-s for its 20 runs at the five corners with the
 read path extracted. The totals of the clean-clone run are in the README.
+
+Well body left floating by a tap ring without contacts (fuse_vppdet)
+--------------------------------------------------------------------
+
+The first drawing of the detector's HV well had its n-tap ring in diffusion and local interconnect
+only, with no contacts down to the diffusion. Magic's DRC was clean, but the match against the
+schematic found 19 nets in the layout against 18, the bodies of the six HV PMOS on a net of their
+own instead of ``VPP`` (``signoff extract signoff/fuse_vppdet.toml fuse_vppdet``). Each side of the
+ring now carries a row of contacts, and the ring meets the well's ``VPP`` track through one mcon and
+via1. The layout then matched, npn and MIM devices included.
+
+HVI gap between two HV NMOS (fuse_vppdet)
+-----------------------------------------
+
+With MK and MO 2.3 um apart, Magic's DRC was clean and KLayout's deck failed hvi.2a (HVI spacing
+at least 0.7 um) between them (``signoff run signoff/fuse_vppdet.toml``). Magic writes HVI by
+growing each thick-oxide area by 0.345 um and shrinking it back, which closes a gap under 0.69 um,
+and its own rules don't check HVI spacing, so a gap between 0.69 and 0.7 um is seen only by KLayout.
+MO moved 0.15 um to the right, which opens the gap past 0.7 um, and both decks pass.

@@ -30,7 +30,7 @@ set line(base) 2.805
 set line(emit) 4.31
 
 # via1 with the landing that both metals need
-proc npn_via {x y} {
+proc via12 {x y} {
     rect metal1 [expr {$x - 0.215}] [expr {$y - 0.185}] [expr {$x + 0.215}] [expr {$y + 0.185}]
     cut via1 $x $y 0.26 0.26
     rect metal2 [expr {$x - 0.215}] [expr {$y - 0.185}] [expr {$x + 0.215}] [expr {$y + 0.185}]
@@ -50,7 +50,7 @@ foreach i {0 1 2} {
         if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
         select clear
         foreach terminal {col base emit} {
-            npn_via [expr {$x0 + 4.31}] [expr {$y0 + $line($terminal)}]
+            via12 [expr {$x0 + 4.31}] [expr {$y0 + $line($terminal)}]
         }
     }
 }
@@ -102,7 +102,7 @@ proc npn_riser {x y_bottom taps} {
 # The divider takes the odd places from the middle (offsets -9 to 9) and the emitter string the even
 # ones. RD and RL each sum their offsets to 1 and their squared offsets to 165, so the divider holds
 # its ratio under a linear or a quadratic gradient. RP sits at -6 and 6, where its mean squared offset
-# (36) is that of RT (41), and RT holds the middle.
+# (36) is close to that of RT (41), and RT holds the middle.
 set r_pitch 0.83
 set r_count 23
 set r_centre 32.535
@@ -142,7 +142,7 @@ proc head_to_column {side k column} {
     set x [column_x $side $column]
     set pad [expr {$side eq "L" ? $centre - $r_pad_outer : $centre + $r_pad_outer}]
     rect metal1 [expr {min($x, $pad)}] [expr {$y - 0.125}] [expr {max($x, $pad)}] [expr {$y + 0.125}]
-    npn_via $x $y
+    via12 $x $y
 }
 
 # SERIES STRINGS
@@ -304,15 +304,15 @@ proc hv_nmos {name w l x source_side drain_net gate_y} {
     set xr [expr {$x + $sign * ($outer + 0.475)}]
     rect metal1 [expr {min($xd0, $xd1)}] [expr {$top - min($w, 0.3)}] [expr {max($xd0, $xd1)}] $top
     rect metal1 [expr {$xr - 0.125}] [expr {$top - min($w, 0.3)}] [expr {$xr + 0.125}] [expr {$track($drain_net) + 0.2}]
-    npn_via $xr $track($drain_net)
+    via12 $xr $track($drain_net)
     # gate
     rect metal1 [expr {$x - 0.215}] [expr {$top + 0.16}] [expr {$x + 0.215}] [expr {$gate_y + 0.185}]
-    npn_via $x $gate_y
+    via12 $x $gate_y
     return [list $xr $x]
 }
 set mk [hv_nmos xmk 0.42 1 13.9 left compare [row_y 2]]
 set track(ok_bar) [row_y 4]
-set mo [hv_nmos xmo 1 0.5 16.2 left ok_bar $track(compare)]
+set mo [hv_nmos xmo 1 0.5 16.35 left ok_bar $track(compare)]
 set mg [hv_nmos xmg 2 0.5 18.4 left en_hv [row_y 3]]
 set mn2 [hv_nmos xmn2 4 2 21.4 left compare $track(q2_copy)]
 set mn1 [hv_nmos xmn1 4 2 25.2 left q2_copy $track(q2_copy)]
@@ -360,18 +360,13 @@ proc hv_pmos {name w l nf x} {
         $x [expr {$p_bottom + $w / 2.0 + 0.1}]
 }
 
-# Column k of a device centred at x, to a well track
-proc well_via {x y} {
-    npn_via $x $y
-}
-
 # MT, four fingers of W 5: sources on the even columns, vpp_on on the odd ones
 set mt_x 4.0
 hv_pmos xmt 5 0.5 4 $mt_x
 set mt_top [expr {$p_bottom + 5}]
 foreach k {0 1 2 3 4} {
     set x [expr {$mt_x + ($k - 2) * 0.79}]
-    well_via $x [expr {$k % 2 ? $well_track(vpp_on) : $well_track(vpp)}]
+    via12 $x [expr {$k % 2 ? $well_track(vpp_on) : $well_track(vpp)}]
 }
 rect metal2 [expr {$mt_x - 0.79 - 0.215}] [expr {$well_track(vpp_on) - 0.185}] [expr {$mt_x + 0.79 + 0.215}] [expr {$well_track(vpp_on) + 0.185}]
 set mt_bar [list [expr {$mt_x - 1.7}] [expr {$mt_top + 0.16}] [expr {$mt_x + 2.26}] [expr {$mt_top + 0.39}]]
@@ -383,7 +378,7 @@ place_centered sky130_fd_pr__pfet_g5v0d10v5 xmh {w 1 l 4 nf 1 guard 0 full_metal
     $mt_x [expr {$mh_y0 + 0.5 + 0.1}]
 rect metal1 [expr {$mt_x + 2.03}] [lindex $mt_bar 1] [expr {$mt_x + 2.26}] [expr {$mh_y0 + 1}]
 rect metal1 [expr {$mt_x - 2.26}] [expr {$well_track(vpp) - 0.2}] [expr {$mt_x - 2.03}] [expr {$mh_y0 + 1}]
-well_via [expr {$mt_x - 2.145}] $well_track(vpp)
+via12 [expr {$mt_x - 2.145}] $well_track(vpp)
 rect metal1 [expr {$mt_x - 2.36}] [expr {$well_track(vpp) - 0.185}] [expr {$mt_x - 1.365}] [expr {$well_track(vpp) + 0.185}]
 set mh_gate_y [expr {$mh_y0 + 1 + 0.275}]
 
@@ -399,17 +394,17 @@ foreach {name x left right} {xmm3 8.0 compare vpp xmm1 11.3 vpp col1 xmm2 14.6 c
     foreach net [list $left $right] side {-1 1} {
         set xc [expr {$x + $side * 1.145}]
         if {$net in {col1 col2}} {
-            well_via $xc [expr {$mm_y - 0.3}]
+            via12 $xc [expr {$mm_y - 0.3}]
             rect metal2 [expr {$xc - 0.185}] [expr {$mm_y - 0.3}] [expr {$xc + 0.185}] [expr {$gate_via_y + 0.23}]
         } else {
-            well_via $xc $well_track($net)
+            via12 $xc $well_track($net)
         }
     }
 }
 # gate bars and the diode strips of col1 and col2
 foreach {a b} {xmm3 xmm1 xmm2 xmm4} {
     rect metal1 [expr {$mm($a) - 0.98}] $gate_bar_y0 [expr {$mm($b) + 0.98}] $gate_bar_y1
-    foreach name [list $a $b] {well_via $mm($name) $gate_via_y}
+    foreach name [list $a $b] {via12 $mm($name) $gate_via_y}
 }
 set strip(col1) [list [expr {$mm(xmm3) - 0.98}] [expr {$mm(xmm1) + 1.33}]]
 set strip(col2) [list [expr {$mm(xmm2) - 1.33}] [expr {$mm(xmm4) + 0.98}]]
@@ -428,7 +423,7 @@ rect metal2 [expr {$mm(xmm4) + 1.145 - 0.2}] [expr {$well_track(q2_copy) - 0.185
 # ring tap onto the VPP track
 rect metal1 [expr {$ring_x - 0.215}] [expr {$well_track(vpp) - 0.3}] [expr {$ring_x + 0.215}] [expr {$well_track(vpp) + 0.3}]
 rect mcon [expr {$ring_x - 0.085}] [expr {$well_track(vpp) - 0.25}] [expr {$ring_x + 0.085}] [expr {$well_track(vpp) - 0.08}]
-well_via $ring_x $well_track(vpp)
+via12 $ring_x $well_track(vpp)
 
 # RISERS THROUGH THE BOTTOM BAND
 # compare and q2_copy from the HV NMOS tracks to the mirrors, en_hv up to MT's gate bar
@@ -442,7 +437,7 @@ set en_hv_x 5.2
 set en_hv_y [expr {$mt_top + 0.5}]
 via23 $en_hv_x $track(en_hv)
 riser $en_hv_x $track(en_hv) $en_hv_y
-npn_via $en_hv_x $en_hv_y
+via12 $en_hv_x $en_hv_y
 via23 $en_hv_x $en_hv_y
 foreach {net x} [list compare [lindex $mn2 0] q2_copy [lindex $mn1 0] en_hv [lindex $mg 0]] {
     set x0 [expr {$net eq "compare" ? $compare_x : ($net eq "q2_copy" ? $q2_copy_x : $en_hv_x)}]
@@ -452,10 +447,10 @@ foreach {net x} [list compare [lindex $mn2 0] q2_copy [lindex $mn1 0] en_hv [lin
 # VSS from the left strap column of the resistor row down to the rail, picking up MH's gate
 set vss_riser_x $vss_x(L)
 set vss_riser_top [expr {[unit_y 0] + 0.1}]
-npn_via $vss_riser_x 0.24
+via12 $vss_riser_x 0.24
 via23 $vss_riser_x 0.24
 via23 $vss_riser_x $vss_riser_top
-npn_via $vss_riser_x $mh_gate_y
+via12 $vss_riser_x $mh_gate_y
 via23 $vss_riser_x $mh_gate_y
 riser $vss_riser_x 0.24 $vss_riser_top
 
@@ -506,7 +501,7 @@ for {set x 34.4} {$x < 38.2} {set x [expr {$x + 0.7}]} {
 # PORTS
 # All on the lower edge: VDD from the logic rail and EN and VPP_OK from row 1 on metal 2, VSS on the
 # metal 1 rail, VPP on its metal 4 rail.
-npn_via 0.35 [expr {$cell(height) - 0.24}]
+via12 0.35 [expr {$cell(height) - 0.24}]
 rect metal2 0.165 0 0.535 [expr {$cell(height) - 0.055}]
 rect metal2 1.215 0 1.585 [row_y 1]
 rect metal2 5.615 0 5.985 [row_y 1]
