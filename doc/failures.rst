@@ -692,3 +692,22 @@ The driver's ``VPP`` columns first ended on metal 3 0.35 um above the ``FUSE`` s
 the 0.3 um metal 3 spacing. The spine is 3.7 um tall, and metal 3 wider than 3 um needs 0.4 um to
 unrelated metal 3 (met3.3d), so Magic found seven errors. The columns now end 0.45 um above the
 spine.
+
+Well body left floating by a tap ring without contacts (fuse_vppdet)
+--------------------------------------------------------------------
+
+The first drawing of the detector's HV well had its n-tap ring in diffusion and local interconnect
+only, with no contacts down to the diffusion. Magic's DRC was clean, but the match against the
+schematic found 19 nets in the layout against 18, the bodies of the six HV PMOS on a net of their
+own instead of ``VPP`` (``signoff extract signoff/fuse_vppdet.toml fuse_vppdet``). Each side of the
+ring now carries a row of contacts, and the ring meets the well's ``VPP`` track through one mcon and
+via1. The layout then matched, npn and MIM devices included.
+
+HVI gap between two HV NMOS (fuse_vppdet)
+-----------------------------------------
+
+With MK and MO 2.3 um apart, Magic's DRC was clean and KLayout's deck failed hvi.2a (HVI spacing
+at least 0.7 um) between them (``signoff run signoff/fuse_vppdet.toml``). Magic writes HVI by
+growing each thick-oxide area by 0.345 um and shrinking it back, which closes a gap under 0.69 um,
+and its own rules don't check HVI spacing, so a gap between 0.69 and 0.7 um is seen only by KLayout.
+MO moved 0.15 um to the right, which opens the gap past 0.7 um, and both decks pass.
