@@ -11,7 +11,7 @@ CELLS := fuse_bias fuse_sense fuse_ladder fuse_switch fuse_schmitt fuse_latch fu
 TYPED_CELLS := fuse_bit fuse_switch_hv fuse_vppdet
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(patsubst mag/%.tcl,build/gds/%.gds,$(wildcard mag/fuse_*.tcl))
-MERGED_CELLS := fuse_switch_hv
+MERGED_CELLS := fuse_switch_hv fuse_bit
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
