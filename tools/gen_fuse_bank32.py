@@ -52,13 +52,6 @@ def bank():
         "xbias VDD VSS pd_buf pd_bar vclamp fuse_bias",
         "xsense VDD VSS vclamp sl rl srst_buf pd_buf pd_bar out fuse_sense",
         "",
-        "* SL EQUALIZE",
-        "* While SRST holds the sense node low, the clamp in the fuse leg carries no current and SL would",
-        "* fall to VSS, so the 32 drains on SL would be charged only once the strobe opens. The switch joins",
-        "* SL to RL for that time, so SL starts each bit at the reference leg's level. SL never sees VPP,",
-        "* which stays behind the HV read switches, so the 8-bit macro's thin-oxide switch serves.",
-        "xequalize sl rl srst_buf VSS fuse_switch",
-        "",
         "* FUSE BITS",
     ]
     for index in range(BITS):
