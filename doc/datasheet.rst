@@ -811,6 +811,75 @@ on it is a g5v0d10v5 device:
   pieces a side, a 1 Ohm ``RL`` strap matched to the trunk's mid-length, and estimated wire
   capacitance beside each piece.
 
+Drawn leaves
+~~~~~~~~~~~~
+
+The bank's three leaves are drawn by one Magic Tcl script each, on the procedures of the read path's
+leaves, and each has a configuration of its own with one row on the leaf alone (below).
+
+``fuse_bit`` is a 25 x 40 um tile. Copies abut side by side at that pitch, and the second row is the
+same cell mirrored about its top edge, so that the two rows' ``SL`` tracks form the trunk between
+them. The rails cross the whole cell at fixed heights:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 40
+
+   * - Net
+     - Layer
+     - Height from the bottom edge (um)
+   * - ``VSS``
+     - metal 1
+     - 0 to 0.48
+   * - ``VDD``
+     - metal 1
+     - 7.72 to 8.2
+   * - ``VPP``
+     - metal 4, 4.2 um
+     - 14.2 to 18.4
+   * - ``SL``
+     - metal 4, 2 um
+     - 38 to 40
+   * - ``FUSE`` pin
+     - metal 3, 3.8 um wide
+     - bottom edge, x 18.3 to 22.1
+   * - ``SEL``, ``PGM`` pins
+     - metal 3
+     - bottom edge, x 7.4 and 11.9
+
+A channel 6 um wide at the left edge (x 0 to 6) holds no metal 3, via2 or via3 over the whole height,
+so that the assembly can bring the upper row's ``FUSE``, ``SEL`` and ``PGM`` down through the lower
+row. The driver (14 fingers) and its weak hold share one n-well on ``VPP`` inside an n+ ring on
+``VPP``, 2 um from the thin-oxide n-well, and a p+ ring on ``VSS`` separates them from the read
+switch, the bleed and the buffers. Every strap and cut that carries program current is sized for
+25 mA by the kit's DC average current density at a junction temperature of 90 C, from its
+sky130_fd_sc_hd technology LEF: 2.8 mA/um of metal 1 or 2, 6.8 mA/um of metal 3 or 4, and 0.36, 0.29
+and 0.48 mA a cut of mcon, via1 and via2 or via3. A 10 us pulse stays under a DC average. The
+``FUSE`` strap is 3.7 um of metal 3 with 133 mcon, 147 via1 and 119 via2 cuts from the drains, and
+the ``VPP`` path has 152 mcon, 168 via1, 136 via2 and 80 via3 cuts to the sources, against 70, 87
+and 53 needed. The read switch is the cell ``fuse_switch_hv`` itself, placed from its GDS, so the
+two legs hold one device of one layout.
+
+``fuse_switch_hv`` (9.89 x 12.58 um) draws the nfet_g5v0d10v5 as ten 10 um fingers from Magic's
+generator in a p-tap ring on ``VSS``. Three metal 2 tracks of each of ``A`` and ``B`` cross the
+fingers, ``A`` (the six outer columns) leaving on the left edge and ``B`` (the five inner ones) on
+the right, and ``G`` is on the top edge. The bit puts ``SL`` on ``B``, the smaller diffusion.
+
+``fuse_vppdet`` (38.8 x 79.9 um) has every pin on its bottom edge, with ``VPP`` on a 4.5 um metal 4
+rail. Its 21 resistor units and two end dummies (res_high_po 0.35 x 25.94 um) lie in one row, in the
+order X RT5 RD1 RT1 RL5 RP2 RL4 RT2 RD2 RT4 RL3 RT3 RD3 RT6 RL2 RT7 RD5 RP1 RD4 RT8 RL1 RT9 X. The
+divider's upper and lower halves (RD, RL) have the same first and second moments about the centre,
+so the half-``VPP`` ratio holds under a linear or quadratic gradient. Q1 sits at the centre of a
+3 x 3 array of npn_05v5_W1p00L1p00 cells with the eight Q2 round it, at a 14.12 um pitch, since each
+collector is a deep n-well of its own and those of different nets stay 6.3 um apart. The HV PMOS
+share one n-well on ``VPP`` in an n-tap ring, with the mirror pairs MM1 and MM3, MM2 and MM4 side by
+side, and the 12 x 12 um MIM capacitor lies beside the well.
+
+The bank's configuration simulates every drawn leaf extracted. ``fuse_bit`` and ``fuse_switch_hv``
+are extracted by Magic with each device's parallel fingers merged into one device
+(``mag/extract_merged.tcl``), which keeps every capacitor, each net's junction area and the whole
+device's mismatch, since a device a finger made the bank's decks two to three times slower.
+
 Ports
 ~~~~~
 

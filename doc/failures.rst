@@ -711,3 +711,76 @@ at least 0.7 um) between them (``signoff run signoff/fuse_vppdet.toml``). Magic 
 growing each thick-oxide area by 0.345 um and shrinking it back, which closes a gap under 0.69 um,
 and its own rules don't check HVI spacing, so a gap between 0.69 and 0.7 um is seen only by KLayout.
 MO moved 0.15 um to the right, which opens the gap past 0.7 um, and both decks pass.
+
+Bank's leaves drawn within the CPU budget (fuse_bank32)
+-------------------------------------------------------
+
+Drawing the bank's leaves makes every bank deck slower, and 142 of the 150 CPU-minutes were already
+spent. We timed the bank's ``strobe`` at tt with ``/usr/bin/time`` around ``signoff sim
+signoff/fuse_bank32.toml strobe --corner tt``, the three runs side by side, the read path and the tap
+switches extracted in each:
+
+- The bits on their schematic took 105.4 CPU-s.
+- The drawn bits extracted by Magic with each device's parallel fingers merged (``build/merged``,
+  named as the cell's ``extracted``) took 130.7 CPU-s.
+- The drawn bits extracted by signoff, a device a finger, took 279.2 CPU-s.
+
+Both extractions gave the same strobe to valid, 27.166 ns, so the bank's configuration names the
+merged netlists of ``fuse_bit`` and ``fuse_switch_hv``. signoff matches each against its schematic
+and finds all of Magic's capacitance in it. ``fuse_vppdet`` is one instance and keeps signoff's own
+extraction.
+
+The trip decks gave back the time. ``trip`` ran each mode's read on a 40 us ramp over 0.72 to 1.35
+times the tap, though the trip needs the slow ramp only where it crosses. The decks now find the
+trip on a ramp ten times faster and run the slow ramp from 3% of the tap below it to 1% above,
+falling back to the whole slow ramp where the window misses the trip. The 8-bit ``trip`` at tt went
+from 15.83 to 7.42 CPU-s and the bank's from 71.04 to 25.47 CPU-s. Every trip moved by less than one
+maximum step of the slow ramp (20 ns, which is 0.61 Ohm of the normal tap's ramp and 1.53 Ohm of the
+margin-high one). The largest moves were +0.69 Ohm in the bank's margin-high trip and -0.39 Ohm in
+its normal trip at tt, and +0.44 Ohm in the 8-bit margin-high trip at ss_hot. A window from 6% below
+the coarse trip moved the 8-bit normal trip at tt by -0.27 Ohm against -0.12 Ohm from 3%, so the
+moves are the step grid, not the window. ``sense_trip`` now sweeps in 1% steps first and then only
+the 0.05% grid points within 2% of that crossing, the same points as before, and gives the same trip
+to every printed digit (2.68 to 2.26 CPU-s at tt).
+
+Strobe to valid over its limit with the bits drawn (fuse_bank32)
+----------------------------------------------------------------
+
+With the bits drawn and extracted, the bank's strobe to valid at ss_hot rose from 37.42 ns (bits on
+their schematic, the CI run of the README before) to 42.405 ns, over the 40 ns limit, in the
+margin-high read of a 5 kOhm fuse (``signoff sim signoff/fuse_bank32.toml strobe --corner ss_hot``).
+Each bit adds about 26.5 fF of wiring to ``SL``, 14.9 fF of it between the read switch's source and
+drain columns, so ``SL`` gains about 0.85 pF over its 32 bits.
+
+The waveforms show where the time goes. While ``SRST`` holds ``OUT`` at ``VSS``, the fuse leg's clamp
+M4 conducts from ``SL`` into ``OUT`` and holds ``SL`` at about 10 mV, so the select cycle charges
+nothing. Once ``SRST`` falls, the mirror's current first lifts ``SL`` to 0.22 V, which takes about
+25 ns at ss_hot, and only then does the difference current lift ``OUT`` to the Schmitt. Three repairs
+were tried, and none is kept:
+
+- A switch from ``SL`` to ``RL`` while ``SRST`` is high (the 8-bit select switch, gate on the
+  buffered ``SRST``) gave 4.48 ns at ss_hot. But M4 still conducts into the reset ``OUT``, so the
+  reference leg carried the fuse's current too, ``RL`` fell to 0.09 to 0.12 V and the mirror's gate
+  was driven far from its settled level. At release the mirror lifted ``OUT`` by 0.18 to 0.41 V even
+  over a 500 Ohm fuse. The bank's ``trip`` deck starts its slow ramp 3% of the tap below the trip and
+  found ``DOUT`` already high there in all six reads at ss_hot, so a fuse a few percent under its trip
+  would read blown.
+- ``M5`` of ``fuse_sense`` resetting ``OUT`` to ``RL`` instead of ``VSS`` keeps ``SL`` near 0.17 V
+  and gave 38.64 ns at ss_hot with the sense stage drawn. But ``M5`` passes the mirror's excess
+  current into ``RL``, the mirror's gate moves by about 20 mV and takes about 30 ns to recover, and
+  the 8-bit macro's strobe to valid at ss_hot went from 24.25 to 30.99 ns
+  (``signoff sim signoff/fuse_macro.toml strobe --corner ss_hot``, core drawn). It weakens the
+  signed-off macro and leaves the bank over its 34 ns budget before the assembly adds its trunk.
+- ``OUT`` reset to a diode's level, with the sense stage on its schematic: ``M5`` into a
+  diode-connected nfet_01v8 W 20 L 0.5 gave 7.19 ns at ss_hot, with ``SL`` held at its final 0.216 V.
+  At ss_cold in a margin-low read, ``M5`` stood on the diode at 0.73 V with its body on ``VSS`` and
+  held ``OUT`` at 1.40 V through the reset, above the Schmitt's rising threshold. A diode-connected
+  nfet_01v8_lvt W 10 L 0.15 above ``M5`` held ``OUT`` at 0.71 to 0.74 V there, at the Schmitt's
+  lowest falling threshold in its worst-case sets (0.740 V), and its source fell 0.17 V below
+  ``VSS`` when ``SRST`` fell (``read_pattern32`` at ss_cold, mode 0).
+
+A repair must precharge ``SL`` to its operating level during the reset from a source that does not
+draw on the reference leg, with ``OUT`` held between ``SL`` plus the clamp's saturation voltage and
+the Schmitt's falling threshold, or release the sense node in the select cycle, which changes the
+read sequence. Both change the signed-off sense stage or sequence, so the row stays open in
+``signoff/pending`` with these three attempts.
