@@ -76,7 +76,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=OUT}
+C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=D4}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=VCLAMP}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=SL}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=VSS}
@@ -138,6 +138,82 @@ C {lab_pin.sym} 620 280 0 0 {name=l26 lab=PDB}
 C {lab_pin.sym} 660 250 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 660 280 0 1 {name=l28 lab=VDD}
 T {W 2 L 0.35: only the gate charge to move; L 0.15 would leak 0.4 uA into MG at ff_hot} 600 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 280 0 0 {name=M9
+L=0.15
+W=8
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 980 250 0 1 {name=l29 lab=D4}
+C {lab_pin.sym} 940 280 0 0 {name=l30 lab=SRST_N}
+C {lab_pin.sym} 980 310 0 1 {name=l31 lab=OUT}
+C {lab_pin.sym} 980 280 0 1 {name=l32 lab=VSS}
+T {W 8 as M5: joins the clamp to OUT while sensing, opens in reset so M4 never pulls SL down} 920 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 560 0 0 {name=M10
+L=0.15
+W=4
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 530 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} -20 560 0 0 {name=l34 lab=SRST}
+C {lab_pin.sym} 20 590 0 1 {name=l35 lab=D4}
+C {lab_pin.sym} 20 560 0 1 {name=l36 lab=VSS}
+T {W 4: holds D4 a threshold under VDD in reset, so SL stays at its operating point without the mirror} -40 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 560 0 0 {name=M11
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 340 590 0 1 {name=l37 lab=SRST_N}
+C {lab_pin.sym} 300 560 0 0 {name=l38 lab=SRST}
+C {lab_pin.sym} 340 530 0 1 {name=l39 lab=VDD}
+C {lab_pin.sym} 340 560 0 1 {name=l40 lab=VDD}
+T {local SRST inverter, drives only the gate of M9} 280 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 560 0 0 {name=M12
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 660 530 0 1 {name=l41 lab=SRST_N}
+C {lab_pin.sym} 620 560 0 0 {name=l42 lab=SRST}
+C {lab_pin.sym} 660 590 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 660 560 0 1 {name=l44 lab=VSS}
+T {local SRST inverter} 600 620 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=VCLAMP}
