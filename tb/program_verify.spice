@@ -86,6 +86,7 @@ set probes = ( $probes xdut.tap_hi_bar xdut.tap_hi_buf xdut.tap_lo_bar xdut.tap_
 set probes = ( $probes xdut.tap_nom_buf xdut.vclamp xdut.xbias.cg xdut.xbias.nb xdut.xbias.nr xdut.xbias.pb )
 set probes = ( $probes xdut.xbias.x xdut.xlatch.enb xdut.xlatch.keep xdut.xlatch.out_b xdut.xlatch.store )
 set probes = ( $probes xdut.xlatch.store_b xdut.xschmitt.mid_n xdut.xschmitt.mid_p xdut.xsense.mg )
+set probes = ( $probes xdut.xsense.d4 xdut.xsense.srst_n )
 set probes = ( $probes xdut.xvppdet.en_bar xdut.xvppdet.en_buf xdut.xvppdet.nor_mid xdut.xvppdet.ok_bar )
 let k = 0
 while k lt 32
