@@ -756,7 +756,7 @@ The waveforms show where the time goes. While ``SRST`` holds ``OUT`` at ``VSS``,
 M4 conducts from ``SL`` into ``OUT`` and holds ``SL`` at about 10 mV, so the select cycle charges
 nothing. Once ``SRST`` falls, the mirror's current first lifts ``SL`` to 0.22 V, which takes about
 25 ns at ss_hot, and only then does the difference current lift ``OUT`` to the Schmitt. Three repairs
-were tried, and none is kept:
+were tried and dropped before the fourth was kept:
 
 - A switch from ``SL`` to ``RL`` while ``SRST`` is high (the 8-bit select switch, gate on the
   buffered ``SRST``) gave 4.48 ns at ss_hot. But M4 still conducts into the reset ``OUT``, so the
@@ -779,8 +779,16 @@ were tried, and none is kept:
   lowest falling threshold in its worst-case sets (0.740 V), and its source fell 0.17 V below
   ``VSS`` when ``SRST`` fell (``read_pattern32`` at ss_cold, mode 0).
 
-A repair must precharge ``SL`` to its operating level during the reset from a source that does not
-draw on the reference leg, with ``OUT`` held between ``SL`` plus the clamp's saturation voltage and
-the Schmitt's falling threshold, or release the sense node in the select cycle, which changes the
-read sequence. Both change the signed-off sense stage or sequence, so the row stays open in
-``signoff/pending`` with these three attempts.
+The kept repair opens the clamp's drain during the reset instead of moving ``OUT``. M4 now drains
+to its own node ``D4``, which M9 (nfet_01v8 W 8 L 0.15, gate on ``SRST`` inverted inside the cell)
+joins to ``OUT`` while sensing. In the reset M9 opens, and M10 (nfet_01v8 W 4 L 0.15, gate on
+``SRST``) holds ``D4`` a threshold below ``VDD``, so M4 keeps ``SL`` at its operating point from
+``VDD``. ``OUT`` is still reset to ``VSS`` and the mirror is not touched. With the sense stage drawn,
+strobe to valid is 13.61 ns at ss_hot and 10.41 ns at ss_cold on the bank, and 13.41 ns at ss_hot on
+the 8-bit macro against 24.25 ns before (``signoff sim signoff/fuse_bank32.toml strobe``,
+``signoff sim signoff/fuse_macro.toml strobe``). The trips moved by -0.6% at tt on the 8-bit macro
+(normal 1945.4 Ohm against 1957.7 Ohm) and by -1% at ss_hot on the bank (2303.3 Ohm against 2325.6
+Ohm), because the fuse leg's clamp now sees a slightly different drain. Each read of the bank's
+``trip`` at ss_hot ran its coarse and its slow ramp only, so no read near the trip was disturbed. The
+first ``program_verify`` after the change stopped in its excursion check, which found no waveform for
+``D4``. The deck's list of thin-oxide nets now holds ``D4`` and ``SRST_N``.

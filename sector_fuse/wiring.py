@@ -8,7 +8,8 @@ from .straps import METALS, VIAS, contact, solve, wire
 STRAPS = Path("build/gds/fuse_read.straps")
 CELL = "fuse_read"
 JOIN_OHM = 1e-6            # a port or junction lying on a wire's width, off its centre line
-CONTROL = re.compile(r"(sel\d|tap_|pd|srst|strobe|xbuf_)", re.I)
+# The sense stage's own inverted SRST is extracted under the leaf's prefix.
+CONTROL = re.compile(r"(sel\d|tap_|pd|srst|strobe|xbuf_|xsense_srst)", re.I)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18, "": 1.0}
 
 

@@ -71,6 +71,8 @@ Cw2 out strobe_buf 0.3f
 Cw3 sel0_buf out 4e-16
 Cw4 out VSS 2e-15
 Cw5 out xbuf_strobe_yb 1e-16
+Cw6 out xsense_srst_n 2e-16
+Cw7 out xsense_mg 19f
 .ends fuse_read
 """
 
@@ -79,7 +81,8 @@ def test_capacitance_and_coupling_in_both_orders():
     capacitors = wiring.read_capacitors(NETLIST)
     assert wiring.net_capacitance(capacitors, "sl") == pytest.approx(2.01e-13)
     found = wiring.coupling(capacitors, "out")
-    assert found == pytest.approx({"strobe_buf": 3e-16, "sel0_buf": 4e-16, "xbuf_strobe_yb": 1e-16})
+    assert found == pytest.approx({"strobe_buf": 3e-16, "sel0_buf": 4e-16, "xbuf_strobe_yb": 1e-16,
+                                   "xsense_srst_n": 2e-16})
 
 
 def test_missing_or_garbled_netlist_fails():
