@@ -51,11 +51,12 @@ vmode1 mode1 0 {vdd * floor(mode / 2)}
 vmode0 mode0 0 {vdd * (mode - 2 * floor(mode / 2))}
 vread read 0 0
 
-* A 5 ns step between events holds every read. At 10 ns the analog solver rejected steps after the
-* sequencer had run ahead of it, which Icarus reports as a time reversal, at ss_cold. Bypass and KLU
-* change no read and cut the run time (doc/failures.rst).
+* The maximum step is 2 ns. Where the analog solver rejects a step after the sequencer has run ahead
+* of it, Icarus reports a time reversal and the run is void: at 10 ns this happened at ss_cold, and at
+* 5 ns at ff_cold once the sense stage precharges SL in reset. Bypass and KLU change no read and cut
+* the run time (doc/failures.rst).
 .option bypass=1 klu
-.tran 1n 9.3u 0 5n
+.tran 1n 9.3u 0 2n
 .control
 set num_threads=1
 save STROBE DOUT TAP_LO TAP_NOM TAP_HI valid vdda mode1 mode0
