@@ -83,21 +83,21 @@ foreach {name x} [list SEL $sel_x PGM $pgm_x] {
 }
 
 # DRIVER
-# MD, W 98 L 0.5 as fourteen 7 um fingers, and its weak hold MH above it share one n-well on VPP inside
+# MD, W 91 L 0.5 as fourteen 6.5 um fingers, and its weak hold MH above it share one n-well on VPP inside
 # an n+ ring. Columns run at a 0.79 um pitch from x = md_x0: the even ones are VPP, the odd ones FUSE.
 set md_origin {6.25 11.1}
 set md_x0 6.575
 set md_pitch 0.79
-set md_diff {11.41 18.41}
+set md_diff {11.91 18.41}
 lassign $md_origin ox oy
-place_centered sky130_fd_pr__pfet_g5v0d10v5 xmd {w 7 l 0.5 nf 14 guard 0 full_metal 1 topc 1 botc 0} \
-    [expr {$ox + 5.855}] [expr {$oy + 3.905}]
+place_centered sky130_fd_pr__pfet_g5v0d10v5 xmd {w 6.5 l 0.5 nf 14 guard 0 full_metal 1 topc 1 botc 0} \
+    [expr {$ox + 5.855}] [expr {$oy + 4.155}]
 
 # Each column carries two fingers' share, 3.6 mA. Metal 1, 2 and 3 are stacked over its whole length
 # and joined by via1 and via2 along it, so they share the current by sheet resistance: metal 3 takes
 # 64%, 4.6 mA/um, and metal 1 and 2 1.7 mA/um each. The FUSE columns run down into the spine, the VPP
 # columns meet the VPP rail through via3 where it crosses them. Counted in the GDS, the FUSE columns
-# hold 133 mcon, 147 via1 and 119 via2 cuts, the VPP columns 152 mcon, 168 via1, 136 via2 and 80 via3.
+# hold 126 mcon, 140 via1 and 112 via2 cuts, the VPP columns 144 mcon, 160 via1, 128 via2 and 80 via3.
 set spine {7.3 11.0}        ;# metal 3, 3.7 um tall, carries the 25 mA to the trunk
 lassign $md_diff d0 d1
 for {set k 0} {$k <= 14} {incr k} {

@@ -254,7 +254,7 @@ C {lab_pin.sym} 20 840 0 1 {name=l52 lab=VSS}
 T {cascode on VDD: keeps the VPP swing of drive off pgm_buf, and opens when VDD falls} -40 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 840 0 0 {name=MD
 L=0.5
-W=98
+W=91
 nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -270,7 +270,7 @@ C {lab_pin.sym} 340 870 0 1 {name=l53 lab=FUSE}
 C {lab_pin.sym} 300 840 0 0 {name=l54 lab=drive}
 C {lab_pin.sym} 340 810 0 1 {name=l55 lab=VPP}
 C {lab_pin.sym} 340 840 0 1 {name=l56 lab=VPP}
-T {W 98 L 0.5: 6 to 20 mA into 250 Ohm at ss_hot and 100 Ohm at ff_cold} 280 900 0 0 0.2 0.2 {}
+T {W 91 L 0.5: 6 mA into 250 Ohm at ss_hot, under 5 mA with VPP at 1.98 V at fs_cold} 280 900 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=VPP}

@@ -44,8 +44,8 @@ bit.mos('MC', 'nfet_g5v0d10v5', 'drive', 'VDD', 'pull', 'VSS', 2, 0.5, 1,
         'cascode on VDD: keeps the VPP swing of drive off pgm_buf, and opens when VDD falls')
 
 # PROGRAM DRIVER
-bit.mos('MD', 'pfet_g5v0d10v5', 'FUSE', 'drive', 'VPP', 'VPP', 98, 0.5, 14,
-        'W 98 L 0.5: 6 to 20 mA into 250 Ohm at ss_hot and 100 Ohm at ff_cold')
+bit.mos('MD', 'pfet_g5v0d10v5', 'FUSE', 'drive', 'VPP', 'VPP', 91, 0.5, 14,
+        'W 91 L 0.5: 6 mA into 250 Ohm at ss_hot, under 5 mA with VPP at 1.98 V at fs_cold')
 
 bit.write('gen_fuse_bit.py')
 symbol('fuse_bit', [('VDD', 'inout', 'top'), ('VSS', 'inout', 'bottom'), ('VPP', 'inout', 'top'),
