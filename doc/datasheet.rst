@@ -21,6 +21,10 @@ One sense path serves the eight fuses and reads them one at a time.
   matched pair of nfet_01v8 source followers.
 - A pfet_01v8_lvt mirror, whose diode sits on the reference leg, compares the two currents. A fuse
   above the tap lets the sense node ``OUT`` rise, so a blown fuse reads 1.
+- While ``SRST`` holds ``OUT`` low, a switch opens the fuse leg's clamp from ``OUT`` and a second
+  device holds the clamp's drain a threshold below ``VDD``, so the clamp keeps the selected fuse at
+  its operating point from ``VDD``. The sense node then starts each bit with ``SL`` already settled,
+  and the mirror is never disturbed.
 - Matched 9.7 kOhm shunts on both legs (9698.5 Ohm at tt in the same ``model`` run) keep the
   clamps conducting when a fuse is blown or open.
   The trip stays at the tap resistance, because the shunts cancel, and the fuse voltage stays below
@@ -125,9 +129,9 @@ on rising resistance.
    (``signoff sim signoff/datasheet/trip.toml read_wave --corner tt``, core extracted, the kit's
    buffers that drive it at transistor level and the sequencer in Icarus).
 
-In that run ``DOUT`` settles 6.25 ns after ``STROBE`` rises on the blown fuse and 0.92 ns after it
+In that run ``DOUT`` settles 3.06 ns after ``STROBE`` rises on the blown fuse and 0.92 ns after it
 on the intact one, which the reset has already held low. The slowest case at the sign-off corners
-is 24.25 ns at ss_hot (row ``strobe_to_valid``, in the CI run of the results table), against the
+is 13.41 ns at ss_hot (row ``strobe_to_valid``, in the CI run of the results table), against the
 100 ns for which the latch is open.
 
 Margin read
@@ -158,7 +162,7 @@ branch pulls it out of its zero-current state, and the bias and ``VCLAMP`` settl
 sequencer waits 2 us before the first bit. The start-up node carries a 32 um2 gate capacitor (M14),
 because the fast edge of ``PD`` coupled it 0.75 V below ``VSS`` through the long gate of its pull-up,
 which left 2.5 V across the injector's gate. It costs about 0.3 us of settling at ss_cold (0.399
-us before it, 0.703 us with it, ``bias_startup`` with the core extracted, the latter in the CI run).
+us before it, 0.698 us with it in the CI run, ``bias_startup`` with the core extracted).
 
 .. list-table::
    :header-rows: 1
@@ -167,10 +171,10 @@ us before it, 0.703 us with it, ``bias_startup`` with the core extracted, the la
      - Result
      - Limit
    * - Power-down current, ff_hot (``powerdown``)
-     - 0.369 uA
+     - 0.578 uA
      - at most 5 uA
    * - Settling after ``PD`` falls or a 10 ns supply ramp (``bias_startup``)
-     - 0.703 us at ss_cold
+     - 0.698 us at ss_cold
      - at most 1 us
    * - Settling after a 100 us supply ramp, from its 99% point (``bias_startup``)
      - 0 at every corner (settled by then)
@@ -242,39 +246,39 @@ the same run:
      - Worst ``trip_error``
      - Resistance noise, normal (Ohm rms)
    * - tt
-     - 1952.0 / 1956.3
-     - 980.1 / 985.2
-     - 3407.3 / 3410.6
-     - 0.52%
+     - 1942.8 / 1943.8
+     - 974.3 / 976.5
+     - 3392.6 / 3391.8
+     - 0.23%
      - 0.46
    * - ss_cold
-     - 2195.7 / 2209.9
-     - 1102.2 / 1113.9
-     - 3840.5 / 3860.1
-     - 1.05%
-     - 0.50
+     - 2173.0 / 2180.8
+     - 1089.2 / 1095.8
+     - 3801.7 / 3812.3
+     - 0.60%
+     - 0.48
    * - ss_hot
-     - 2315.7 / 2323.2
-     - 1164.7 / 1173.9
-     - 4039.1 / 4045.2
-     - 0.78%
-     - 0.73
+     - 2299.9 / 2301.1
+     - 1154.8 / 1158.4
+     - 4013.9 / 4011.9
+     - 0.31%
+     - 0.70
    * - ff_cold
-     - 1638.0 / 1639.1
-     - 821.9 / 824.1
-     - 2858.8 / 2858.4
-     - 0.26%
-     - 0.34
+     - 1634.0 / 1633.9
+     - 819.2 / 820.2
+     - 2852.9 / 2851.0
+     - 0.12%
+     - 0.32
    * - ff_hot
-     - 1730.6 / 1723.1
-     - 869.6 / 866.9
-     - 3014.1 / 2998.9
-     - 0.51%
-     - 0.49
+     - 1728.2 / 1719.6
+     - 867.8 / 863.9
+     - 3010.9 / 2994.5
+     - 0.55%
+     - 0.47
 
 The mirror ratio and the clamp difference are the largest terms. At ss_cold the mirror's output,
 held at the Schmitt threshold, carries 0.9% less than its diode, and the fuse leg's clamp source
-sits 1.9 mV above the reference leg's. Both move as the fuse leaves the design point, which the
+sits 0.17 mV above the reference leg's at the normal trip. Both move as the fuse leaves the design point, which the
 model leaves out. Measuring the legs again at each solution until it settles brings the model within
 0.01% of the transistors at every corner (scratch runs of the bench on the earlier mirror, before it
 was fixed to one measurement), so that movement is the whole of the model's error. A model measured
@@ -294,8 +298,8 @@ dV/dR of the operating points. A read errs only when the fuse lies within a few 
    ``.noise``, core extracted).
 
 A timed read with the sequencer's own timing trips a little above the DC trip, because the sense
-node has only the strobe window to rise. At ss_cold the first timed read that returns 1 lies 5.5 Ohm
-(0.25%) above the DC trip (``signoff sim signoff/datasheet/model.toml timed_read --corner ss_cold``,
+node has only the strobe window to rise. At ss_cold the first timed read that returns 1 lies 11.5 Ohm
+(0.53%) above the DC trip (``signoff sim signoff/datasheet/model.toml timed_read --corner ss_cold``,
 from ``make plots``, core extracted). The model and the rows use the DC
 trip, and the difference is far inside every margin.
 
@@ -351,6 +355,19 @@ its LEF, which sign-off checks. The sizes are those of the drawn layouts, and th
      - 4.55 x 7.10
      - 32
      - none needed
+   * - ``fuse_bit`` (bank)
+     - 25.00 x 40.00
+     - 1000
+     - a tile of the bank, its read switch the cell ``fuse_switch_hv`` itself
+   * - ``fuse_switch_hv`` (bank)
+     - 9.89 x 12.58
+     - 125
+     - none needed
+   * - ``fuse_vppdet`` (bank)
+     - 38.79 x 79.86
+     - 3100
+     - 21 resistor units in one interleaved row with end dummies, Q1 at the centre of a 3 x 3 npn
+       array, the mirror pairs side by side
 
 Each block has zero DRC errors and matches its schematic in LVS in its own sign-off configuration.
 
@@ -409,10 +426,10 @@ capacitance. In the CI run:
      - 2.33 Ohm, in series with 9.7 kOhm
      -
    * - Extracted wiring capacitance of ``SL`` (``sl_capacitance``)
-     - 84.2 fF
+     - 84.4 fF
      - at most 250 fF
    * - Largest extracted coupling from a control net onto ``OUT`` (``out_control_coupling``)
-     - 0.266 fF, from the buffered ``SRST``
+     - 0.329 fF, from the buffered ``PD``
      - at most 0.5 fF
 
 The legs differ only by the trunk length to the switch in use, because both leave the sense stage
@@ -459,7 +476,7 @@ are the project's own.
    * - ``sense_trip_error`` (``fuse_sense``): trip against a fixed reference, 30 samples a corner
      - -4 to 4%
      - The sense stage's share of the trip budget
-     - -2.49 to 2.32%
+     - -2.62 to 2.70%
    * - ``ladder_ratio_error`` (``fuse_ladder``): tap ratios, 30 samples a corner
      - -2.1 to 2.1%
      - 3 x 0.71% of two taps' 0.5% sigma
@@ -471,7 +488,21 @@ are the project's own.
    * - ``core_trip_normal`` (``fuse_read``): normal trip of the core alone
      - 1500 to 2500 Ohm
      - The specification's normal trip
-     - 1639.8 to 2324.8 Ohm
+     - 1635.5 to 2302.9 Ohm
+   * - ``bit_program_current_250`` (``fuse_bit``): program current into a fresh 250 Ohm bench fuse,
+       averaged over the first microsecond of the pulse, ``VPP`` at the corner's supply
+     - 6 to 20 mA
+     - Blows the bench fuse in one 10 us pulse and stays under the 25 mA of the straps
+     - 7.08 (ss_hot) to 11.17 mA (ff_cold)
+   * - ``switch_hv_ron`` (``fuse_switch_hv``): on-resistance with the gate at ``VDD`` and 220 uA
+       through it near 0.2 V
+     - at most 100 Ohm
+     - Keeps the HV switch's drop inside the headroom line at margin-low
+     - 88.73 Ohm (ss_hot)
+   * - ``vppdet_trip`` (``fuse_vppdet``): ``VPP`` at which ``VPP_OK`` rises on an 18 mV/us ramp
+     - 2.2 to 2.8 V
+     - Below the 3.0 V program supply and above the 1.98 V of a ``VPP`` tied to ``VDD``
+     - 2.453 (ff_hot) to 2.473 V (ss_cold)
 
 .. figure:: fuse_sense.png
 
@@ -503,12 +534,27 @@ are the project's own.
 
    ``fuse_switch``.
 
+.. figure:: fuse_bit.png
+
+   ``fuse_bit``: the read switch at the top right under the ``SL`` track, the driver in its n-well and
+   rings across the ``VPP`` rail, the buffers along the bottom edge.
+
+.. figure:: fuse_switch_hv.png
+
+   ``fuse_switch_hv``.
+
+.. figure:: fuse_vppdet.png
+
+   ``fuse_vppdet``: the logic and HV devices at the bottom, the resistor row in the middle, the npn
+   array at the top.
+
 Verification
 ------------
 
 CI runs ``make test`` on a clean clone: the unit tests, the pending list, and ``signoff run`` on
-``signoff/fuse_macro.toml``, on the assembled core's configuration ``signoff/fuse_read.toml`` and on
-the seven leaves' own configurations. The macro's rows run the whole core in ngspice at tt, ss_cold,
+``signoff/fuse_macro.toml``, on the assembled core's configuration ``signoff/fuse_read.toml``, on
+the seven leaves' own configurations, and on the bank's (below) and its three leaves'. The leaves'
+configurations run beside the bank's and the macro's. The macro's rows run the whole core in ngspice at tt, ss_cold,
 ss_hot, ff_cold and ff_hot (slow corners with high poly resistance and capacitance at 1.62 V, fast
 ones with low at 1.98 V), with the core extracted from its layout as one cell and the sequencer in
 d_cosim (Icarus) where a bench reads.
@@ -555,7 +601,7 @@ Results
 -------
 
 Every figure in this table comes from one run of ``.ci/run`` on a clean clone with an empty HOME,
-which took 1316 s on 8 cores and 142.0 CPU-minutes of user and system time, with ``signoff run`` on
+which took 1290 s on 8 cores and 140.6 CPU-minutes of user and system time, with ``signoff run`` on
 each configuration in ``signoff/``. The macro's rows
 simulate the whole core ``fuse_read`` extracted from its layout as one cell (capacitance only), with
 the sequencer in d_cosim (Icarus) where a bench reads and the kit's sky130_fd_sc_hd__buf_2 at
@@ -580,17 +626,17 @@ that its row names, and rows marked own are the project's rows beside the specif
    * - ``trip_normal``
      - ``trip``
      - 1500 to 2500 Ohm
-     - 1640.3 (ff_cold) to 2324.8 Ohm (ss_hot), 1957.8 at tt
+     - 1635.1 (ff_cold) to 2302.9 Ohm (ss_hot), 1945.4 at tt
      - core extracted
    * - ``trip_normal_wc``
      - ``trip_wc``
      - 1500 to 2500 Ohm
-     - 1601.5 (ff corners) to 2379.4 Ohm (ss corners)
+     - 1596.5 (ff_cold) to 2356.5 Ohm (ss_hot)
      - core extracted
    * - ``trip_normal_mismatch``
      - ``trip``, 30 fixed-seed samples
      - 1500 to 2500 Ohm
-     - 1618.0 (ff_cold) to 2364.2 Ohm (ss_hot)
+     - 1603.9 (ff_cold) to 2328.6 Ohm (ss_hot)
      - core extracted
    * - ``trip_normal_stretch`` (stretch)
      - ``trip``
@@ -600,22 +646,22 @@ that its row names, and rows marked own are the project's rows beside the specif
    * - ``trip_margin_low``
      - ``trip``
      - 750 to 1250 Ohm
-     - 824.6 (ff_cold) to 1174.4 Ohm (ss_hot)
+     - 820.7 (ff_cold) to 1159.0 Ohm (ss_hot)
      - core extracted
    * - ``trip_margin_high``
      - ``trip``
      - 2625 to 4375 Ohm
-     - 2860.4 (ff_cold) to 4048.5 Ohm (ss_hot)
+     - 2853.6 (ff_cold) to 4016.5 Ohm (ss_hot)
      - core extracted
    * - ``strobe_to_valid``
      - ``strobe``
      - at most 40 ns
-     - 24.25 ns (ss_hot, margin-high read of 5 kOhm)
+     - 13.41 ns (ss_hot, margin-high read of 5 kOhm)
      - core extracted
    * - ``fuse_voltage``
      - ``fuse_stress``
      - at most 0.4 V
-     - 0.297 V (ff_hot)
+     - 0.290 V (ff_hot)
      - core extracted
    * - ``read_current``
      - ``read_current``
@@ -625,17 +671,17 @@ that its row names, and rows marked own are the project's rows beside the specif
    * - ``powerdown_current``
      - ``powerdown``
      - at most 5 uA
-     - 0.369 uA (ff_hot)
+     - 0.578 uA (ff_hot)
      - core extracted
    * - ``bias_startup``
      - ``bias_startup``
      - at most 1 us
-     - 0.703 us (ss_cold); the 100 us ramp is settled by its 99% point at every corner
+     - 0.698 us (ss_cold); the 100 us ramp is settled by its 99% point at every corner
      - core extracted
    * - ``model_trip``
      - ``model``
      - at most 10%
-     - 1.05% (ss_cold, margin-low), 0.64% on the normal trip
+     - 0.60% (ss_cold, margin-low), 0.50% on the normal trip
      - model against core extracted
    * - ``logic_failures``, ``logic_reads_checked``, ``logic_reset``
      - ``logic``
@@ -665,7 +711,7 @@ that its row names, and rows marked own are the project's rows beside the specif
    * - ``core_trip_normal`` (own, ``fuse_read``)
      - ``trip``
      - 1500 to 2500 Ohm
-     - 1639.8 (ff_cold) to 2324.8 Ohm (ss_hot)
+     - 1635.5 (ff_cold) to 2302.9 Ohm (ss_hot)
      - core extracted
    * - ``sl_rl_strap_difference`` (own, ``fuse_read``)
      - ``wiring``
@@ -675,17 +721,17 @@ that its row names, and rows marked own are the project's rows beside the specif
    * - ``sl_capacitance`` (own, ``fuse_read``)
      - ``wiring``
      - at most 250 fF
-     - 84.2 fF
+     - 84.4 fF
      - extracted
    * - ``out_control_coupling`` (own, ``fuse_read``)
      - ``wiring``
      - at most 0.5 fF
-     - 0.266 fF
+     - 0.329 fF
      - extracted
    * - ``sense_trip_error`` (own, ``fuse_sense``)
      - ``sense_trip``, 30 samples a corner
      - -4 to 4%
-     - -2.49 (ff_hot) to 2.32% (ss_cold)
+     - -2.62 (ff_hot) to 2.70% (ss_cold)
      - extracted
    * - ``ladder_ratio_error`` (own, ``fuse_ladder``)
      - ``ladder_dc``, 30 samples a corner
@@ -718,7 +764,7 @@ that its row names, and rows marked own are the project's rows beside the specif
      - 0.770 ns (ss_cold)
      - extracted
 
-All eight configurations ended SIGNOFF PASS in that run, every drawn block and the core with zero
+The macro's, the core's and the ten leaves' configurations ended SIGNOFF PASS in that run, every drawn block and the core with zero
 DRC errors and an LVS match, the core's LEF passed sign-off's check, and each planted fault was
 caught: the level-sensitive read by ``read_typical`` (24 of 32 reads) and by ``logic_failures`` (36
 failed checks), the swapped tap slices by ``trip_margin_low`` (1309.5 Ohm, the end of its ramp), the
@@ -743,14 +789,14 @@ CI run gave:
      - tt
      - Limit
    * - Normal trip, lower set (Ohm)
-     - 2116.0
-     - 1601.5
-     - 1865.1
+     - 2103.9
+     - 1596.5
+     - 1856.9
      - at least 1500
    * - Normal trip, upper set (Ohm)
-     - 2379.4
-     - 1798.2
-     - 2095.5
+     - 2356.5
+     - 1784.3
+     - 2077.4
      - at most 2500
    * - Schmitt hysteresis, lower set (mV)
      - 148.7
@@ -760,13 +806,12 @@ CI run gave:
 
 Lower trip sets land at -40 C and 1.98 V and upper ones at 125 C and 1.62 V. ``doc/worst_case.rst``
 (``make worst-case-table``) compares them with 30 fixed-seed samples at the four outer corners and
-with 300 samples at ss_hot and ff_cold. With 300 samples each set agrees
-with the Monte Carlo: mean + 3 sigma is 2382.7 Ohm at ss_hot against the upper set's 2379.4 Ohm, and
-mean - 3 sigma 1598.4 Ohm at ff_cold against the lower set's 1601.5 Ohm. The 30-sample comparison at
-ff_cold differs by 0.2 Ohm beyond its allowance, because those 30 seeds have a sigma of 16.88 Ohm
-against 13.61 Ohm from 300. The table was run before the bias gained its start-up
-capacitor M14, which adds one mismatch draw, so the fixed seeds of the CI run land on other devices
-than there, and it has not been run again since.
+with 300 samples at ss_hot and ff_cold. That table was run before the bias gained its start-up
+capacitor M14, the Schmitt its capacitor M7 and the sense stage its precharge of ``SL`` (M9 to M12),
+which add mismatch draws and move the trip, and it has not been run again since. In that run, with
+300 samples each set agreed with the Monte Carlo: mean + 3 sigma was 2382.7 Ohm at ss_hot against
+the upper set's 2379.4 Ohm then, and mean - 3 sigma 1598.4 Ohm at ff_cold against the lower set's
+1601.5 Ohm then.
 
 
 32-bit programmable bank
@@ -776,8 +821,9 @@ The bank ``fuse_bank32`` reads 32 fuses on the same sense path as ``fuse_read`` 
 them from a program supply ``VPP`` of 3.0 to 3.6 V. Its sequencer ``fuse_seq32`` is the same RTL as
 ``fuse_seq`` with ``BITS = 32`` and the program controller. The bank is judged by
 ``signoff/fuse_bank32.toml``, whose read rows take the names and limits of the specification's rows
-and whose program rows are our own. The read path's leaves are simulated there extracted from their
-layouts, and the bank's own leaves, which are not drawn yet, from schematics.
+and whose program rows are our own. Every leaf is simulated there extracted from its own layout, and
+the bank's wiring between its leaves, which is not drawn yet, from the schematic with estimated
+loads.
 
 Design
 ~~~~~~
@@ -787,7 +833,7 @@ from ``VPP``. That terminal then rises to ``VPP``, which no thin-oxide device ma
 on it is a g5v0d10v5 device:
 
 - ``fuse_bit`` holds the read switch (nfet_g5v0d10v5 W 100 L 0.5 from ``FUSE`` to ``SL``, its gate
-  from a ``VDD`` buffer of ``SEL``), the program driver (pfet_g5v0d10v5 W 98 L 0.5 from ``VPP`` to
+  from a ``VDD`` buffer of ``SEL``), the program driver (pfet_g5v0d10v5 W 91 L 0.5 from ``VPP`` to
   ``FUSE``) and its gate drive, the buffers of ``SEL`` and ``PGM``, and an idle bleed (nfet_g5v0d10v5
   W 0.42 L 1 from ``FUSE`` to ``VSS``, on while the bit is not selected). The last inverter of the
   ``SEL`` buffer is weak (MS3 W 0.42), so the read switch turns on in about 10 ns and its gate edge
@@ -855,8 +901,8 @@ switch, the bleed and the buffers. Every strap and cut that carries program curr
 25 mA by the kit's DC average current density at a junction temperature of 90 C, from its
 sky130_fd_sc_hd technology LEF: 2.8 mA/um of metal 1 or 2, 6.8 mA/um of metal 3 or 4, and 0.36, 0.29
 and 0.48 mA a cut of mcon, via1 and via2 or via3. A 10 us pulse stays under a DC average. The
-``FUSE`` strap is 3.7 um of metal 3 with 133 mcon, 147 via1 and 119 via2 cuts from the drains, and
-the ``VPP`` path has 152 mcon, 168 via1, 136 via2 and 80 via3 cuts to the sources, against 70, 87
+``FUSE`` strap is 3.7 um of metal 3 with 126 mcon, 140 via1 and 112 via2 cuts from the drains, and
+the ``VPP`` path has 144 mcon, 160 via1, 128 via2 and 80 via3 cuts to the sources, against 70, 87
 and 53 needed. The read switch is the cell ``fuse_switch_hv`` itself, placed from its GDS, so the
 two legs hold one device of one layout.
 
@@ -993,9 +1039,9 @@ Results of the bank
 ~~~~~~~~~~~~~~~~~~~
 
 The bank's rows come from the same CI run as the table above (``signoff/fuse_bank32.toml``, SIGNOFF
-OPEN). The bias, sense stage, ladder, Schmitt, latch and buffers are simulated extracted from their
-own layouts, as in the 8-bit macro, and the bank's own leaves, its ``SL`` trunk and its wiring from
-schematics with estimated loads. The read benches select bit 0, the farthest from the ``SL`` feed, and
+OPEN). Every leaf is simulated extracted from its own layout, the bits and the HV switches with their
+fingers merged, and the bank's ``SL`` trunk, ``VPP`` feed and wiring between leaves from the schematic
+with estimated loads. The read benches select bit 0, the farthest from the ``SL`` feed, and
 every read row takes the limit of the specification's row of the same name. The short benches
 (``switch_hv_ron``, ``fuse_stress``, ``program``, ``vppdet``, ``trip``) also run at three skewed corners:
 sf_hot (sf, 1.62 V, 125 C, res and cap high, ``VPP`` 3.0 V), fs_hot (fs, 1.62 V, 125 C, res and cap low,
@@ -1016,19 +1062,19 @@ sf_hot (sf, 1.62 V, 125 C, res and cap high, ``VPP`` 3.0 V), fs_hot (fs, 1.62 V,
    * - ``trip_normal``
      - ``trip``
      - 1500 to 2500 Ohm
-     - 1639.4 (ff_cold) to 2340.8 Ohm (sf_hot)
+     - 1634.3 (ff_cold) to 2329.8 Ohm (sf_hot)
    * - ``trip_normal_wc``
      - ``trip_wc``
      - 1500 to 2500 Ohm
-     - 1600.5 to 2380.9 Ohm
+     - 1595.4 to 2357.6 Ohm
    * - ``trip_margin_low``
      - ``trip``
      - 750 to 1250 Ohm
-     - 823.3 to 1177.5 Ohm (sf_hot)
+     - 819.7 to 1168.8 Ohm (sf_hot)
    * - ``trip_margin_high``
      - ``trip``
      - 2625 to 4375 Ohm
-     - 2860.4 to 4093.7 Ohm
+     - 2853.4 to 4079.4 Ohm
    * - ``ref_sat_margin``
      - ``trip``
      - at least 0.05 V
@@ -1036,11 +1082,11 @@ sf_hot (sf, 1.62 V, 125 C, res and cap high, ``VPP`` 3.0 V), fs_hot (fs, 1.62 V,
    * - ``strobe_to_valid``
      - ``strobe``
      - at most 40 ns
-     - 37.42 ns (ss_hot)
+     - 13.61 ns (ss_hot)
    * - ``fuse_voltage``
      - ``fuse_stress``
      - at most 0.4 V
-     - 0.303 V (fs_cold)
+     - 0.320 V (fs_cold)
    * - ``read_current``
      - ``read_current``
      - at most 1.5 mA
@@ -1048,11 +1094,11 @@ sf_hot (sf, 1.62 V, 125 C, res and cap high, ``VPP`` 3.0 V), fs_hot (fs, 1.62 V,
    * - ``powerdown_current``
      - ``powerdown``
      - at most 5 uA
-     - 0.451 uA (ff_hot, ``VPP`` at 3.6 V)
+     - 0.662 uA (ff_hot, ``VPP`` at 3.6 V)
    * - ``bias_startup``
      - ``bias_startup``
      - at most 1 us
-     - 0.704 us (ss_cold)
+     - 0.698 us (ss_cold)
    * - ``loop_phase_margin``
      - ``loop``
      - at least 45 degrees
@@ -1064,15 +1110,15 @@ sf_hot (sf, 1.62 V, 125 C, res and cap high, ``VPP`` 3.0 V), fs_hot (fs, 1.62 V,
    * - ``model_trip``
      - ``model``
      - at most 10%
-     - 1.02% (ss_cold)
+     - 0.57% (ss_cold)
    * - ``switch_hv_ron``
      - ``switch_hv_ron``
      - at most 100 Ohm
-     - 96.55 Ohm (fs_hot)
+     - 95.61 Ohm (fs_hot)
    * - ``vppdet_trip``, at 1.62 V and 1.98 V
      - ``vppdet``
      - 2.2 to 2.8 V
-     - 2.443 (sf_hot) to 2.474 V
+     - 2.447 (ff_hot) to 2.478 V (fs_cold)
    * - ``vppdet_low_at_vdd``, ``vppdet_low_disabled``
      - ``vppdet``
      - 0
@@ -1080,11 +1126,11 @@ sf_hot (sf, 1.62 V, 125 C, res and cap high, ``VPP`` 3.0 V), fs_hot (fs, 1.62 V,
    * - ``vppdet_disabled_current``
      - ``vppdet``
      - at most 100 nA
-     - 22.1 nA (ff_hot)
+     - 25.8 nA (ff_hot)
    * - ``program_current_100``, ``program_current_250``
      - ``program``
      - 6 to 20 mA
-     - 7.25 (ss_hot, 250 Ohm) to 17.37 mA (ff_cold, 100 Ohm)
+     - 7.08 (ss_hot, 250 Ohm) to 17.09 mA (ff_cold, 100 Ohm)
    * - ``program_blow_100``, ``program_blow_250``
      - ``program``
      - blown
@@ -1092,39 +1138,39 @@ sf_hot (sf, 1.62 V, 125 C, res and cap high, ``VPP`` 3.0 V), fs_hot (fs, 1.62 V,
    * - ``program_peak_current``
      - ``program``
      - at most 25 mA
-     - 17.37 mA (ff_cold)
+     - 17.10 mA (ff_cold)
    * - ``unselected_fuse``
      - ``program``
      - at most 50 mV
-     - 0.016 mV (fs_hot)
+     - 0.841 mV (ff_cold)
    * - ``pulse_with_vpp_at_vdd``, ``no_blow_with_vpp_at_vdd``
      - ``program``
      - at most 5 mA, none blown
-     - 4.91 mA (fs_cold), none blown
+     - 4.72 mA (fs_cold), none blown
    * - ``thin_oxide_program``
      - ``program``
      - at most 0.3 V
-     - 0.201 V (ss_cold)
+     - 0.089 V (ss_cold)
    * - ``thin_oxide_stress_program``
      - ``program``
      - at most 2.28 V
-     - 2.050 V (fs_cold)
+     - 2.058 V (ff_hot)
    * - ``fuse_current_*``, four sequences and ``VDD`` lost in a pulse
      - ``prog_supply``
      - at most 100 uA
-     - at most 0.223 uA
+     - at most 0.398 uA
    * - ``thin_oxide_prog_supply``
      - ``prog_supply``
      - at most 0.3 V
-     - missed: 0.524 V (ss_cold), 0.511 V (ff_cold), 0.396 V (tt)
+     - missed: 0.552 V (ss_cold), 0.532 V (ff_cold), 0.422 V (tt)
    * - ``thin_oxide_stress_prog_supply``
      - ``prog_supply``
      - at most 2.28 V
-     - 2.031 V (ff_hot)
+     - 2.058 V (ff_hot)
    * - ``program_verify_*`` at tt, ss_hot, ff_cold
      - ``program_verify``
      - refused, at most 100 uA, blown, done, at most 3 pulses, at most 25 mA
-     - refused, at most 0.0001 uA in any fuse; then blown in one pulse, verified with prog_done, peak 7.25 (ss_hot) to 11.19 mA (ff_cold)
+     - refused, at most 0.00011 uA in any fuse; then blown in one pulse, verified with prog_done, peak 7.08 (ss_hot) to 11.17 mA (ff_cold)
    * - ``thin_oxide_program_verify``
      - ``program_verify``
      - at most 0.3 V
@@ -1142,17 +1188,18 @@ sf_hot (sf, 1.62 V, 125 C, res and cap high, ``VPP`` 3.0 V), fs_hot (fs, 1.62 V,
      - 0, at least 0 ns, at least 0 ns
      - 0, 27.83 ns, 0.085 ns
 
-Strobe to valid, 37.42 ns at ss_hot, is within its limit but over the bank's 34 ns budget. The read
-path's extracted leaves added about 7.6 ns there against the schematic (29.80 ns in the failure note
-of the select edge), before the bank's own leaves and trunk add their capacitance to ``SL``. The
-worst excursion of ``program_verify`` is now the latch's store node, 0.214 V above ``VDD`` at ff_cold in
-a read, and that of ``program`` the buffered ``PGM`` edge at ss_cold. Both are within 0.3 V and over the
-0.1 V budget.
+Strobe to valid is 13.61 ns at ss_hot, inside the bank's 34 ns budget. With the bits drawn it had
+been 42.4 ns, over its limit, until the sense stage was changed to hold ``SL`` at its operating point
+through the reset (``doc/failures.rst``). The worst excursion of ``program_verify`` is the latch's
+store node, 0.214 V above ``VDD`` at ff_cold in a read, within 0.3 V and over the 0.1 V budget. That of
+``program`` is 0.089 V.
 
-The two planted faults of the bank were caught in the same run: the latching gate drive by
-``fuse_current_vdd_lost_in_pulse`` (296.9 to 358.0 uA), and the controller that no longer samples
+The slip planted in ``fuse_bit``'s script, its ``FUSE`` trunk landed on the read switch's ``SL``
+tracks, fails LVS of ``fuse_bit``. The two planted faults of the bank were caught in the same run:
+the latching gate drive, drawn in the bit's layout as well as its schematic, by
+``fuse_current_vdd_lost_in_pulse`` (296.8 to 358.0 uA), and the controller that no longer samples
 ``vpp_ok`` by ``logic32_failures`` (3 failed checks). The missed row ``thin_oxide_prog_supply`` and the
-bank's layout are in ``signoff/pending`` with their reasons.
+bank's assembly are in ``signoff/pending`` with their reasons.
 
 
 Open items
@@ -1166,15 +1213,17 @@ Open items
   pass it. ``read_pattern`` drives the real core with the sequencer's own two-cycle strobe, and a
   one-cycle strobe was not simulated on the core.
 - Noise is an estimate from ``.noise`` at the DC trip.
-- The bank's own leaves are judged on schematics. ``fuse_bit``, ``fuse_switch_hv`` and
-  ``fuse_vppdet`` are not drawn, nor arrayed with the ``SL`` trunk, so the 2 Ohm of the trunk and the
-  wire capacitance are estimates, and the geometry calculation of ``SL`` waits for that layout.
-- ``thin_oxide_prog_supply`` is missed, 0.524 V at ss_cold, where ``sel_bar`` of a bit is stranded a
+- The bank is not assembled. Its leaves are drawn and simulated extracted, but the 32 bits are not
+  arrayed in two rows with the ``SL`` trunk between them, so the 2 Ohm of the trunk, the ``VPP`` feed
+  and the wire capacitance are estimates, and the wiring rows, the bank's area and its LEF wait for
+  that layout.
+- ``thin_oxide_prog_supply`` is missed, 0.552 V at ss_cold, where ``sel_bar`` of a bit is stranded a
   junction drop above ``VDD`` once it has collapsed in 1 us. The oxide stress of the same runs is at
-  most 2.031 V.
-- Strobe to valid of the bank is 37.42 ns at ss_hot, over its 34 ns budget, before the bank's own
-  leaves and trunk are extracted. The excursion of ``program_verify`` (0.214 V, the latch's store
-  node in a read) and of ``program`` (0.201 V, a buffered ``PGM`` edge) are over their 0.1 V budget.
+  most 2.058 V.
+- The excursion of ``program_verify`` (0.214 V, the latch's store node in a read) is over its 0.1 V
+  budget.
+- The crossings and the worst-case table were run before the sense stage's precharge of ``SL`` and
+  the bank's drawn leaves, and have not been run again.
 - Each run of ``read_pattern32`` starts its read at reset release, so on the bank no read is started
   from the ``read`` pin and the mode never changes between reads. The 8-bit ``read_pattern`` on the
   extracted core and the RTL testbenches cover both.

@@ -437,3 +437,65 @@ leaves extracted and the bank's own leaves on schematics.
        ``signoff/fuse_bank32.toml``. Strobe to valid rose to 37.42 ns at
        ss_hot, within 40 ns and over its 34 ns budget.
      - Every bank row, whose notes list only the bank's own leaves as schematic.
+
+Review of the bank-drawn plan
+-----------------------------
+
+The plan for drawing the bank was reviewed before its leaves were drawn, with cases worked by hand and
+short decks of the kit's devices. D1 to D5 are carried by the drawn leaves where a leaf can carry
+them, and the rest by the assembly, which is not drawn yet (``fuse_bank32_layout`` in
+``signoff/pending``). Figures are from the clean-clone CI run of the README unless a row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 35 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Repair
+     - Test or run that covers it
+   * - D1
+     - high
+     - One row of 32 bits beside the core can't meet the area line, and a bit with its HV driver,
+       read switch and rings is at least 32 um tall.
+     - ``fuse_bit`` is a 25 x 40 um tile whose ``SL`` track runs along its top edge, so that a second
+       row mirrored about that edge shares it as the trunk. A channel 6 um wide is kept free of metal 3
+       for the upper row's pins. Two bits side by side with their mirror images above gave no Magic
+       DRC error (scratch array, not kept). The area row waits for the assembly.
+     - ``fuse_bit`` SIGNOFF PASS (1000 um2); the bank's area row comes with the assembly.
+   * - D2
+     - high
+     - Extraction splits each finger of an HV device into an instance of its own, which makes a bank
+       deck two to three times slower.
+     - ``fuse_bit`` and ``fuse_switch_hv`` are simulated in the bank from Magic's extraction with
+       parallel fingers merged (``mag/extract_merged.tcl``), which signoff matches against the
+       schematic. The bank's ``strobe`` at tt took 105.4 CPU-s with the bits on schematics, 130.7 with
+       them merged and 279.2 a finger a device. The trip decks find the trip on a fast ramp first.
+     - ``time make test`` on a clean clone: 140.6 CPU-minutes and 1290 s on 8 cores.
+   * - D3
+     - medium
+     - No row sees the ``VPP`` wiring, and the kit's current-density figures had not been applied.
+     - The bit's ``VPP`` rail is 4.2 um of metal 4, and every strap and cut from it through the driver
+       to the ``FUSE`` pin is sized for 25 mA by the kit's DC averages at 90 C (6.8 mA/um on metal 3
+       and 4, 0.29 mA a via1 cut), written beside them in ``mag/fuse_bit.tcl``. The driver is now
+       W 91, so that a pulse with ``VPP`` tied to ``VDD`` stays under 5 mA with the bit drawn. The resistance from
+       the pin to the farthest driver and the ``program`` bench fed through it come with the assembly.
+     - ``bit_program_current_250`` of ``fuse_bit`` (7.08 to 11.17 mA), and the assembly's ``VPP`` row.
+   * - D4
+     - medium
+     - An absolute ``SL`` line of 2 Ohm can't be met, and only the difference between the legs moves
+       the trip.
+     - The read switch of every bit is the cell ``fuse_switch_hv`` itself, the tap switches' cell, so
+       the legs hold one device of one layout. The wiring row of the difference comes with the
+       assembly.
+     - ``switch_hv_ron`` of ``fuse_switch_hv`` (at most 88.73 Ohm, and 95.61 Ohm at fs_hot in the bank's configuration), and the assembly's wiring row.
+   * - D5
+     - low
+     - The 2 pF ``SL`` budget is spent by the devices alone, and strobe to valid grows with ``SL``.
+     - Each drawn bit adds about 26.5 fF to ``SL``, which took strobe to valid to 42.4 ns at ss_hot.
+       The sense stage now keeps ``SL`` at its operating point through the reset (failure note
+       "Strobe to valid over its limit with the bits drawn"), so strobe to valid no longer charges
+       ``SL``. The ``SL`` capacitance row comes with the assembly.
+     - ``strobe_to_valid`` of the bank (13.61 ns at ss_hot) and of the 8-bit macro (13.41 ns at ss_hot).

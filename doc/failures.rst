@@ -618,6 +618,11 @@ failed run, not a warning.
 ``program_verify`` keeps the print step as its maximum. A bank deck that adds a maximum step must
 run at every corner of its rows before it is kept.
 
+Once the sense stage precharged ``SL`` in reset and the bits were drawn, the clean-clone CI run
+voided two of the 20 runs at 5 ns, ff_cold in mode codes 1 and 2, with reversals at clock edges
+(3.675, 6.075 and 6.875 us). Both ran at 2 ns (85.5 and 89.8 CPU-s, all 32 reads), and so did they
+with bypass off at 5 ns, which took 103.0 and 110.6 CPU-s. ``read_pattern32`` now steps at most 2 ns.
+
 Bank's verification over the CPU budget (fuse_bank32)
 -----------------------------------------------------
 
@@ -743,6 +748,10 @@ moves are the step grid, not the window. ``sense_trip`` now sweeps in 1% steps f
 the 0.05% grid points within 2% of that crossing, the same points as before, and gives the same trip
 to every printed digit (2.68 to 2.26 CPU-s at tt).
 
+The leaves' configurations are short and mostly serial, so ``make signoff`` now starts them beside the
+bank's and the macro's, each into its own log. The clean-clone run with every leaf drawn took 140.6
+CPU-minutes and 1290 s on 8 cores, against 142.0 and 1316 s before the bank's leaves were drawn.
+
 Strobe to valid over its limit with the bits drawn (fuse_bank32)
 ----------------------------------------------------------------
 
@@ -792,3 +801,16 @@ Ohm), because the fuse leg's clamp now sees a slightly different drain. Each rea
 ``trip`` at ss_hot ran its coarse and its slow ramp only, so no read near the trip was disturbed. The
 first ``program_verify`` after the change stopped in its excursion check, which found no waveform for
 ``D4``. The deck's list of thin-oxide nets now holds ``D4`` and ``SRST_N``.
+
+Program current with VPP tied to VDD over its limit with the bit drawn (fuse_bank32)
+------------------------------------------------------------------------------------
+
+The first clean-clone run with the bits drawn gave 5.033 mA in ``pulse_with_vpp_at_vdd`` at fs_cold,
+over the 5 mA that keeps a fresh fuse whole while ``VPP`` is tied to ``VDD`` (1.98 V), against
+4.91 mA with the bits on their schematic. The extracted driver carries no source and drain series
+resistance, which the schematic's ``nrd`` and ``nrs`` gave it, so it drives about 1.5% more. The
+driver is now W 91 (14 fingers of 6.5 um) instead of W 98. That gives 4.719 mA at fs_cold and still
+7.082 mA into a fresh 250 Ohm fuse at ss_hot, against the 6 mA floor (``signoff sim
+signoff/fuse_bank32.toml program --corner fs_cold`` and ``--corner ss_hot``, bits extracted). The
+straps keep their cut counts for 25 mA, and the planted latching gate drive was redrawn on the
+narrower driver.

@@ -35,25 +35,21 @@ layout, extracted. The sequencer is `rtl/fuse_seq.sv`.
 
 A second macro, the 32-bit programmable bank `fuse_bank32` with its sequencer `fuse_seq32`, reads
 32 fuses on the same sense path and can blow each of them from a program supply `VPP` of 3.0 to 3.6 V.
-Its read path is simulated extracted from the drawn leaves, and its own leaves, which are not drawn
-yet, from schematics (below).
+Its leaves are drawn and simulated extracted, but the bank is not assembled yet, so its `SL` trunk,
+its `VPP` feed and the wiring between its blocks are still estimated (below).
 
 The datasheet with the read sequence, the margin-read procedure, the results and the read model is
 [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-The last run of `.ci/run` on a clean clone with an empty HOME took 1316 s on 8 cores and 142.0
-CPU-minutes of user and system time (8360 s user, 163 s system, `time` around `.ci/run`, so the
+The last run of `.ci/run` on a clean clone with an empty HOME took 1290 s on 8 cores and 140.6
+CPU-minutes of user and system time (8264 s user, 175 s system, `time` around `.ci/run`, so the
 package installs are in it too), against the project's budget of 150 CPU-minutes and 25 minutes on
-8 cores. The review's run before the changes of the failure note "Bank's verification over the CPU
-budget" took 208 CPU-minutes and 35 minutes. `signoff run` ran on each configuration in `signoff/`,
-the bank's configuration 704 s of the wall time in its rows and the 8-bit macro's 383 s. The macro's
-configuration and the drawn blocks' own ended SIGNOFF PASS, and the bank's SIGNOFF OPEN, with only
-the rows of `signoff/pending` failing. Only 8 CPU-minutes of the budget are left for the bank's own leaves
-extracted, so their fingers must be merged or their decks made cheaper again before they are drawn
-(doc/failures.rst gives the price of extraction measured on the read path). Every figure below comes from that run. The macro's rows simulate the whole core `fuse_read` extracted from its layout as one cell
-(capacitance only), with the sequencer in d_cosim (Icarus) where a bench reads and the kit's
+8 cores. `signoff run` ran on each configuration in `signoff/`, the leaves' configurations beside the
+bank's and the macro's. The macro's configuration and every drawn block's own ended SIGNOFF PASS,
+and the bank's SIGNOFF OPEN, with only the rows of `signoff/pending` failing. Every figure below comes from that run. The macro's rows simulate the whole core
+`fuse_read` extracted from its layout as one cell (capacitance only), with the sequencer in d_cosim (Icarus) where a bench reads and the kit's
 sky130_fd_sc_hd__buf_2 at transistor level as the logic's driver. signoff's own table calls that
 netlist "schematic", because a configuration of kind models names no layout of its own. The drawn
 leaves' rows come from their own configurations, each on the extracted leaf alone.
@@ -61,34 +57,37 @@ leaves' rows come from their own configurations, each on the extracted leaf alon
 | Row | Bench | Limit | Result | Netlist |
 |---|---|---|---|---|
 | `read_typical`, `read_corners` | `read_pattern` | 32 reads | 32 at every corner | core extracted |
-| `trip_normal` | `trip` | 1500 to 2500 Ohm | 1640.3 (ff_cold) to 2324.8 Ohm (ss_hot) | core extracted |
-| `trip_normal_wc` | `trip_wc` | 1500 to 2500 Ohm | 1601.5 (ff corners) to 2379.4 Ohm (ss corners) | core extracted |
-| `trip_normal_mismatch` | `trip`, 30 samples | 1500 to 2500 Ohm | 1618.0 (ff_cold) to 2364.2 Ohm (ss_hot) | core extracted |
+| `trip_normal` | `trip` | 1500 to 2500 Ohm | 1635.1 (ff_cold) to 2302.9 Ohm (ss_hot) | core extracted |
+| `trip_normal_wc` | `trip_wc` | 1500 to 2500 Ohm | 1596.5 (ff_cold) to 2356.5 Ohm (ss_hot) | core extracted |
+| `trip_normal_mismatch` | `trip`, 30 samples | 1500 to 2500 Ohm | 1603.9 (ff_cold) to 2328.6 Ohm (ss_hot) | core extracted |
 | `trip_normal_stretch` (stretch) | `trip` | 1800 to 2200 Ohm | missed at ss_cold, ss_hot, ff_cold and ff_hot | core extracted |
-| `trip_margin_low` | `trip` | 750 to 1250 Ohm | 824.6 (ff_cold) to 1174.4 Ohm (ss_hot) | core extracted |
-| `trip_margin_high` | `trip` | 2625 to 4375 Ohm | 2860.4 (ff_cold) to 4048.5 Ohm (ss_hot) | core extracted |
-| `strobe_to_valid` | `strobe` | at most 40 ns | 24.25 ns (ss_hot) | core extracted |
-| `fuse_voltage` | `fuse_stress` | at most 0.4 V | 0.297 V (ff_hot) | core extracted |
+| `trip_margin_low` | `trip` | 750 to 1250 Ohm | 820.7 (ff_cold) to 1159.0 Ohm (ss_hot) | core extracted |
+| `trip_margin_high` | `trip` | 2625 to 4375 Ohm | 2853.6 (ff_cold) to 4016.5 Ohm (ss_hot) | core extracted |
+| `strobe_to_valid` | `strobe` | at most 40 ns | 13.41 ns (ss_hot) | core extracted |
+| `fuse_voltage` | `fuse_stress` | at most 0.4 V | 0.290 V (ff_hot) | core extracted |
 | `read_current` | `read_current` | at most 1.5 mA | 0.291 mA (tt) | core extracted |
-| `powerdown_current` | `powerdown` | at most 5 uA | 0.369 uA (ff_hot) | core extracted |
-| `bias_startup` | `bias_startup` | at most 1 us | 0.703 us (ss_cold) | core extracted |
-| `model_trip` | `model` | at most 10% | 1.05% (ss_cold) | model against core extracted |
+| `powerdown_current` | `powerdown` | at most 5 uA | 0.578 uA (ff_hot) | core extracted |
+| `bias_startup` | `bias_startup` | at most 1 us | 0.698 us (ss_cold) | core extracted |
+| `model_trip` | `model` | at most 10% | 0.60% (ss_cold) | model against core extracted |
 | `logic_failures`, `logic_reads_checked`, `logic_reset` | `logic` | 0, at least 24, 0 | 0 failures, 168 bits, 0 unknown outputs | RTL in Icarus |
 | `flow_violations`, `flow_setup_slack`, `flow_hold_slack` | `flow` | 0, at least 0 ns, at least 0 ns | 0, 37.06 ns, 0.183 ns | stock flow, sky130hd |
 | `ref_sat_margin` (own) | `trip` | at least 0.05 V | 0.224 V (ss_cold) | core extracted |
 | `loop_phase_margin` (own) | `loop` | at least 45 degrees | 71.9 degrees (ff_hot) | core extracted |
 | `beta_loop_gain` (own) | `loop` | at most 0.8 | 0.527 (ff_hot) | core extracted |
-| `core_trip_normal` (own, `fuse_read`) | `trip` | 1500 to 2500 Ohm | 1639.8 to 2324.8 Ohm | core extracted |
+| `core_trip_normal` (own, `fuse_read`) | `trip` | 1500 to 2500 Ohm | 1635.5 to 2302.9 Ohm | core extracted |
 | `sl_rl_strap_difference` (own, `fuse_read`) | `wiring` | at most 1 Ohm | 0.476 Ohm | drawn geometry |
-| `sl_capacitance` (own, `fuse_read`) | `wiring` | at most 250 fF | 84.2 fF | core extracted |
-| `out_control_coupling` (own, `fuse_read`) | `wiring` | at most 0.5 fF | 0.266 fF (`srst_buf`) | core extracted |
-| `sense_trip_error` (own, `fuse_sense`) | `sense_trip`, 30 samples | -4 to 4% | -2.49 to 2.32% | extracted |
+| `sl_capacitance` (own, `fuse_read`) | `wiring` | at most 250 fF | 84.4 fF | core extracted |
+| `out_control_coupling` (own, `fuse_read`) | `wiring` | at most 0.5 fF | 0.329 fF (`pd_buf`) | core extracted |
+| `sense_trip_error` (own, `fuse_sense`) | `sense_trip`, 30 samples | -4 to 4% | -2.62 to 2.70% | extracted |
 | `ladder_ratio_error` (own, `fuse_ladder`) | `ladder_dc`, 30 samples | -2.1 to 2.1% | -1.23 to 1.38% | extracted |
 | `schmitt_hysteresis_wc` (own, `fuse_schmitt`) | `hysteresis_wc` | at least 100 mV | 118.0 mV (ff corners) | extracted |
 | `bias_vtrip` (own, `fuse_bias`) | `bias_vtrip` | 0.15 to 0.25 V | 0.175 (ss_hot) to 0.207 V (ff_cold) | extracted |
 | `switch_ron` (own, `fuse_switch`) | `switch_ron` | at most 60 Ohm | 48.05 Ohm (ss_hot) | extracted |
 | `buf_delay` (own, `fuse_buf`) | `buf_delay` | at most 2 ns | 0.553 ns (ss_cold) | extracted |
 | `latch_strobe` (own, `fuse_latch`) | `latch_strobe` | at most 3 ns | 0.770 ns (ss_cold) | extracted |
+| `bit_program_current_250` (own, `fuse_bit`) | `bit_program` | 6 to 20 mA | 7.08 (ss_hot) to 11.17 mA (ff_cold) | extracted |
+| `switch_hv_ron` (own, `fuse_switch_hv`) | `switch_hv_ron` | at most 100 Ohm | 88.73 Ohm (ss_hot) | extracted |
+| `vppdet_trip` (own, `fuse_vppdet`) | `vppdet` | 2.2 to 2.8 V | 2.453 (ff_hot) to 2.473 V (ss_cold) | extracted |
 
 The stretch window of 1.8 to 2.2 kOhm is printed and missed at the four outer corners, as
 `signoff/pending` records, because the untrimmed ladder alone moves by 1.110 to 1.189 at the slow
@@ -121,19 +120,19 @@ corner for the two trip bounds and 27 to 29 for the hysteresis.
 
 | Figure (same CI run) | ss corners | ff corners | tt | Limit |
 |---|---|---|---|---|
-| Normal trip, lower set (Ohm) | 2116.0 | 1601.5 | 1865.1 | at least 1500 |
-| Normal trip, upper set (Ohm) | 2379.4 | 1798.2 | 2095.5 | at most 2500 |
+| Normal trip, lower set (Ohm) | 2103.9 | 1596.5 | 1856.9 | at least 1500 |
+| Normal trip, upper set (Ohm) | 2356.5 | 1784.3 | 2077.4 | at most 2500 |
 | Schmitt hysteresis, lower set (mV) | 148.7 | 118.0 | 131.3 | at least 100 |
 
 Lower trip sets land at -40 C and 1.98 V, upper ones at 125 C and 1.62 V, and the hysteresis sets
 at 125 C and 1.62 V. `doc/worst_case.rst` (`make worst-case-table`) compares them with 30
 fixed-seed Monte Carlo samples at ss_cold, ss_hot, ff_cold and ff_hot, and with 300 samples at
-ss_hot and ff_cold, where the trip's extremes lie. With 300 samples each set agrees with the Monte Carlo: mean + 3 sigma is 2382.7 Ohm at ss_hot against the upper set's 2379.4 Ohm, and mean - 3 sigma 1598.4 Ohm at ff_cold against the lower set's 1601.5 Ohm. The 30-sample comparison at ff_cold differs by 0.2 Ohm beyond its allowance only because those 30 seeds have a sigma of 16.88 Ohm against 13.61 Ohm from 300. The slow and fast corners alone
-understate the spread: the normal trip reads 2324.8 Ohm at ss_hot, its 30 samples there reach
-2364.2 Ohm, and its upper worst-case set 2379.4 Ohm. The worst-case table was run before the
-bias gained its start-up capacitor M14 and the Schmitt its capacitor M7, each of which adds one
-mismatch draw, so the fixed seeds of the CI run land on other devices than in that table, and it has
-not been run again since.
+ss_hot and ff_cold, where the trip's extremes lie. In that run, with 300 samples each set agreed with the Monte Carlo: mean + 3 sigma was 2382.7 Ohm at ss_hot against the upper set's 2379.4 Ohm, and mean - 3 sigma 1598.4 Ohm at ff_cold against the lower set's 1601.5 Ohm. The 30-sample comparison at ff_cold differed by 0.2 Ohm beyond its allowance only because those 30 seeds had a sigma of 16.88 Ohm against 13.61 Ohm from 300. The slow and fast corners alone
+understate the spread: the normal trip reads 2302.9 Ohm at ss_hot, its 30 samples there reach
+2328.6 Ohm, and its upper worst-case set 2356.5 Ohm. The worst-case table was run before the
+bias gained its start-up capacitor M14, the Schmitt its capacitor M7 and the sense stage its
+precharge of `SL` (M9 to M12), each of which adds mismatch draws and moves the trip, so its figures
+and the comparisons above are those of that earlier run, and it has not been run again since.
 
 ## Layout
 
@@ -151,6 +150,9 @@ of each configuration in the CI run.
 | `fuse_latch` | 9.80 x 8.20 | 80 | none needed |
 | `fuse_buf` | 4.60 x 8.20 | 38 | none needed |
 | `fuse_switch` | 4.55 x 7.10 | 32 | none needed |
+| `fuse_bit` | 25.00 x 40.00 | 1000 | a tile of the bank, its read switch the cell `fuse_switch_hv` itself |
+| `fuse_switch_hv` | 9.89 x 12.58 | 125 | none needed |
+| `fuse_vppdet` | 38.79 x 79.86 | 3100 | 21 resistor units in one interleaved row with end dummies, Q1 at the centre of a 3 x 3 npn array, mirror pairs side by side |
 
 The core is built in bands from the bottom edge up. The fourteen input buffers stand along the
 bottom edge with every pin there, each select and tap switch above its own buffer, and the fuse pins
@@ -167,7 +169,7 @@ stack. From the sense stage, `SL` measures 3.04 to 3.37 Ohm to the eight select 
 differ by at most 0.476 Ohm, 0.024% of the normal trip. The shunt straps differ by 2.33 Ohm in
 series with 9.7 kOhm, which moves the trip by about 0.005%. The sense node `OUT` runs on metal 4
 under a metal 5 plate on `VSS` to the Schmitt, and its largest extracted coupling to a control line
-is 0.266 fF, to the buffered `SRST`. `SL` carries 84.2 fF of extracted wiring.
+is 0.329 fF, to the buffered `PD`. `SL` carries 84.4 fF of extracted wiring.
 
 Inside the ladder, the straps and contacts are computed by `tools/ladder_straps.py`. The common-centroid order gives the
 straps spans of two to four units, so each strap has its own set of metals. Two straps cross each
@@ -179,7 +181,8 @@ normal tap, inside its 0.3% line, and -0.012% and -0.035% to the two tap ratios.
 ![fuse_read](doc/fuse_read.png)
 
 The leaves' pictures are in `doc/` (`fuse_sense.png`, `fuse_ladder.png`, `fuse_bias.png`,
-`fuse_schmitt.png`, `fuse_latch.png`, `fuse_buf.png`, `fuse_switch.png`).
+`fuse_schmitt.png`, `fuse_latch.png`, `fuse_buf.png`, `fuse_switch.png`, and the bank's
+`fuse_bit.png`, `fuse_switch_hv.png`, `fuse_vppdet.png`).
 
 ## Crossings
 
@@ -199,20 +202,35 @@ corners, 0.321 to 0.364 V at the three cold crossings. These bank crossings were
 repairs of the review of the programmable bank (the bandgap detector, the weak select buffer, the
 capacitor on the Schmitt's stack node, the buffered program benches and the read path extracted),
 and have not been run again since. The detector alone was run at 16 skewed corners after its
-redesign (doc/failures.rst).
+redesign (doc/failures.rst). None of the crossings, the 8-bit macro's included, has been run since the
+sense stage began to hold `SL` at its operating point through the reset, or with the bank's leaves
+drawn.
 
 ## The 32-bit programmable bank
 
 Every device that the top terminal of a fuse reaches is a g5v0d10v5 device, because that terminal
-rises to `VPP` in a pulse. Each `fuse_bit` holds an HV read switch, an HV PMOS program driver (W 98
+rises to `VPP` in a pulse. Each `fuse_bit` holds an HV read switch, an HV PMOS program driver (W 91
 L 0.5) with a gate drive that cannot latch, an idle bleed and the buffers of `SEL` and `PGM`. The
 read switch's gate buffer is weak (MS3 W 0.42), so the switch turns on in about 10 ns and its gate
 edge does not kick an open fuse. The ladder taps use the same HV switch (`fuse_switch_hv`).
 `fuse_vppdet` is a bandgap comparator (a Brokaw cell of npn_05v5 devices on half of `VPP`), which
-tells the sequencer whether `VPP` is above 2.44 to 2.47 V (`vppdet` in the CI run, schematic).
+tells the sequencer whether `VPP` is above 2.45 to 2.48 V (`vppdet` in the CI run, extracted).
 `spice/fuse_bank32.spice` places the 32 bits along `SL`, fed from the middle of the array, beside the
 signed-off bias, sense stage, ladder, Schmitt, latch and buffers. It is typed out by
-`tools/gen_fuse_bank32.py` and carries 2 Ohm of `SL` to each end bit until it is drawn.
+`tools/gen_fuse_bank32.py` and carries 2 Ohm of `SL` to each end bit until the bank is assembled.
+
+The three leaves are drawn, each by one Magic Tcl script with a configuration of its own. `fuse_bit`
+is a 25 x 40 um tile whose `SL` track runs along its top edge, so that the assembly can mirror a second
+row of 16 about it. Its rails cross it at fixed heights (`VSS` and `VDD` on metal 1, `VPP` on 4.2 um
+of metal 4, `SL` on metal 4), `FUSE`, `SEL` and `PGM` leave on its bottom edge, and a 6 um channel at
+its left edge holds no metal 3 for the upper row's pins. Every strap and cut from `VPP` through the
+driver to `FUSE` is sized for 25 mA by the kit's DC current density at 90 C. The read switch of each
+bit is the cell `fuse_switch_hv` itself. The bank's rows simulate `fuse_bit` and `fuse_switch_hv` from
+Magic's extraction with each device's parallel fingers merged (`mag/extract_merged.tcl`), since a
+device a finger made the bank's decks two to three times slower. With the 32 bits drawn, their
+`SL` capacitance took strobe to valid over 40 ns, because the reset of the sense node also pulled
+`SL` to `VSS`. The sense stage now holds the fuse leg's clamp off the reset sense node, so `SL` stays at
+its operating point through the reset (doc/failures.rst gives the attempts).
 
 A program request is a rising edge of `prog` with `prog_key` at 0xA5, after a completed read. The
 sequencer enables the detector, refuses the request while `VPP` is low, then drives one 10 us pulse
@@ -235,9 +253,9 @@ and `prog_refused` to the ports of `fuse_seq`, with `trim` 32 bits wide.
 ### Results of the bank
 
 The bank's rows come from the same CI run as the table above (`signoff/fuse_bank32.toml`, SIGNOFF
-OPEN). The bias, sense stage, ladder, Schmitt, latch and buffers are simulated extracted from their
-own layouts, as in the 8-bit macro, and the bank's own leaves, its `SL` trunk and its wiring from
-schematics with estimated loads. The read benches select bit 0, the farthest from the `SL` feed, and
+OPEN). Every leaf is simulated extracted from its own layout, the bits and the HV switches with their
+fingers merged, and the bank's `SL` trunk, `VPP` feed and wiring between leaves from the schematic
+with estimated loads. The read benches select bit 0, the farthest from the `SL` feed, and
 every read row takes the limit of the specification's row of the same name. The short benches
 (`switch_hv_ron`, `fuse_stress`, `program`, `vppdet`, `trip`) also run at three skewed corners:
 sf_hot (sf, 1.62 V, 125 C, res and cap high, `VPP` 3.0 V), fs_hot (fs, 1.62 V, 125 C, res and cap low,
@@ -246,50 +264,54 @@ sf_hot (sf, 1.62 V, 125 C, res and cap high, `VPP` 3.0 V), fs_hot (fs, 1.62 V, 1
 | Row | Bench | Limit | Result |
 |---|---|---|---|
 | `read_typical`, `read_corners` | `read_pattern32`, one run a mode code | 32 reads a run, 128 a corner | 32 in every run, 128 at every corner |
-| `trip_normal` | `trip` | 1500 to 2500 Ohm | 1639.4 (ff_cold) to 2340.8 Ohm (sf_hot) |
-| `trip_normal_wc` | `trip_wc` | 1500 to 2500 Ohm | 1600.5 to 2380.9 Ohm |
-| `trip_margin_low` | `trip` | 750 to 1250 Ohm | 823.3 to 1177.5 Ohm (sf_hot) |
-| `trip_margin_high` | `trip` | 2625 to 4375 Ohm | 2860.4 to 4093.7 Ohm |
+| `trip_normal` | `trip` | 1500 to 2500 Ohm | 1634.3 (ff_cold) to 2329.8 Ohm (sf_hot) |
+| `trip_normal_wc` | `trip_wc` | 1500 to 2500 Ohm | 1595.4 to 2357.6 Ohm |
+| `trip_margin_low` | `trip` | 750 to 1250 Ohm | 819.7 to 1168.8 Ohm (sf_hot) |
+| `trip_margin_high` | `trip` | 2625 to 4375 Ohm | 2853.4 to 4079.4 Ohm |
 | `ref_sat_margin` | `trip` | at least 0.05 V | 0.226 V (ss_cold) |
-| `strobe_to_valid` | `strobe` | at most 40 ns | 37.42 ns (ss_hot) |
-| `fuse_voltage` | `fuse_stress` | at most 0.4 V | 0.303 V (fs_cold) |
+| `strobe_to_valid` | `strobe` | at most 40 ns | 13.61 ns (ss_hot) |
+| `fuse_voltage` | `fuse_stress` | at most 0.4 V | 0.320 V (fs_cold) |
 | `read_current` | `read_current` | at most 1.5 mA | 0.289 mA (tt) |
-| `powerdown_current` | `powerdown` | at most 5 uA | 0.451 uA (ff_hot, `VPP` at 3.6 V) |
-| `bias_startup` | `bias_startup` | at most 1 us | 0.704 us (ss_cold) |
+| `powerdown_current` | `powerdown` | at most 5 uA | 0.662 uA (ff_hot, `VPP` at 3.6 V) |
+| `bias_startup` | `bias_startup` | at most 1 us | 0.698 us (ss_cold) |
 | `loop_phase_margin` | `loop` | at least 45 degrees | 71.8 degrees (ff_hot) |
 | `beta_loop_gain` | `loop` | at most 0.8 | 0.527 (ff_hot) |
-| `model_trip` | `model` | at most 10% | 1.02% (ss_cold) |
-| `switch_hv_ron` | `switch_hv_ron` | at most 100 Ohm | 96.55 Ohm (fs_hot) |
-| `vppdet_trip`, at 1.62 V and 1.98 V | `vppdet` | 2.2 to 2.8 V | 2.443 (sf_hot) to 2.474 V |
+| `model_trip` | `model` | at most 10% | 0.57% (ss_cold) |
+| `switch_hv_ron` | `switch_hv_ron` | at most 100 Ohm | 95.61 Ohm (fs_hot) |
+| `vppdet_trip`, at 1.62 V and 1.98 V | `vppdet` | 2.2 to 2.8 V | 2.447 (ff_hot) to 2.478 V (fs_cold) |
 | `vppdet_low_at_vdd`, `vppdet_low_disabled` | `vppdet` | 0 | 0 |
-| `vppdet_disabled_current` | `vppdet` | at most 100 nA | 22.1 nA (ff_hot) |
-| `program_current_100`, `program_current_250` | `program` | 6 to 20 mA | 7.25 (ss_hot, 250 Ohm) to 17.37 mA (ff_cold, 100 Ohm) |
+| `vppdet_disabled_current` | `vppdet` | at most 100 nA | 25.8 nA (ff_hot) |
+| `program_current_100`, `program_current_250` | `program` | 6 to 20 mA | 7.08 (ss_hot, 250 Ohm) to 17.09 mA (ff_cold, 100 Ohm) |
 | `program_blow_100`, `program_blow_250` | `program` | blown | blown by one 10 us pulse at every corner |
-| `program_peak_current` | `program` | at most 25 mA | 17.37 mA (ff_cold) |
-| `unselected_fuse` | `program` | at most 50 mV | 0.016 mV (fs_hot) |
-| `pulse_with_vpp_at_vdd`, `no_blow_with_vpp_at_vdd` | `program` | at most 5 mA, none blown | 4.91 mA (fs_cold), none blown |
-| `thin_oxide_program` | `program` | at most 0.3 V | 0.201 V (ss_cold) |
-| `thin_oxide_stress_program` | `program` | at most 2.28 V | 2.050 V (fs_cold) |
-| `fuse_current_*`, four sequences and `VDD` lost in a pulse | `prog_supply` | at most 100 uA | at most 0.223 uA |
-| `thin_oxide_prog_supply` | `prog_supply` | at most 0.3 V | missed: 0.524 V (ss_cold), 0.511 V (ff_cold), 0.396 V (tt) |
-| `thin_oxide_stress_prog_supply` | `prog_supply` | at most 2.28 V | 2.031 V (ff_hot) |
-| `program_verify_*` at tt, ss_hot, ff_cold | `program_verify` | refused, at most 100 uA, blown, done, at most 3 pulses, at most 25 mA | refused, at most 0.0001 uA in any fuse; then blown in one pulse, verified with prog_done, peak 7.25 (ss_hot) to 11.19 mA (ff_cold) |
+| `program_peak_current` | `program` | at most 25 mA | 17.10 mA (ff_cold) |
+| `unselected_fuse` | `program` | at most 50 mV | 0.841 mV (ff_cold) |
+| `pulse_with_vpp_at_vdd`, `no_blow_with_vpp_at_vdd` | `program` | at most 5 mA, none blown | 4.72 mA (fs_cold), none blown |
+| `thin_oxide_program` | `program` | at most 0.3 V | 0.089 V (ss_cold) |
+| `thin_oxide_stress_program` | `program` | at most 2.28 V | 2.058 V (ff_hot) |
+| `fuse_current_*`, four sequences and `VDD` lost in a pulse | `prog_supply` | at most 100 uA | at most 0.398 uA |
+| `thin_oxide_prog_supply` | `prog_supply` | at most 0.3 V | missed: 0.552 V (ss_cold), 0.532 V (ff_cold), 0.422 V (tt) |
+| `thin_oxide_stress_prog_supply` | `prog_supply` | at most 2.28 V | 2.058 V (ff_hot) |
+| `program_verify_*` at tt, ss_hot, ff_cold | `program_verify` | refused, at most 100 uA, blown, done, at most 3 pulses, at most 25 mA | refused, at most 0.00011 uA in any fuse; then blown in one pulse, verified with prog_done, peak 7.08 (ss_hot) to 11.17 mA (ff_cold) |
 | `thin_oxide_program_verify` | `program_verify` | at most 0.3 V | 0.214 V (ff_cold) |
 | `thin_oxide_stress_program_verify` | `program_verify` | at most 2.28 V | 2.194 V (ff_cold) |
 | `logic32_failures`, `logic32_requests`, `logic32_reset`, `logic32_pgm_in_reset` | `logic32` | 0, at least 9, 0, 0 | 0, 19, 0, 0 (RTL in Icarus) |
 | `flow32_violations`, `flow32_setup_slack`, `flow32_hold_slack` | `flow32` | 0, at least 0 ns, at least 0 ns | 0, 27.83 ns, 0.085 ns |
 
-Strobe to valid, 37.42 ns at ss_hot, is within its limit but over the bank's 34 ns budget. The read
-path's extracted leaves added about 7.6 ns there against the schematic (29.80 ns in the failure note
-of the select edge), before the bank's own leaves and trunk add their capacitance to `SL`. The
-worst excursion of `program_verify` is now the latch's store node, 0.214 V above `VDD` at ff_cold in
-a read, and that of `program` the buffered `PGM` edge at ss_cold. Both are within 0.3 V and over the
-0.1 V budget.
+Strobe to valid is 13.61 ns at ss_hot, inside the bank's 34 ns budget. With the bits drawn it had
+been 42.4 ns, over its limit, until the sense stage was changed to keep `SL` at its operating point
+through the reset. The worst excursion of `program_verify` is the latch's store node, 0.214 V above
+`VDD` at ff_cold in a read, within 0.3 V and over the 0.1 V budget. That of `program` is now 0.089 V.
 
-The two planted faults of the bank were caught in the same run: the latching gate drive by
-`fuse_current_vdd_lost_in_pulse` (296.9 to 358.0 uA), and the controller that no longer samples
-`vpp_ok` by `logic32_failures` (3 failed checks). The missed row `thin_oxide_prog_supply` and the
-bank's layout are in `signoff/pending` with their reasons.
+The bank's leaves each end SIGNOFF PASS in their own configurations, with their rows in the first
+table: `fuse_bit` (25.00 x 40.00 um), `fuse_switch_hv` (9.89 x 12.58 um) and `fuse_vppdet`
+(38.79 x 79.86 um). The slip planted in `fuse_bit`'s script, its `FUSE` trunk landed on the read
+switch's `SL` tracks, fails LVS ("the ports FUSE and SL are shorted").
+
+The two planted faults of the bank were caught in the same run: the latching gate drive, now drawn
+in the bit's layout as well as its schematic, by `fuse_current_vdd_lost_in_pulse` (296.8 to 358.0 uA),
+and the controller that no longer samples `vpp_ok` by `logic32_failures` (3 failed checks). The
+missed row `thin_oxide_prog_supply` and the bank's assembly are in `signoff/pending` with their
+reasons.
 
 ## Use
 
