@@ -814,3 +814,23 @@ driver is now W 91 (14 fingers of 6.5 um) instead of W 98. That gives 4.719 mA a
 signoff/fuse_bank32.toml program --corner fs_cold`` and ``--corner ss_hot``, bits extracted). The
 straps keep their cut counts for 25 mA, and the planted latching gate drive was redrawn on the
 narrower driver.
+
+Planted gate-drive fault no longer simulated once the bit was drawn (fuse_bank32)
+---------------------------------------------------------------------------------
+
+The bank's planted latching gate drive patched only ``xschem/gen_fuse_bit.py``. Once ``fuse_bit``
+had its layout key, the bank simulated the bit's extraction, so the patched schematic never reached
+a deck. signoff then refused the extraction against the patched schematic, and the row gave no
+value (``signoff run signoff/fuse_bank32.toml --only faults``): the fault counted as caught by a
+netlist mismatch, not by its figure. The patch now draws the same latch in ``mag/fuse_bit.tcl`` as
+well, so the extraction matches and ``fuse_current_vdd_lost_in_pulse`` catches it (296.8 to 358.0 uA
+in the clean-clone run).
+
+Rejected equalizer left in the bank's netlist
+---------------------------------------------
+
+The SL-to-RL switch of the first strobe repair was taken out of the bank's configuration but stayed
+in one commit of ``spice/fuse_bank32.spice`` and its generator, so every bank deck of that commit
+stopped with an unknown subcircuit ``fuse_switch``. The generator and the netlist were put back
+together in the next commit, and ``tools/gen_fuse_bank32.py --check`` in the tests keeps the two
+in step.
