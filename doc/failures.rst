@@ -831,6 +831,6 @@ Rejected equalizer left in the bank's netlist
 
 The SL-to-RL switch of the first strobe repair was taken out of the bank's configuration but stayed
 in one commit of ``spice/fuse_bank32.spice`` and its generator, so every bank deck of that commit
-stopped with an unknown subcircuit ``fuse_switch``. The generator and the netlist were put back
-together in the next commit, and ``tools/gen_fuse_bank32.py --check`` in the tests keeps the two
-in step.
+stopped with an unknown subcircuit ``fuse_switch``. The netlist and its generator agreed, so the
+generator's own check in the tests passed, and only a bank deck showed it. Both were put back in the
+next commit.
