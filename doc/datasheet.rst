@@ -924,7 +924,8 @@ side, and the 12 x 12 um MIM capacitor lies beside the well.
 The bank's configuration simulates every drawn leaf extracted. ``fuse_bit`` and ``fuse_switch_hv``
 are extracted by Magic with each device's parallel fingers merged into one device
 (``mag/extract_merged.tcl``), which keeps every capacitor, each net's junction area and the whole
-device's mismatch, since a device a finger made the bank's decks two to three times slower.
+device's mismatch, since a device a finger took the bank's ``strobe`` bench at tt from 130.7 to
+279.2 CPU-s (``signoff sim signoff/fuse_bank32.toml strobe --corner tt``, bits extracted).
 
 Ports
 ~~~~~

@@ -471,8 +471,8 @@ another run.
        deck two to three times slower.
      - ``fuse_bit`` and ``fuse_switch_hv`` are simulated in the bank from Magic's extraction with
        parallel fingers merged (``mag/extract_merged.tcl``), which signoff matches against the
-       schematic. The bank's ``strobe`` at tt took 105.4 CPU-s with the bits on schematics, 130.7 with
-       them merged and 279.2 a finger a device. The trip decks find the trip on a fast ramp first.
+       schematic. The bank's ``strobe`` at tt (``signoff sim signoff/fuse_bank32.toml strobe --corner tt``)
+       took 105.4 CPU-s with the bits on schematics, 130.7 with them merged and 279.2 a finger a device. The trip decks find the trip on a fast ramp first.
      - ``time make test`` on a clean clone: 140.6 CPU-minutes and 1290 s on 8 cores.
    * - D3
      - medium
@@ -494,7 +494,8 @@ another run.
    * - D5
      - low
      - The 2 pF ``SL`` budget is spent by the devices alone, and strobe to valid grows with ``SL``.
-     - Each drawn bit adds about 26.5 fF to ``SL``, which took strobe to valid to 42.4 ns at ss_hot.
+     - Each drawn bit adds about 26.5 fF to ``SL`` (Magic's extraction of the bit), which took strobe
+       to valid to 42.4 ns at ss_hot (``signoff sim signoff/fuse_bank32.toml strobe --corner ss_hot``).
        The sense stage now keeps ``SL`` at its operating point through the reset (failure note
        "Strobe to valid over its limit with the bits drawn"), so strobe to valid no longer charges
        ``SL``. The ``SL`` capacitance row comes with the assembly.

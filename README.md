@@ -227,7 +227,8 @@ its left edge holds no metal 3 for the upper row's pins. Every strap and cut fro
 driver to `FUSE` is sized for 25 mA by the kit's DC current density at 90 C. The read switch of each
 bit is the cell `fuse_switch_hv` itself. The bank's rows simulate `fuse_bit` and `fuse_switch_hv` from
 Magic's extraction with each device's parallel fingers merged (`mag/extract_merged.tcl`), since a
-device a finger made the bank's decks two to three times slower. With the 32 bits drawn, their
+device a finger took the bank's `strobe` bench at tt from 130.7 to 279.2 CPU-s (doc/failures.rst,
+extracted bits). With the 32 bits drawn, their
 `SL` capacitance took strobe to valid over 40 ns, because the reset of the sense node also pulled
 `SL` to `VSS`. The sense stage now holds the fuse leg's clamp off the reset sense node, so `SL` stays at
 its operating point through the reset (doc/failures.rst gives the attempts).
