@@ -170,7 +170,7 @@ us before it, 0.698 us with it in the CI run, ``bias_startup`` with the core ext
    * - Figure
      - Result
      - Limit
-   * - Power-down current, ff_hot (``powerdown``)
+   * - Power-down current, ff_hot, ``DOUT`` holding 1 (``powerdown``)
      - 0.578 uA
      - at most 5 uA
    * - Settling after ``PD`` falls or a 10 ns supply ramp (``bias_startup``)
@@ -179,9 +179,14 @@ us before it, 0.698 us with it in the CI run, ``bias_startup`` with the core ext
    * - Settling after a 100 us supply ramp, from its 99% point (``bias_startup``)
      - 0 at every corner (settled by then)
      - at most 1 us
-   * - Read current, tt, 500 Ohm fuse (``read_current``)
+   * - Read current, tt, 500 Ohm fuse, mean over the strobe window (``read_current``)
      - 0.291 mA
      - at most 1.5 mA
+
+The power-down figure is taken after a read whose last bit is blown, so ``DOUT`` holds 1. With
+``DOUT`` holding 0 the core draws more. In the first cycle of each bit, while ``SRST`` still holds
+``OUT`` low with the fuse selected, the clamp is fed from ``VDD`` and the core draws more than over
+the strobe window.
 
 These figures come from the CI run of the results table below, with the core extracted as
 described there.
@@ -666,12 +671,12 @@ that its row names, and rows marked own are the project's rows beside the specif
    * - ``read_current``
      - ``read_current``
      - at most 1.5 mA
-     - 0.291 mA (tt)
+     - 0.291 mA (tt, mean over the strobe window)
      - core extracted
    * - ``powerdown_current``
      - ``powerdown``
      - at most 5 uA
-     - 0.578 uA (ff_hot)
+     - 0.578 uA (ff_hot, ``DOUT`` holding 1)
      - core extracted
    * - ``bias_startup``
      - ``bias_startup``
@@ -1091,11 +1096,11 @@ sf_hot (sf, 1.62 V, 125 C, res and cap high, ``VPP`` 3.0 V), fs_hot (fs, 1.62 V,
    * - ``read_current``
      - ``read_current``
      - at most 1.5 mA
-     - 0.289 mA (tt)
+     - 0.289 mA (tt, mean over the strobe window)
    * - ``powerdown_current``
      - ``powerdown``
      - at most 5 uA
-     - 0.662 uA (ff_hot, ``VPP`` at 3.6 V)
+     - 0.662 uA (ff_hot, ``VPP`` at 3.6 V, ``DOUT`` holding 1)
    * - ``bias_startup``
      - ``bias_startup``
      - at most 1 us

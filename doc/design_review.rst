@@ -275,6 +275,12 @@ row names another run.
      - The README's table gives every row of the specification and every row of the project's
        own, each with its bench, its result in the CI run and its netlist.
      - Reading the README.
+   * - V4
+     - low
+     - Power-down and read-current figures lacked their conditions: ``DOUT`` holding 1 (holding 0
+       draws more), and the strobe-window mean (the reset cycle draws more).
+     - Both conditions stated wherever either figure appears.
+     - Reading the README and datasheet.
 
 
 Review of the 32-bit bank plan

@@ -65,8 +65,8 @@ leaves' rows come from their own configurations, each on the extracted leaf alon
 | `trip_margin_high` | `trip` | 2625 to 4375 Ohm | 2853.6 (ff_cold) to 4016.5 Ohm (ss_hot) | core extracted |
 | `strobe_to_valid` | `strobe` | at most 40 ns | 13.41 ns (ss_hot) | core extracted |
 | `fuse_voltage` | `fuse_stress` | at most 0.4 V | 0.290 V (ff_hot) | core extracted |
-| `read_current` | `read_current` | at most 1.5 mA | 0.291 mA (tt) | core extracted |
-| `powerdown_current` | `powerdown` | at most 5 uA | 0.578 uA (ff_hot) | core extracted |
+| `read_current` | `read_current` | at most 1.5 mA | 0.291 mA (tt, mean over the strobe window) | core extracted |
+| `powerdown_current` | `powerdown` | at most 5 uA | 0.578 uA (ff_hot, `DOUT` holding 1) | core extracted |
 | `bias_startup` | `bias_startup` | at most 1 us | 0.698 us (ss_cold) | core extracted |
 | `model_trip` | `model` | at most 10% | 0.60% (ss_cold) | model against core extracted |
 | `logic_failures`, `logic_reads_checked`, `logic_reset` | `logic` | 0, at least 24, 0 | 0 failures, 168 bits, 0 unknown outputs | RTL in Icarus |
@@ -272,8 +272,8 @@ sf_hot (sf, 1.62 V, 125 C, res and cap high, `VPP` 3.0 V), fs_hot (fs, 1.62 V, 1
 | `ref_sat_margin` | `trip` | at least 0.05 V | 0.226 V (ss_cold) |
 | `strobe_to_valid` | `strobe` | at most 40 ns | 13.61 ns (ss_hot) |
 | `fuse_voltage` | `fuse_stress` | at most 0.4 V | 0.320 V (fs_cold) |
-| `read_current` | `read_current` | at most 1.5 mA | 0.289 mA (tt) |
-| `powerdown_current` | `powerdown` | at most 5 uA | 0.662 uA (ff_hot, `VPP` at 3.6 V) |
+| `read_current` | `read_current` | at most 1.5 mA | 0.289 mA (tt, mean over the strobe window) |
+| `powerdown_current` | `powerdown` | at most 5 uA | 0.662 uA (ff_hot, `VPP` at 3.6 V, `DOUT` holding 1) |
 | `bias_startup` | `bias_startup` | at most 1 us | 0.698 us (ss_cold) |
 | `loop_phase_margin` | `loop` | at least 45 degrees | 71.8 degrees (ff_hot) |
 | `beta_loop_gain` | `loop` | at most 0.8 | 0.527 (ff_hot) |
