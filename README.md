@@ -50,9 +50,11 @@ and 25 minutes on 8 cores. The latest run, of the same circuits, benches and con
 only documents changed, on the machine the project has now (8 cores of an AMD EPYC at 2.45 GHz),
 took 1765 s and 197.3 CPU-minutes (11633 s user, 204 s system): over that budget on this machine.
 It gave the same verdicts, the same read-current, power-down and strobe figures, and trip rows of
-the macro and the bank within 0.4 Ohm of those below. `signoff run` ran on each configuration in `signoff/`, the leaves' configurations beside the
-bank's and the macro's. The macro's configuration and every drawn block's own ended SIGNOFF PASS,
-and the bank's SIGNOFF OPEN, with only the rows of `signoff/pending` failing. Every figure below comes from the 1290 s run. The macro's rows simulate the whole core
+the macro and the bank within 0.4 Ohm of those below. `signoff run` ran on each configuration in
+`signoff/`, the leaves' configurations beside the bank's and the macro's. The macro's configuration
+and every drawn block's own ended SIGNOFF PASS, and the bank's SIGNOFF OPEN, with only the rows of
+`signoff/pending` failing. Every figure below comes from the 1290 s run. The macro's rows simulate
+the whole core
 `fuse_read` extracted from its layout as one cell (capacitance only), with the sequencer in d_cosim (Icarus) where a bench reads and the kit's
 sky130_fd_sc_hd__buf_2 at transistor level as the logic's driver. signoff's own table calls that
 netlist "schematic", because a configuration of kind models names no layout of its own. The drawn
