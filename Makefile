@@ -88,24 +88,13 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs whole; SIGNOFF OPEN passes here, FAIL and ERROR do not.
-# The leaves' configurations are short and mostly serial, so they run beside the bank's and the
-# macro's, each into its own log, which is printed once it ends.
-LARGE_CONFIGS := signoff/fuse_bank32.toml signoff/fuse_macro.toml
-SMALL_CONFIGS := $(filter-out $(LARGE_CONFIGS),$(CONFIGS))
-
+# The configurations run one after another, each on every core that signoff finds (the process's CPU
+# affinity). Two at once would put more ngspice runs than cores on a 2-core machine, and each run's
+# time-out is wall-clock time.
 signoff: all
-	@mkdir -p build/signoff; passed=0; failed=0; pids=""; \
-	for config in $(SMALL_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/signoff/$$name.run.log 2>&1 & pids="$$pids $$!:$$name"; \
-	done; \
-	for config in $(LARGE_CONFIGS); do \
+	@passed=0; failed=0; \
+	for config in $(CONFIGS); do \
 	  if signoff run $$config; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
-	done; \
-	for entry in $$pids; do \
-	  name=$${entry#*:}; \
-	  if wait $${entry%%:*}; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
-	  echo "== signoff run signoff/$$name.toml"; cat build/signoff/$$name.run.log; \
 	done; \
 	echo "signoff: $$passed passed, $$failed failed"; \
 	[ $$failed -eq 0 ]

@@ -558,11 +558,12 @@ Verification
 
 CI runs ``make test`` on a clean clone: the unit tests, the pending list, and ``signoff run`` on
 ``signoff/fuse_macro.toml``, on the assembled core's configuration ``signoff/fuse_read.toml``, on
-the seven leaves' own configurations, and on the bank's (below) and its three leaves'. The leaves'
-configurations run beside the bank's and the macro's. The macro's rows run the whole core in ngspice at tt, ss_cold,
-ss_hot, ff_cold and ff_hot (slow corners with high poly resistance and capacitance at 1.62 V, fast
-ones with low at 1.98 V), with the core extracted from its layout as one cell and the sequencer in
-d_cosim (Icarus) where a bench reads.
+the seven leaves' own configurations, and on the bank's (below) and its three leaves'. The
+configurations run one after another, each on every core of the machine, so the simulations never
+outnumber the cores and each run's wall-clock time-out is counted on a core of its own. The macro's
+rows run the whole core in ngspice at tt, ss_cold, ss_hot, ff_cold and ff_hot (slow corners with
+high poly resistance and capacitance at 1.62 V, fast ones with low at 1.98 V), with the core
+extracted from its layout as one cell and the sequencer in d_cosim (Icarus) where a bench reads.
 
 - ``read_pattern`` reads an alternating 500 Ohm and 5 kOhm pattern in all four mode codes, and
   counts a bit only when ``DOUT``, the tap line asserted at the core and ``trim`` all agree.
