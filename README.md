@@ -45,15 +45,17 @@ The datasheet with the read sequence, the margin-read procedure, the results and
 
 The run of `.ci/run` behind the figures below, on a clean clone with an empty HOME, took 1290 s on 8
 cores and 140.6 CPU-minutes of user and system time (8264 s user, 175 s system, `time` around
-`.ci/run`, so the package installs are in it too), against the project's budget of 150 CPU-minutes
-and 25 minutes on 8 cores. The latest run, of the same circuits, benches and configurations with
-only documents changed, on the machine the project has now (8 cores of an AMD EPYC at 2.45 GHz),
-took 1765 s and 197.3 CPU-minutes (11633 s user, 204 s system): over that budget on this machine.
-It gave the same verdicts, the same read-current, power-down and strobe figures, and trip rows of
-the macro and the bank within 0.4 Ohm of those below. `signoff run` ran on each configuration in
-`signoff/`, the leaves' configurations beside the bank's and the macro's. The macro's configuration
-and every drawn block's own ended SIGNOFF PASS, and the bank's SIGNOFF OPEN, with only the rows of
-`signoff/pending` failing. Every figure below comes from the 1290 s run. The macro's rows simulate
+`.ci/run`, so the package installs are in it too), against the project's budget of 150 CPU-minutes,
+about 80 minutes on 2 cores. In that run `make signoff` ran the leaves' configurations beside the
+bank's and the macro's; it now runs every configuration in turn, on all the cores. The latest run,
+of the same circuits and benches, on 8 cores of a 2.6 GHz Intel Xeon, took 2970 s and 340.1
+CPU-minutes (20224 s user, 182 s system): over the budget, so CI can't finish in 120 minutes on a
+2-core machine of that speed. That miss stands on `signoff/pending` as `ci_cpu_budget`. The run gave
+the same verdicts, the same read-current, power-down and strobe figures, and trip rows of the macro
+and the bank within 0.7 Ohm of those below (the bank's margin-high trip at ff_cold, 2852.7 against
+2853.4 Ohm, under one 1.53 Ohm step of that read's slow ramp). `signoff run` ran on each configuration in `signoff/`.
+The macro's configuration and every drawn block's own ended SIGNOFF PASS, and the bank's SIGNOFF
+OPEN, with only the rows of `signoff/pending` failing. Every figure below comes from the 1290 s run. The macro's rows simulate
 the whole core
 `fuse_read` extracted from its layout as one cell (capacitance only), with the sequencer in d_cosim (Icarus) where a bench reads and the kit's
 sky130_fd_sc_hd__buf_2 at transistor level as the logic's driver. signoff's own table calls that
