@@ -749,9 +749,9 @@ the 0.05% grid points within 2% of that crossing, the same points as before, and
 to every printed digit (2.68 to 2.26 CPU-s at tt).
 
 The clean-clone run with every leaf drawn took 140.6 CPU-minutes and 1290 s on 8 cores, against
-142.0 and 1316 s before the bank's leaves were drawn. In both, ``make signoff`` ran the leaves'
-configurations beside the bank's and the macro's. It now runs every configuration in turn on all
-the cores, because on two cores the leaves' runs beside the bank's outnumbered the cores and the
+142.0 and 1316 s before the bank's leaves were drawn. In the 1290 s run, ``make signoff`` ran the
+leaves' configurations beside the bank's and the macro's. It now runs every configuration in turn on
+all the cores, because on two cores the leaves' runs beside the bank's outnumbered the cores and the
 bank's long runs reached their wall-clock time-outs.
 
 Strobe to valid over its limit with the bits drawn (fuse_bank32)

@@ -53,10 +53,10 @@ CPU-minutes (20224 s user, 182 s system): over the budget, so CI can't finish in
 2-core machine of that speed. That miss stands on `signoff/pending` as `ci_cpu_budget`. The run gave
 the same verdicts, the same read-current, power-down and strobe figures, and trip rows of the macro
 and the bank within 0.7 Ohm of those below (the bank's margin-high trip at ff_cold, 2852.7 against
-2853.4 Ohm, under one 1.53 Ohm step of that read's slow ramp). `signoff run` ran on each configuration in `signoff/`.
-The macro's configuration and every drawn block's own ended SIGNOFF PASS, and the bank's SIGNOFF
-OPEN, with only the rows of `signoff/pending` failing. Every figure below comes from the 1290 s run. The macro's rows simulate
-the whole core
+2853.4 Ohm, under one 1.53 Ohm step of that read's slow ramp). `signoff run` ran on each
+configuration in `signoff/`. The macro's configuration and every drawn block's own ended SIGNOFF
+PASS, and the bank's SIGNOFF OPEN, with only the rows of `signoff/pending` failing. Every figure
+below comes from the 1290 s run. The macro's rows simulate the whole core
 `fuse_read` extracted from its layout as one cell (capacitance only), with the sequencer in d_cosim (Icarus) where a bench reads and the kit's
 sky130_fd_sc_hd__buf_2 at transistor level as the logic's driver. signoff's own table calls that
 netlist "schematic", because a configuration of kind models names no layout of its own. The drawn
